@@ -30,7 +30,11 @@ XMNR   vref1 vref1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=
 * ----------------------------------------------------------------------------
 
 * n-well to vdd so that the body effect keeps the pair saturated at low inputs
-XMTAIL tail isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=10.4 as=10.4 pd=73.7 ps=73.7     $ 60 uA tail
+XMTAIL tailc isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=10.4 as=10.4 pd=73.7 ps=73.7    $ 60 uA tail
+* The tail is cascoded because its output conductance, seen from the summing
+* nodes through the string, closes a positive common-mode loop around the
+* weakly held first-stage outputs.
+XMTC   tail vcp tailc vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=4 ad=10.4 as=10.4 pd=73.7 ps=73.7     $ tail cascode
 XMP1   fold1 ampp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=400 nf=16 ad=65.2 as=65.2 pd=455 ps=455 $ 200 um2 for offset, weak inversion
 XMP2   fold2 ampn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=400 nf=16 ad=65.2 as=65.2 pd=455 ps=455 $ 200 um2 for offset, weak inversion
 
@@ -80,6 +84,7 @@ Cw_midn  midn  vss 15f
 Cw_fold1 fold1 vss 10f
 Cw_fold2 fold2 vss 10f
 Cw_tail  tail  vss 10f
+Cw_tailc tailc vss 5f
 Cw_cm1o  cm1o  vss 5f
 
 .ends pga_input

@@ -60,3 +60,19 @@ def test_stability_post_on_a_written_case(capsys):
 def test_stability_post_without_its_table_fails(tmp_path, capsys):
     assert main(["post", "stability", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_loops_post_leaves_pm_cm_out_when_a_loop_has_no_margin(tmp_path, capsys):
+    import shutil
+    source = CASES / "stability_two_pole"
+    for probe in ["dm_g2", "dm_g4", "dm_g8"] + [f"{loop}_g{code}" for loop in ("cmfb2", "cmfb1") for code in (1, 2, 4, 8)]:
+        for run in ("v", "i"):
+            shutil.copy(source / f"dm_g1_{run}.dat", tmp_path / f"{probe}_{run}.dat")
+    assert main(["post", "loops", str(tmp_path)]) == 0
+    assert "pm_cm_deg" in capsys.readouterr().out
+    (tmp_path / "cmfb1_g2_i.dat").write_text("garbled\n")
+    assert main(["post", "loops", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "pm_cm_deg" not in captured.out
+    assert "pm_gains_deg" in captured.out
+    assert "cmfb1_g2" in captured.err

@@ -2,7 +2,8 @@
 # tests/cases/make_stability_two_pole.py     writes a Tian probe table
 # ----------------------------------------------------------------------------
 
-"""Writes stability_two_pole/dm_g1.dat as ngspice's wrdata would, for a
+"""Writes stability_two_pole/dm_g1_v.dat and dm_g1_i.dat as ngspice's wrdata
+would, for a
 loop of 1000 with poles at 10 kHz and 20 MHz behind 2 kOhm into 5 kOhm.
 The loaded loop gain is 1000 x 5 / 7, and its margin is near 65.6 degrees."""
 
@@ -16,7 +17,7 @@ output_impedance, input_impedance = 2e3, 5e3
 denominator = (1 + amplifier) * input_impedance + output_impedance
 forward_voltage = input_impedance / denominator
 forward_current = output_impedance / denominator
-rows = np.column_stack([frequency, forward_voltage.real, forward_voltage.imag,
-                        frequency, forward_current.real, forward_current.imag])
-target = Path(__file__).parent / "stability_two_pole" / "dm_g1.dat"
-np.savetxt(target, rows, fmt="%.12e")
+folder = Path(__file__).parent / "stability_two_pole"
+for run, vector in (("v", forward_voltage), ("i", forward_current)):
+    rows = np.column_stack([frequency, vector.real, vector.imag])
+    np.savetxt(folder / f"dm_g1_{run}.dat", rows, fmt="%.12e")
