@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# Makefile     quoin-pga views, benches and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all sim test check ladder clean
+
+all: ladder
+
+# whole circuit at typical, gain and output common mode at every code
+sim:
+	$(SIGNOFF) sim signoff/quoin_pga.toml function --corner tt
+
+# the ladder netlist is typed out by its generator
+ladder:
+	$(PYTHON) cells/gen_pga_ladder.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# tests, then every sign-off configuration whole; FAIL and ERROR stop here
+check: test
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build .pytest_cache
