@@ -9,8 +9,8 @@ import pathlib
 # Sizes
 # ----------------------------------------------------------------------------
 
-UNIT_W = 1.41    # um, wide unit for matching
-UNIT_L = 3.135   # um, 1.000 kOhm with head at tt, 27 C
+UNIT_W = 2.85    # um, wide unit: body and head mismatch set the offset
+UNIT_L = 7.522   # um, 1.000 kOhm with head at tt, 27 C
 
 SERIES_W  = 28.0   # um, pair near 200 Ohm at ss_hot with the summing node at 0.6 V
 SERIES_NF = 6
@@ -19,17 +19,20 @@ SUM_L     = 0.18   # um, summing side, longer to cut Vgs = 0 leakage
 SHUNT_W   = 1.0    # um, holds an off midpoint within mV of vss
 SHUNT_L   = 0.15
 
+LEAD_SIDE = 7.0    # um, MIM of about 0.1 pF
+
 DIFF = 0.29        # um, diffusion length beside a gate
 
 # String segments from the pin, in 1 kOhm units. A segment is a chain of
-# groups, and a group is a count of units in parallel. The first segment is
-# a bridged pair, (R + R) || R.
+# groups, and a group is a count of units in parallel; "bridge" is the
+# two-thirds unit (R + R) || R. The 1 kOhm source is 3 units of 1/3 kOhm,
+# so the taps sit 7, 15, 27 and 42 units of the 87-unit string from the pin.
 SEGMENTS = [
-    ("t8", "bridge",        "4/6 kOhm, (R + R) || R"),
-    ("t4", [1, 3],          "8/6 kOhm, R + R/3"),
-    ("t2", [1, 1],          "12/6 kOhm, 2R"),
-    ("t1", [1, 1, 2],       "15/6 kOhm, 2R + R/2"),
-    (None, [1] * 7 + [2],   "45/6 kOhm, 7R + R/2"),
+    ("t8", [1, 1, 3],          "7/3 kOhm, 2R + R/3"),
+    ("t4", [1, 1, "bridge"],   "8/3 kOhm, 2R + (R + R) || R"),
+    ("t2", [1] * 4,            "12/3 kOhm, 4R"),
+    ("t1", [1] * 5,            "15/3 kOhm, 5R"),
+    (None, [1] * 15,           "45/3 kOhm, 15R"),
 ]
 
 GAINS = ["8", "4", "2", "1"]
@@ -56,19 +59,19 @@ def string(side, pin, out):
     for tap, groups, note in SEGMENTS:
         end = f"{tap}{side}" if tap else out
         lines.append(f"* {note}")
-        if groups == "bridge":
-            mid = f"s{count}{side}"
-            lines.append(unit(f"{count}{side}", node, mid))
-            lines.append(unit(f"{count + 1}{side}", mid, end))
-            lines.append(unit(f"{count + 2}{side}", node, end))
-            count += 3
-        else:
-            for index, group in enumerate(groups):
-                nxt = end if index == len(groups) - 1 else f"s{count}{side}"
+        for index, group in enumerate(groups):
+            nxt = end if index == len(groups) - 1 else f"s{count}{side}"
+            if group == "bridge":
+                middle = f"b{count}{side}"
+                lines.append(unit(f"{count}{side}", node, middle))
+                lines.append(unit(f"{count + 1}{side}", middle, nxt))
+                lines.append(unit(f"{count + 2}{side}", node, nxt))
+                count += 3
+            else:
                 for _ in range(group):
                     lines.append(unit(f"{count}{side}", node, nxt))
                     count += 1
-                node = nxt
+            node = nxt
         node = end
     return lines, count
 
@@ -109,7 +112,7 @@ def main():
         ".subckt pga_ladder vss inp inn outp outn ampp ampn en1 en2 en4 en8",
         "",
         rule,
-        "* String, inp to outn, 14 units of 1 kOhm",
+        "* String, inp to outn, 29 kOhm",
         rule,
         "",
     ]
@@ -118,7 +121,17 @@ def main():
     out += ["", rule, "* String, inn to outp", rule, ""]
     lines, _ = string("n", "inn", "outp")
     out += lines
+    out += [""]
     out += [
+        rule,
+        "* Feedback lead",
+        rule,
+        "",
+        "* A MIM across the last segment of each string puts a zero near the",
+        "* summing-node pole, which the string and the input pair set near 25 MHz",
+        "* at gain 1, and buys back the phase that pole takes at the crossover.",
+        f"XCFp   t1p   outn  sky130_fd_pr__cap_mim_m3_1 W={LEAD_SIDE} L={LEAD_SIDE}",
+        f"XCFn   t1n   outp  sky130_fd_pr__cap_mim_m3_1 W={LEAD_SIDE} L={LEAD_SIDE}",
         "",
         rule,
         "* Gain switches",
@@ -150,7 +163,7 @@ def main():
         for gain in GAINS:
             out.append(f"Cw_t{gain}{side}   t{gain}{side}  vss 2f  $ wire estimate, drop once drawn")
     out += ["", ".ends pga_ladder", ""]
-    assert count == 22
+    assert count == 34
     path = pathlib.Path(__file__).with_name("pga_ladder.spice")
     path.write_text("\n".join(out))
 

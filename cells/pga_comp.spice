@@ -12,8 +12,8 @@
 * ----------------------------------------------------------------------------
 
 * Rz above 1/gm2 puts the zero in the left half plane near the crossover
-XRZP   outp zp vss sky130_fd_pr__res_high_po W=1.41 L=5
-XRZN   outn zn vss sky130_fd_pr__res_high_po W=1.41 L=5
+XRZP   outp zp vss sky130_fd_pr__res_high_po W=1.41 L=4
+XRZN   outn zn vss sky130_fd_pr__res_high_po W=1.41 L=4
 
 XCCP1  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCP2  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10

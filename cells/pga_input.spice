@@ -9,20 +9,20 @@
 * ----------------------------------------------------------------------------
 
 * n reference, 10 uA from pga_bias
-XMNB   isrc1 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ unit n mirror, 10 uA
+XMNB isrc1 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2       $ unit n mirror, 10 uA
 * p reference, 10 uA into pga_bias
-XMPB   isnk1 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ unit p mirror, 10 uA
+XMPB isnk1 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7   $ unit p mirror, 10 uA
 
 * n cascode gate
-XMPL1  vcn isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6         $ 10 uA leg
-XMNCB  vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ weak diode, folds near 0.25 V
+XMPL1 vcn isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7    $ 10 uA leg
+XMNCB  vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18       $ 9 x the cascode density, folds at 2 Vov
 
 * p cascode gate
-XMNL1  vcp isrc1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 10 uA leg
+XMNL1 vcp isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2        $ 10 uA leg
 XMPCB  vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ weak diode, 2 Vdsat for the sources
 
 * output-stage replica, sets the first-stage common mode
-XMPL2  vref1 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ 10 uA leg
+XMPL2 vref1 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7  $ 10 uA leg
 XMNR   vref1 vref1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1/16 of the output device
 
 * ----------------------------------------------------------------------------
@@ -30,7 +30,7 @@ XMNR   vref1 vref1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=
 * ----------------------------------------------------------------------------
 
 * n-well to vdd so that the body effect keeps the pair saturated at low inputs
-XMTAIL tailc isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=10.4 as=10.4 pd=73.7 ps=73.7    $ 60 uA tail
+XMTAIL tailc isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=192 nf=16 ad=31.3 as=31.3 pd=221 ps=221 $ 60 uA tail
 * The tail is cascoded because its output conductance, seen from the summing
 * nodes through the string, closes a positive common-mode loop around the
 * weakly held first-stage outputs.
@@ -43,35 +43,35 @@ XMP2   fold2 ampn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=400 nf=16 ad=65.2
 * ----------------------------------------------------------------------------
 
 * sinks carry 70 uA, more than the whole tail, so no leg cuts off in a step
-XMNS1  fold1 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=28 nf=4 ad=6.09 as=6.09 pd=43.7 ps=43.7     $ 70 uA
-XMNS2  fold2 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=28 nf=4 ad=6.09 as=6.09 pd=43.7 ps=43.7     $ 70 uA
-XMNC1  midp vcn fold1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2    $ 40 uA cascode
-XMNC2  midn vcn fold2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2    $ 40 uA cascode
-XMPC1  midp vcp ptop1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7    $ 40 uA cascode
-XMPC2  midn vcp ptop2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7    $ 40 uA cascode
+XMNS1 fold1 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=112 nf=8 ad=20.3 as=20.3 pd=143 ps=143       $ 70 uA, 448 um2, the largest offset share
+XMNS2 fold2 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=112 nf=8 ad=20.3 as=20.3 pd=143 ps=143       $ 70 uA, 448 um2, the largest offset share
+XMNC1  midp vcn fold1 vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7      $ 40 uA cascode
+XMNC2  midn vcn fold2 vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7      $ 40 uA cascode
+XMPC1  midp vcp ptop1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9      $ 40 uA cascode
+XMPC2  midn vcp ptop2 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9      $ 40 uA cascode
 
 * each top source is a fixed 17.5 uA and a 22 uA share set by the cm1 line.
 * CMFB2 in pga_output sinks 20 uA of the cm1 diode current and CMFB1 2 uA.
 * CMFB1 is kept weak, so that the output common-mode loop, with the gain of
 * both stages, sets midp and midn, and CMFB1 only defines them while CMFB2
 * is out of range.
-XMPS1  ptop1 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=14 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2     $ 17.5 uA fixed
-XMPS2  ptop2 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=14 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2     $ 17.5 uA fixed
-XMPX1  ptop1 cm1i vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ 22 uA controlled
-XMPX2  ptop2 cm1i vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ 22 uA controlled
+XMPS1 ptop1 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=52 nf=4 ad=11.3 as=11.3 pd=79.7 ps=79.7  $ 16 uA fixed
+XMPS2 ptop2 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=52 nf=4 ad=11.3 as=11.3 pd=79.7 ps=79.7  $ 16 uA fixed
+XMPX1 ptop1 cm1i vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7   $ 22 uA controlled
+XMPX2 ptop2 cm1i vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7   $ 22 uA controlled
 
 * ----------------------------------------------------------------------------
 * CMFB1
 * ----------------------------------------------------------------------------
 
 * two pairs compare midp and midn with the replica without loading them
-XMT1   ct1 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18     $ 2 uA tail
-XMT2   ct2 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18     $ 2 uA tail
+XMT1 ct1 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98      $ 2 uA tail
+XMT2 ct2 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98      $ 2 uA tail
 XMC1A  vdd midp ct1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ lvt for headroom under midp
 XMC1B  cm1o vref1 ct1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMC2A  vdd midn ct2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMC2B  cm1o vref1 ct2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMPD   cm1o cm1o vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6         $ 22 uA with CMFB2's share, 1:1 to each controlled source
+XMPD cm1o cm1o vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7     $ 22 uA with CMFB2's share, 1:1 to each controlled source
 
 * ----------------------------------------------------------------------------
 * Wire estimates, drop once drawn

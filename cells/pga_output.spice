@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 XMNB   isrc2 isrc2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ unit n mirror, 10 uA
-XMPB   isnk2 isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6    $ low Vov, so the loads stay near full current at 150 mV
+XMPB   isnk2 isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2     $ low Vov, so the loads stay near full current at 150 mV
 
 * ----------------------------------------------------------------------------
 * Common-source pair
@@ -20,16 +20,16 @@ XMNO1  outp midp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=7.25 as=7.25
 XMNO2  outn midn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9    $ 16 x replica, gm2 near 2 mS
 
 * fixed loads deliver 192 uA with 150 mV across them at the top of the swing
-XMPF1  outp isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=264 nf=24 ad=39.7 as=39.7 pd=282 ps=282   $ 22 x reference, about 230 uA
-XMPF2  outn isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=264 nf=24 ad=39.7 as=39.7 pd=282 ps=282   $ 22 x reference, about 230 uA
+XMPF1  outp isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=87 as=87 pd=612 ps=612         $ 24 x reference, 240 uA; L=1 keeps it at low Vsd
+XMPF2  outn isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=87 as=87 pd=612 ps=612         $ 24 x reference, 240 uA; L=1 keeps it at low Vsd
 
 * ----------------------------------------------------------------------------
 * CMFB2
 * ----------------------------------------------------------------------------
 
 * high-value sense string keeps the load on the outputs light
-XRS1   senp vcms vss sky130_fd_pr__res_high_po W=0.69 L=100
-XRS2   senn vcms vss sky130_fd_pr__res_high_po W=0.69 L=100
+XRS1   senp vcms vss sky130_fd_pr__res_high_po W=0.69 L=200
+XRS2   senn vcms vss sky130_fd_pr__res_high_po W=0.69 L=200
 
 * mid-supply reference, two equal units
 XRM1   vdd vmid vss sky130_fd_pr__res_high_po W=0.69 L=200
@@ -42,7 +42,7 @@ XRM2   vmid vss vss sky130_fd_pr__res_high_po W=0.69 L=200
 XMET   et isrc2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2       $ 40 uA tail
 XME1   cm1 vcms et vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2    $ weak inversion for gm
 XME2   ea2 vmid et vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2    $ weak inversion for gm
-XMD2   ea2 ea2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ matches the CMFB1 diode
+XMD2   ea2 ea2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7     $ matches the CMFB1 diode
 
 * ----------------------------------------------------------------------------
 * Wire estimates, drop once drawn
