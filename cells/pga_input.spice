@@ -50,28 +50,35 @@ XMNC2  midn vcn fold2 vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=6.96 as=6.96 
 XMPC1  midp vcp ptop1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9      $ 40 uA cascode
 XMPC2  midn vcp ptop2 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9      $ 40 uA cascode
 
-* each top source is a fixed 17.5 uA and a 22 uA share set by the cm1 line.
-* CMFB2 in pga_output sinks 20 uA of the cm1 diode current and CMFB1 2 uA.
-* CMFB1 is kept weak, so that the output common-mode loop, with the gain of
-* both stages, sets midp and midn, and CMFB1 only defines them while CMFB2
-* is out of range.
-XMPS1 ptop1 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=52 nf=4 ad=11.3 as=11.3 pd=79.7 ps=79.7  $ 16 uA fixed
-XMPS2 ptop2 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=52 nf=4 ad=11.3 as=11.3 pd=79.7 ps=79.7  $ 16 uA fixed
-XMPX1 ptop1 cm1i vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7   $ 22 uA controlled
-XMPX2 ptop2 cm1i vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7   $ 22 uA controlled
+* Each top source is a fixed 23.5 uA, a 12 uA share set by the cm1 line and
+* a 1 uA share set by the CMFB1 keeper. CMFB2 in pga_output sinks the cm1
+* diode current, so the output common-mode loop runs through both stages
+* and their Miller capacitors, as the differential path does.
+XMPS1  ptop1  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=74    nf=6   ad=14.3 as=14.3 pd=101 ps=101       $ 23.5 uA fixed; the sinks run 5% light at their low Vds
+XMPS2  ptop2  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=74    nf=6   ad=14.3 as=14.3 pd=101 ps=101       $ 23.5 uA fixed; the sinks run 5% light at their low Vds
+XMPX1  ptop1  cm1i   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ 12 uA set by the cm1 line; small gate keeps cm1 fast
+XMPX2  ptop2  cm1i   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ 12 uA set by the cm1 line; small gate keeps cm1 fast
+XMPK1  ptop1  ck     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=2     nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 1 uA keeper share
+XMPK2  ptop2  ck     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=2     nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 1 uA keeper share
+
+* cm1 line diode; CMFB2 sinks its current through port cm1o
+XMPD   cm1o   cm1o   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ 12 uA, 1:1 to each steered source
 
 * ----------------------------------------------------------------------------
 * CMFB1
 * ----------------------------------------------------------------------------
 
-* two pairs compare midp and midn with the replica without loading them
-XMT1 ct1 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98      $ 2 uA tail
-XMT2 ct2 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98      $ 2 uA tail
-XMC1A  vdd midp ct1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ lvt for headroom under midp
-XMC1B  cm1o vref1 ct1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMC2A  vdd midn ct2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMC2B  cm1o vref1 ct2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMPD cm1o cm1o vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7     $ 22 uA with CMFB2's share, 1:1 to each controlled source
+* Two pairs compare midp and midn with the replica without loading them.
+* The keeper is kept weak on purpose: it holds the first stage's common mode
+* near the replica whenever the cm1 line is open or CMFB2 is out of range,
+* and it leaves the output loop in charge otherwise.
+XMT1   ct1    isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=3.2   nf=1   ad=0.928 as=0.928 pd=6.98 ps=6.98   $ 2 uA tail
+XMT2   ct2    isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=3.2   nf=1   ad=0.928 as=0.928 pd=6.98 ps=6.98   $ 2 uA tail
+XMC1A  vdd    midp   ct1    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ lvt for headroom under midp
+XMC1B  ck     vref1  ct1    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMC2A  vdd    midn   ct2    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMC2B  ck     vref1  ct2    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPKD  ck     ck     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=4     nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 2 uA keeper diode
 
 * ----------------------------------------------------------------------------
 * Wire estimates, drop once drawn
@@ -86,5 +93,6 @@ Cw_fold2 fold2 vss 10f
 Cw_tail  tail  vss 10f
 Cw_tailc tailc vss 5f
 Cw_cm1o  cm1o  vss 5f
+Cw_ck    ck    vss 2f
 
 .ends pga_input

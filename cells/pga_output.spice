@@ -39,10 +39,10 @@ XRM2   vmid vss vss sky130_fd_pr__res_high_po W=0.69 L=200
 * output common mode lowers cm1 and raises the first stage's top current.
 * The loop then has the gain of both stages and the Miller capacitors, as
 * the differential path has.
-XMET   et isrc2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2       $ 40 uA tail
+XMET   et     isrc2  vss    vss  sky130_fd_pr__nfet_01v8     L=1    W=10    nf=1   ad=2.9 as=2.9 pd=20.6 ps=20.6       $ 25 uA tail
 XME1   cm1 vcms et vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2    $ weak inversion for gm
 XME2   ea2 vmid et vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2    $ weak inversion for gm
-XMD2   ea2 ea2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7     $ matches the CMFB1 diode
+XMD2   ea2    ea2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ matches the cm1 diode
 
 * ----------------------------------------------------------------------------
 * Wire estimates, drop once drawn
