@@ -9,8 +9,8 @@ import pathlib
 # Sizes
 # ----------------------------------------------------------------------------
 
-UNIT_W = 2.85    # um, wide unit: body and head mismatch set the offset
-UNIT_L = 7.522   # um, 1.000 kOhm with head at tt, 27 C
+UNIT_W = 1.41    # um; 224 units in series average their mismatch
+UNIT_L = 3.135   # um, 1.000 kOhm with head at tt, 27 C
 
 SERIES_W  = 28.0   # um, pair near 200 Ohm at ss_hot with the summing node at 0.6 V
 SERIES_NF = 6
@@ -19,20 +19,22 @@ SUM_L     = 0.18   # um, summing side, longer to cut Vgs = 0 leakage
 SHUNT_W   = 1.0    # um, holds an off midpoint within mV of vss
 SHUNT_L   = 0.15
 
-LEAD_SIDE = 7.0    # um, MIM of about 0.1 pF
+LADDER_TAU_NS = 45.0   # ns, RC of every string segment with its MIM
 
 DIFF = 0.29        # um, diffusion length beside a gate
 
 # String segments from the pin, in 1 kOhm units. A segment is a chain of
-# groups, and a group is a count of units in parallel; "bridge" is the
-# two-thirds unit (R + R) || R. The 1 kOhm source is 3 units of 1/3 kOhm,
-# so the taps sit 7, 15, 27 and 42 units of the 87-unit string from the pin.
+# groups, and a group is a count of units in parallel. The gain counts the external 1 kOhm source
+# as 2 units of 0.5 kOhm. Of the 448 half units of the 224 kOhm string the
+# taps sit 48, 88, 148 and 223 from the pin, for Rf / (Rin + 1 kOhm) of 8, 4,
+# 2 and 1. The string is long so that the source's share of the input
+# resistance, which res_high_po's corners do not track, stays below 1/24.
 SEGMENTS = [
-    ("t8", [1, 1, 3],          "7/3 kOhm, 2R + R/3"),
-    ("t4", [1, 1, "bridge"],   "8/3 kOhm, 2R + (R + R) || R"),
-    ("t2", [1] * 4,            "12/3 kOhm, 4R"),
-    ("t1", [1] * 5,            "15/3 kOhm, 5R"),
-    (None, [1] * 15,           "45/3 kOhm, 15R"),
+    ("t8", [1] * 24,            "24 kOhm"),
+    ("t4", [1] * 20,            "20 kOhm"),
+    ("t2", [1] * 30,            "30 kOhm"),
+    ("t1", [1] * 37 + [2],      "37.5 kOhm"),
+    (None, [1] * 112 + [2],     "112.5 kOhm"),
 ]
 
 GAINS = ["8", "4", "2", "1"]
@@ -61,19 +63,31 @@ def string(side, pin, out):
         lines.append(f"* {note}")
         for index, group in enumerate(groups):
             nxt = end if index == len(groups) - 1 else f"s{count}{side}"
-            if group == "bridge":
-                middle = f"b{count}{side}"
-                lines.append(unit(f"{count}{side}", node, middle))
-                lines.append(unit(f"{count + 1}{side}", middle, nxt))
-                lines.append(unit(f"{count + 2}{side}", node, nxt))
-                count += 3
-            else:
-                for _ in range(group):
-                    lines.append(unit(f"{count}{side}", node, nxt))
-                    count += 1
+            for _ in range(group):
+                lines.append(unit(f"{count}{side}", node, nxt))
+                count += 1
             node = nxt
         node = end
     return lines, count
+
+
+def segment_kohm(groups):
+    return sum(1.0 / group for group in groups)
+
+
+def ladder_caps(side, pin, out):
+    lines = []
+    node = pin
+    for index, (tap, groups, note) in enumerate(SEGMENTS):
+        end = f"{tap}{side}" if tap else out
+        capacitance_pf = LADDER_TAU_NS / segment_kohm(groups)
+        edge = (capacitance_pf * 1e3 / 2.0) ** 0.5 - 0.15
+        lines.append(
+            f"XCL{index}{side}  {node:<5} {end:<5} sky130_fd_pr__cap_mim_m3_1 W={edge:.2f} L={edge:.2f}"
+            f"  $ {capacitance_pf:.2f} pF across {note}"
+        )
+        node = end
+    return lines
 
 
 def switches(side, amp):
@@ -112,11 +126,11 @@ def main():
         ".subckt pga_ladder vss inp inn outp outn ampp ampn en1 en2 en4 en8",
         "",
         rule,
-        "* String, inp to outn, 29 kOhm",
+        "* String, inp to outn, 224 kOhm",
         rule,
         "",
     ]
-    lines, count = string("p", "inp", "outn")
+    lines, _ = string("p", "inp", "outn")
     out += lines
     out += ["", rule, "* String, inn to outp", rule, ""]
     lines, _ = string("n", "inn", "outp")
@@ -124,14 +138,16 @@ def main():
     out += [""]
     out += [
         rule,
-        "* Feedback lead",
+        "* Capacitor ladder",
         rule,
         "",
-        "* A MIM across the last segment of each string puts a zero near the",
-        "* summing-node pole, which the string and the input pair set near 25 MHz",
-        "* at gain 1, and buys back the phase that pole takes at the crossover.",
-        f"XCFp   t1p   outn  sky130_fd_pr__cap_mim_m3_1 W={LEAD_SIDE} L={LEAD_SIDE}",
-        f"XCFn   t1n   outp  sky130_fd_pr__cap_mim_m3_1 W={LEAD_SIDE} L={LEAD_SIDE}",
+        "* Each segment has a MIM across it with the same RC, so the string divides",
+        "* alike at every frequency, and the input pair and switches at the",
+        "* summing node cannot put a pole into the feedback factor.",
+    ]
+    out += ladder_caps("p", "inp", "outn")
+    out += ladder_caps("n", "inn", "outp")
+    out += [
         "",
         rule,
         "* Gain switches",
@@ -163,7 +179,6 @@ def main():
         for gain in GAINS:
             out.append(f"Cw_t{gain}{side}   t{gain}{side}  vss 2f  $ wire estimate, drop once drawn")
     out += ["", ".ends pga_ladder", ""]
-    assert count == 34
     path = pathlib.Path(__file__).with_name("pga_ladder.spice")
     path.write_text("\n".join(out))
 
