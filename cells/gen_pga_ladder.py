@@ -24,11 +24,12 @@ LADDER_TAU_NS = 45.0   # ns, RC of every string segment with its MIM
 DIFF = 0.29        # um, diffusion length beside a gate
 
 # String segments from the pin, in 1 kOhm units. A segment is a chain of
-# groups, and a group is a count of units in parallel. The gain counts the external 1 kOhm source
-# as 2 units of 0.5 kOhm. Of the 448 half units of the 224 kOhm string the
-# taps sit 48, 88, 148 and 223 from the pin, for Rf / (Rin + 1 kOhm) of 8, 4,
-# 2 and 1. The string is long so that the source's share of the input
-# resistance, which res_high_po's corners do not track, stays below 1/24.
+# groups, and a group is a count of units in parallel. The gain counts the
+# external 1 kOhm source as 2 units of 0.5 kOhm. Of the 448 half units of
+# the 224 kOhm string, the taps sit 48, 88, 148 and 223 from the pin, for
+# Rf / (Rin + 1 kOhm) of 8, 4, 2 and 1. The string is long so that the
+# source's share of the input resistance, which res_high_po's corners do
+# not track, stays below 1/24.
 SEGMENTS = [
     ("t8", [1] * 24,            "24 kOhm"),
     ("t4", [1] * 20,            "20 kOhm"),
@@ -68,7 +69,7 @@ def string(side, pin, out):
                 count += 1
             node = nxt
         node = end
-    return lines, count
+    return lines
 
 
 def segment_kohm(groups):
@@ -130,10 +131,10 @@ def main():
         rule,
         "",
     ]
-    lines, _ = string("p", "inp", "outn")
+    lines = string("p", "inp", "outn")
     out += lines
     out += ["", rule, "* String, inn to outp", rule, ""]
-    lines, _ = string("n", "inn", "outp")
+    lines = string("n", "inn", "outp")
     out += lines
     out += [""]
     out += [
