@@ -48,8 +48,9 @@ foreach name 10n 1u 1m
   let bias = v(xdut.isrc1)
   let vod = v(outp) - v(outn)
   let isupply = -i(vdd)
-  linearize vocm bias vod isupply
-  wrdata ramp_{$name}.dat vocm bias vod isupply
+  let kick = v(xdut.xbias.startup)
+  linearize vocm bias vod isupply kick
+  wrdata ramp_{$name}.dat vocm bias vod isupply kick
 end
 echo "ramps = 3"
 .endc

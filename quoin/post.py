@@ -121,6 +121,8 @@ def startup(run_dir):
 
     Settled means the bias node within 1% of its final voltage and the
     output common mode and differential within 5 mV of their final values.
+    The start-up kick gate must end below 100 mV, so that the start-up
+    circuit is off once the bias runs.
     The DC sweep from 0 V must end on a supply current of at least half the
     settled transient's, or the circuit rested in its zero-current state.
     """
@@ -128,7 +130,7 @@ def startup(run_dir):
     longest = 0.0
     lines = []
     for name, ramp_end in ramps.items():
-        time, vectors = read_table(Path(run_dir) / f"ramp_{name}.dat", ["vocm", "bias", "vod", "isupply"])
+        time, vectors = read_table(Path(run_dir) / f"ramp_{name}.dat", ["vocm", "bias", "vod", "isupply", "kick"])
         settled_current = vectors["isupply"][-1]
         if time[-1] <= ramp_end:
             raise MeasureError(f"startup: ramp {name} ends after the record")
@@ -143,7 +145,10 @@ def startup(run_dir):
                 raise MeasureError(f"startup: {vector} not settled after ramp {name}")
             times.append(0.0 if outside.size == 0 else time[outside[-1]] - ramp_end)
         start = max(times)
+        if vectors["kick"][-1] > 0.1:
+            raise MeasureError(f"startup: the start-up circuit is still on after ramp {name}")
         lines.append(figure(f"start_{name}_us", start * 1e6))
+        lines.append(figure(f"kick_{name}_mv", vectors["kick"][-1] * 1e3))
         longest = max(longest, start)
     supply, vectors = read_table(Path(run_dir) / "sweep.dat", ["isupply"])
     lines.append(figure("sweep_end_ma", vectors["isupply"][-1] * 1e3))
