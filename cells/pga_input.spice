@@ -9,46 +9,46 @@
 * ----------------------------------------------------------------------------
 
 * n reference, 10 uA from pga_bias
-XMNB isrc1 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2       $ unit n mirror, 10 uA
+XMNB   isrc1  isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=16    nf=2   ad=4.64 as=4.64 pd=33.2 ps=33.2     $ unit n mirror, 10 uA
 * p reference, 10 uA into pga_bias
-XMPB isnk1 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7   $ unit p mirror, 10 uA
+XMPB   isnk1  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=32    nf=4   ad=6.96 as=6.96 pd=49.7 ps=49.7     $ unit p mirror, 10 uA
 
 * n cascode gate
-XMPL1 vcn isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7    $ 10 uA leg
-XMNCB  vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18       $ 9 x the cascode density, folds at 2 Vov
+XMPL1  vcn    isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=32    nf=4   ad=6.96 as=6.96 pd=49.7 ps=49.7     $ 10 uA leg
+XMNCB  vcn    vcn    vss    vss  sky130_fd_pr__nfet_01v8     L=2    W=1.8   nf=1   ad=0.522 as=0.522 pd=4.18 ps=4.18   $ 9 x the cascode density, folds at 2 Vov
 
 * p cascode gate
-XMNL1 vcp isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2        $ 10 uA leg
-XMPCB  vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ weak diode, 2 Vdsat for the sources
+XMNL1  vcp    isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=16    nf=2   ad=4.64 as=4.64 pd=33.2 ps=33.2     $ 10 uA leg
+XMPCB  vcp    vcp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=1     nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58     $ weak diode, 2 Vdsat for the sources
 
-* output-stage replica, sets the first-stage common mode
-XMPL2 vref1 isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7  $ 10 uA leg
-XMNR   vref1 vref1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1/16 of the output device
+* output-stage replica, the keeper's common-mode reference
+XMPL2  vref1  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=32    nf=4   ad=6.96 as=6.96 pd=49.7 ps=49.7     $ 10 uA leg
+XMNR   vref1  vref1  vss    vss  sky130_fd_pr__nfet_01v8     L=0.5  W=2.5   nf=1   ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 1/16 of the output device
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
 
 * n-well to vdd so that the body effect keeps the pair saturated at low inputs
-XMTAIL tailc isnk1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=192 nf=16 ad=31.3 as=31.3 pd=221 ps=221 $ 60 uA tail
+XMTAIL tailc  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=192   nf=16  ad=31.3 as=31.3 pd=221 ps=221       $ 60 uA tail
 * The tail is cascoded because its output conductance, seen from the summing
 * nodes through the string, closes a positive common-mode loop around the
 * weakly held first-stage outputs.
-XMTC   tail vcp tailc vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=4 ad=10.4 as=10.4 pd=73.7 ps=73.7     $ tail cascode
-XMP1   fold1 ampp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=400 nf=16 ad=65.2 as=65.2 pd=455 ps=455 $ 200 um2 for offset, weak inversion
-XMP2   fold2 ampn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=400 nf=16 ad=65.2 as=65.2 pd=455 ps=455 $ 200 um2 for offset, weak inversion
+XMTC   tail   vcp    tailc  vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=48    nf=4   ad=10.4 as=10.4 pd=73.7 ps=73.7     $ tail cascode
+XMP1   fold1  ampp   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=400   nf=16  ad=65.2 as=65.2 pd=455 ps=455       $ 200 um2 for offset, weak inversion
+XMP2   fold2  ampn   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=400   nf=16  ad=65.2 as=65.2 pd=455 ps=455       $ 200 um2 for offset, weak inversion
 
 * ----------------------------------------------------------------------------
 * Folded cascode
 * ----------------------------------------------------------------------------
 
 * sinks carry 70 uA, more than the whole tail, so no leg cuts off in a step
-XMNS1 fold1 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=112 nf=8 ad=20.3 as=20.3 pd=143 ps=143       $ 70 uA, 448 um2, the largest offset share
-XMNS2 fold2 isrc1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=112 nf=8 ad=20.3 as=20.3 pd=143 ps=143       $ 70 uA, 448 um2, the largest offset share
-XMNC1  midp vcn fold1 vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7      $ 40 uA cascode
-XMNC2  midn vcn fold2 vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7      $ 40 uA cascode
-XMPC1  midp vcp ptop1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9      $ 40 uA cascode
-XMPC2  midn vcp ptop2 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9      $ 40 uA cascode
+XMNS1  fold1  isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=112   nf=8   ad=20.3 as=20.3 pd=143 ps=143       $ 70 uA, 448 um2, the largest offset share
+XMNS2  fold2  isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=112   nf=8   ad=20.3 as=20.3 pd=143 ps=143       $ 70 uA, 448 um2, the largest offset share
+XMNC1  midp   vcn    fold1  vss  sky130_fd_pr__nfet_01v8     L=1    W=32    nf=4   ad=6.96 as=6.96 pd=49.7 ps=49.7     $ 40 uA cascode
+XMNC2  midn   vcn    fold2  vss  sky130_fd_pr__nfet_01v8     L=1    W=32    nf=4   ad=6.96 as=6.96 pd=49.7 ps=49.7     $ 40 uA cascode
+XMPC1  midp   vcp    ptop1  vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=64    nf=8   ad=11.6 as=11.6 pd=82.9 ps=82.9     $ 40 uA cascode
+XMPC2  midn   vcp    ptop2  vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=64    nf=8   ad=11.6 as=11.6 pd=82.9 ps=82.9     $ 40 uA cascode
 
 * Each top source is a fixed 23.5 uA, a 12 uA share set by the cm1 line and
 * a 1 uA share set by the CMFB1 keeper. CMFB2 in pga_output sinks the cm1

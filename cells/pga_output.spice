@@ -8,20 +8,21 @@
 * Bias references
 * ----------------------------------------------------------------------------
 
-XMNB   isrc2 isrc2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ unit n mirror, 10 uA
-XMPB   isnk2 isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2     $ low Vov, so the loads stay near full current at 150 mV
+XMNB   isrc2  isrc2  vss    vss  sky130_fd_pr__nfet_01v8     L=1    W=4     nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58     $ unit n mirror, 10 uA
+XMPB   isnk2  isnk2  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=24    nf=2   ad=6.96 as=6.96 pd=49.2 ps=49.2     $ low Vov, so the loads stay near full current at 150 mV
 
 * ----------------------------------------------------------------------------
 * Common-source pair
 * ----------------------------------------------------------------------------
 
-* about 160 uA, the loads' 220 uA less the string current
-XMNO1  outp midp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9    $ 16 x replica, gm2 near 2 mS
-XMNO2  outn midn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9    $ 16 x replica, gm2 near 2 mS
+* nearly all of the loads' 240 uA, since the string draws under 5 uA
+XMNO1  outp   midp   vss    vss  sky130_fd_pr__nfet_01v8     L=0.5  W=40    nf=8   ad=7.25 as=7.25 pd=52.9 ps=52.9     $ gm2 near 2.5 mS
+XMNO2  outn   midn   vss    vss  sky130_fd_pr__nfet_01v8     L=0.5  W=40    nf=8   ad=7.25 as=7.25 pd=52.9 ps=52.9     $ gm2 near 2.5 mS
 
-* fixed loads deliver 192 uA with 150 mV across them at the top of the swing
-XMPF1  outp isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=87 as=87 pd=612 ps=612         $ 24 x reference, 240 uA; L=1 keeps it at low Vsd
-XMPF2  outn isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=87 as=87 pd=612 ps=612         $ 24 x reference, 240 uA; L=1 keeps it at low Vsd
+* The loads must still deliver the 10 kOhm load and string current with
+* 150 mV across them at 1.62 V and ss_cold, where the bias is 0.7 of typical.
+XMPF1  outp   isnk2  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=576   nf=48  ad=87 as=87 pd=614 ps=614           $ 24 x reference, 240 uA; L=1 keeps it at low Vsd
+XMPF2  outn   isnk2  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=576   nf=48  ad=87 as=87 pd=614 ps=614           $ 24 x reference, 240 uA; L=1 keeps it at low Vsd
 
 * ----------------------------------------------------------------------------
 * CMFB2
@@ -35,13 +36,13 @@ XRS2   senn vcms vss sky130_fd_pr__res_high_po W=0.69 L=200
 XRM1   vdd vmid vss sky130_fd_pr__res_high_po W=0.69 L=200
 XRM2   vmid vss vss sky130_fd_pr__res_high_po W=0.69 L=200
 
-* error amplifier; it sinks its share of the CMFB1 diode current, so a high
+* Error amplifier. It sinks the cm1 diode current in pga_input, so a high
 * output common mode lowers cm1 and raises the first stage's top current.
 * The loop then has the gain of both stages and the Miller capacitors, as
-* the differential path has.
+* the differential path has. Port cm1 is an addition to the plan's list.
 XMET   et     isrc2  vss    vss  sky130_fd_pr__nfet_01v8     L=1    W=10    nf=1   ad=2.9 as=2.9 pd=20.6 ps=20.6       $ 25 uA tail
-XME1   cm1 vcms et vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2    $ weak inversion for gm
-XME2   ea2 vmid et vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2    $ weak inversion for gm
+XME1   cm1    vcms   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=16    nf=2   ad=4.64 as=4.64 pd=33.2 ps=33.2     $ weak inversion for gm
+XME2   ea2    vmid   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=16    nf=2   ad=4.64 as=4.64 pd=33.2 ps=33.2     $ weak inversion for gm
 XMD2   ea2    ea2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ matches the cm1 diode
 
 * ----------------------------------------------------------------------------
