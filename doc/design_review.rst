@@ -11,8 +11,9 @@ quoin-pga design review
 
 The plan was reviewed before design by reviewers who had no part in it. A
 second reading of the plan added R9. The table below gives each failing
-case, its severity, the fix in the design, and the bench that covers it as
-the benches now stand. Figures are from the schematic.
+case, its severity, the fix in the design as built, and the bench that
+covers it. Every bench named runs in ``signoff run`` at the five corners on
+the schematic, and the mismatch benches over 30 seeds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -26,30 +27,33 @@ the benches now stand. Figures are from the schematic.
    * - R1
      - serious
      - Offset referred at gain 8 and divided by 8 hides gain 1, where the
-       amplifier's offset reaches the pins with a noise gain near 1.9.
+       amplifier's offset reaches the pins with a noise gain near 2.
      - The offset bench measures every code and divides by the gain it
-       measures. The row holds gain 1. The pair is 400 / 0.5 um a device.
-     - offset, 30 seeds, every code. The row is missed (5.6 mV sigma at
-       tt) and open.
+       measures. The row holds gain 1. The pair is 400 / 0.5 um a device,
+       every mirror is L = 4 um, and the string's 224 units in series keep
+       its common-mode conversion small.
+     - offset over 30 seeds, every code: 2.57 mV sigma at gain 1.
    * - R2
      - serious
      - The second pole left out the grounded 2 Cnm and the string current,
        so the margin at ss_hot was overstated.
-     - Cnm is one 0.2 pF unit a side, Cc is 11 units, and the PMOS loads
-       carry the string current on top of the output pair's.
-     - openloop and stability at every corner, and stability over 30 seeds.
+     - Cnm is one 0.2 pF unit a side against an 11-unit Cc, and the loads
+       carry the output pair's current and the string's.
+     - openloop and stability at every corner, stability over 30 seeds.
    * - R3
      - serious
      - A full-scale output at gain 1 needs pins near -0.63 V, which
        forward-biases the off switches and overloads the loads.
-     - The pins stay within -0.3 to 0.9 V, and each off switch pair has its
-       midpoint pulled to vss.
-     - swing at gain 8 and 1.62 V; function with the gain taken on each
-       half-wave and the gain-1 pins at -0.3 V.
+     - The pins stay within -0.3 to 0.9 V. Each tap has two series
+       switches with the off midpoint pulled to vss, and the loads hold
+       their current at 150 mV across them.
+     - swing at gain 8 and 1.62 V with the low pin at -0.3 V; function
+       with the gain taken on each half-wave and the gain-1 pins at -0.3 V.
    * - R4
      - serious
      - At ff, 1.62 V, 125 C and gain 8 the lvt pair could leave saturation.
-     - The pair's n-well is tied to vdd, and ff_hot is a locked corner.
+     - The pair's n-well is tied to vdd and the folding nodes sit at 2 Vov
+       of the cascodes, about 0.26 V at ff_hot.
      - openloop takes the lower DC gain of gain 1 with 0.2 V and gain 8
        with 0 V, at every corner.
    * - R5
@@ -58,8 +62,9 @@ the benches now stand. Figures are from the schematic.
        summing nodes can leave the pair's range during a ramp.
      - pga_bias removes the zero-current state at DC with an always-on
        weak pull-up, a sense device and a kick device.
-     - startup: ramps of 10 ns, 1 us and 1 ms at gain 1 with 0.2 V, and a
-       DC sweep of vdd from 0 V that must end on the running current.
+     - startup: ramps of 10 ns, 1 us and 1 ms at gain 1 with 0.2 V, the
+       kick gate checked off after each, and a DC sweep of vdd from 0 V
+       that must end on the running current.
    * - R6
      - minor
      - A fixed 0.1 V source step gives 0.33 V at the output at gain 4.
@@ -75,15 +80,17 @@ the benches now stand. Figures are from the schematic.
      - minor
      - The CPU budget left out the seeds and the extracted re-runs.
      - Only stability at gain 1, offset, cnet and psrr run the 30 seeds.
-     - one whole signoff run in CI.
+     - one whole signoff run in CI, about 40 s of wall time on 8 cores.
    * - R9
      - serious
      - With the gain defined at the pins, the 1 kOhm source gives 0.88,
-       1.65, 2.95 and 4.87 from the source EMF, and no bench sees it.
-     - The gain is defined from the source EMF. The taps count the 1 kOhm
-       as 6 units of 1/6 kOhm, so Rin is 39, 24, 12 and 4 units of the
-       84-unit string. The function and settling benches measure from the
-       EMF.
-     - function. It is met at tt (0.31%). The external 1 kOhm does not
-       track res_high_po, so the high and low resistor corners move the
-       gain by 2 to 10% and the function row is open there.
+       1.65, 2.95 and 4.87 from the source EMF, and no bench sees it. A
+       fixed correction cannot recover it, because res_high_po moves the
+       ratio with its corner.
+     - The gain is defined from the source EMF, and the taps count the
+       1 kOhm source as two half units of the 448-unit, 224 kOhm string.
+       The source is then under 1/24 of the input resistance at gain 8,
+       and an equal-RC capacitor ladder across the string segments keeps
+       the summing-node pole out of the loop.
+     - function at every corner, 0.77% worst (ff_cold); settling and
+       stability at every corner.
