@@ -7,13 +7,20 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check ladder clean
+.PHONY: all sim blocks test check ladder clean
 
 all: ladder
 
 # whole circuit at typical, gain and output common mode at every code
 sim:
 	$(SIGNOFF) sim signoff/quoin_pga.toml function --corner tt
+
+# each block's own bench at typical, from the blocks' first cuts
+blocks:
+	@for bench in benches/blocks/*_tb.sp; do \
+		echo "== $$bench"; \
+		ngspice -b $$bench | grep -E "^[a-z_0-9]+ *= " || exit 1; \
+	done
 
 # the ladder netlist is typed out by its generator
 ladder:

@@ -77,6 +77,7 @@ foreach code 1 2 4 8
   let index = index + 1
 end
 let vocm_mv = 1000*worst_cm
+meas tran pin_low min v(inn) from=0 to=20u
 echo "gain_err_pct = $&worst_err"
 echo "vocm_err_mv = $&vocm_mv"
 .endc
