@@ -17,7 +17,7 @@ import numpy as np
 from quoin.data import MeasureError, figure, read_table
 from quoin.loop import (crossing_count, dc_gain_db, phase_margin,
                         tian_loop_gain, unity_gain_frequency)
-from quoin.settle import settling_time
+from quoin.settle import last_exit, settling_time
 
 
 def worst(values):
@@ -44,16 +44,18 @@ def tian_margin(run_dir, probe):
 
 
 def openloop(run_dir):
+    """DC gain at both summing-node extremes, the lower of the two, and the
+    unity-gain frequency of the gain-1 extreme."""
     lines = []
     gains = {}
+    responses = {}
     for extreme in ("high", "low"):
         frequency, vectors = read_table(Path(run_dir) / f"ol_{extreme}.dat", ["ad"])
+        responses[extreme] = (frequency, vectors["ad"])
         gains[extreme] = dc_gain_db(frequency, vectors["ad"])
         lines.append(figure(f"dc_gain_{extreme}_db", gains[extreme]))
-        if extreme == "high":
-            ugb = unity_gain_frequency(frequency, vectors["ad"])
     lines.append(figure("dc_gain_db", worst(gains)[1]))
-    lines.append(figure("ugb_mhz", ugb / 1e6))
+    lines.append(figure("ugb_mhz", unity_gain_frequency(*responses["high"]) / 1e6))
     return lines
 
 
@@ -105,10 +107,10 @@ def settling(run_dir):
     """
     time, vectors = read_table(Path(run_dir) / "step.dat", ["vd", "vi"])
     source = vectors["vi"]
+    if abs(source[-1] - source[0]) < 1e-6:
+        raise MeasureError("settling: the source did not step")
     middle = (source[0] + source[-1]) / 2
     crossed = np.nonzero((source[:-1] - middle) * (source[1:] - middle) <= 0)[0]
-    if crossed.size == 0 or abs(source[-1] - source[0]) <= 0:
-        raise MeasureError("settling: the source did not step")
     step_time = float(time[crossed[0]])
     output_step = abs(vectors["vd"][-1] - vectors["vd"][0])
     band = 1e-3 * output_step
@@ -121,36 +123,29 @@ def startup(run_dir):
 
     Settled means the bias node within 1% of its final voltage and the
     output common mode and differential within 5 mV of their final values.
-    The start-up kick gate must end below 100 mV, so that the start-up
-    circuit is off once the bias runs.
-    The DC sweep from 0 V must end on a supply current of at least half the
-    settled transient's, or the circuit rested in its zero-current state.
+    After each ramp the start-up kick gate must sit below 100 mV, so that
+    the start-up circuit is off. The DC sweep from 0 V must end on at least
+    half the supply current of the settled transient, or the circuit rested
+    in its zero-current state.
     """
     ramps = {"10n": 10e-9, "1u": 1e-6, "1m": 1e-3}
     longest = 0.0
     lines = []
     for name, ramp_end in ramps.items():
-        time, vectors = read_table(Path(run_dir) / f"ramp_{name}.dat", ["vocm", "bias", "vod", "isupply", "kick"])
+        time, vectors = read_table(Path(run_dir) / f"ramp_{name}.dat",
+                                   ["vocm", "bias", "vod", "isupply", "kick"])
         settled_current = vectors["isupply"][-1]
-        if time[-1] <= ramp_end:
-            raise MeasureError(f"startup: ramp {name} ends after the record")
-        times = []
-        for vector, band in (("vocm", 5e-3), ("vod", 5e-3), ("bias", None)):
-            signal = vectors[vector]
-            band = band if band is not None else 0.01 * abs(signal[-1])
-            after = time >= ramp_end
-            outside = np.nonzero(after & (np.abs(signal - signal[-1]) > band))[0]
-            tail = time >= time[-1] - 0.05 * (time[-1] - ramp_end)
-            if np.max(np.abs(signal[tail] - signal[-1])) > band:
-                raise MeasureError(f"startup: {vector} not settled after ramp {name}")
-            times.append(0.0 if outside.size == 0 else time[outside[-1]] - ramp_end)
-        start = max(times)
+        bands = {"vocm": 5e-3, "vod": 5e-3, "bias": 0.01 * abs(vectors["bias"][-1])}
+        try:
+            start = max(last_exit(time, vectors[signal], ramp_end, band) for signal, band in bands.items())
+        except MeasureError as error:
+            raise MeasureError(f"startup: after ramp {name}: {error}") from error
         if vectors["kick"][-1] > 0.1:
             raise MeasureError(f"startup: the start-up circuit is still on after ramp {name}")
         lines.append(figure(f"start_{name}_us", start * 1e6))
         lines.append(figure(f"kick_{name}_mv", vectors["kick"][-1] * 1e3))
         longest = max(longest, start)
-    supply, vectors = read_table(Path(run_dir) / "sweep.dat", ["isupply"])
+    _, vectors = read_table(Path(run_dir) / "sweep.dat", ["isupply"])
     lines.append(figure("sweep_end_ma", vectors["isupply"][-1] * 1e3))
     if vectors["isupply"][-1] < 0.5 * settled_current:
         raise MeasureError("startup: the DC sweep ends in the zero-current state")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from quoin.data import MeasureError
-from quoin.settle import settling_time
+from quoin.settle import last_exit, settling_time
 
 TIME = np.linspace(0, 2e-6, 20001)
 STEP = 100e-9
@@ -51,3 +51,14 @@ def test_flat_record_and_bad_inputs_fail():
         settling_time(TIME, exponential(0.4)[:-1], STEP, 0.4e-3)
     with pytest.raises(MeasureError):
         settling_time(TIME, exponential(0.4), 5e-6, 0.4e-3)
+
+
+def test_last_exit_is_zero_for_a_signal_already_settled():
+    settled = np.full_like(TIME, 0.9)
+    assert last_exit(TIME, settled, STEP, 5e-3) == 0.0
+
+
+def test_last_exit_times_a_rise_from_its_start():
+    # 0.9 V rising with tau reaches 5 mV of its end after tau ln(180)
+    rise = np.where(TIME < STEP, 0.0, 0.9 * (1 - np.exp(-(TIME - STEP) / TAU)))
+    assert last_exit(TIME, rise, STEP, 5e-3) == pytest.approx(TAU * np.log(180), rel=0.01)
