@@ -92,5 +92,6 @@ the schematic, and the mismatch benches over 30 seeds at tt.
        The source is then under 1/24 of the input resistance at gain 8,
        and an equal-RC capacitor ladder across the string segments keeps
        the summing-node pole out of the loop.
-     - function at every corner, 0.77% worst (ff_cold); settling and
-       stability at every corner.
+     - function at every corner, 0.77% worst (ff_cold), and the project's
+       row gain8_emf on gain 8 from the EMF; settling and stability at
+       every corner.

@@ -44,13 +44,14 @@ at tt. No figure here comes from an extracted layout or from the model.
 | pm_gains | differential margin, gains 2, 4, 8 (deg) | >= 45 | 77.9 | 77.8 | 77.9 | 77.6 | 75.8 |
 | pm_cm | common-mode margin, both probes, every gain (deg) | >= 50 | 70.6 | 73.8 | 75.9 | 66.5 | 66.2 |
 | cnet | net capacitance at midp, midn (fF) | >= 0 | 84.8 | 101.7 | 70.9 | 73.5 | 204.5 |
-| startup | longest start after a supply ramp (us) | <= 20 | 0.99 | 1.22 | 0.97 | 0.81 | 1.09 |
+| startup | longest start after a supply ramp (us) | <= 20 | 1.00 | 1.22 | 0.97 | 0.82 | 1.09 |
 | swing_high | gap to vdd at 1.62 V (mV) | <= 150 | 40.4 | 43.3 | 53.1 | 38.4 | 34.2 |
 | swing_low | gap to ground at 1.62 V (mV) | <= 150 | 22.2 | 33.0 | 13.2 | 15.9 | 41.5 |
 | settling | 0.4 V step to 0.1% at gain 4 (ns) | <= 400 | 261 | 350 | 348 | 192 | 274 |
 | function | worst gain error from the EMF (%) | <= 1 | 0.06 | 0.51 | 0.27 | 0.77 | 0.45 |
 | vocm | output common mode from mid-supply (mV) | <= 20 | 1.9 | 2.7 | 9.8 | 10.3 | 1.7 |
 | iq | quiescent current, load excluded (mA) | <= 0.9 | 0.79 | | | | |
+| gain8_emf (project) | gain 8 from the EMF, positive half-wave | 7.92 to 8.08 | 8.00 | 8.04 | 8.02 | 7.94 | 7.96 |
 
 The mismatch rows, at tt over 30 seeds, are met as follows.
 
