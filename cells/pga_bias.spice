@@ -1,12 +1,12 @@
-* ==========================================================================
-* pga_bias.spice  Constant-gm bias reference with start-up
-* ==========================================================================
+* ----------------------------------------------------------------------------
+* pga_bias.spice     constant-gm bias reference with start-up
+* ----------------------------------------------------------------------------
 
 .subckt pga_bias vdd vss isrc1 isrc2 isnk1 isnk2
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Beta multiplier, 5 uA per branch
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 * nmos unit W=10 L=4 lvt. Low-vt and wide so that Vgs + Vsg stays below 1.4 V
 * at ss, 1.62 V, -40 C. Long L for output resistance and matching
@@ -26,27 +26,27 @@ XR1d  rmid3 vss   vss sky130_fd_pr__res_high_po W=1.41 L=14.5
 XM3   pgate pgate vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode, 1 unit
 XM4   ngate pgate vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1 unit
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Source outputs, 2 pmos units each for 10 uA
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 XMS1a isrc1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS1b isrc1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS2a isrc2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS2b isrc2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Sink outputs, 2 nmos units each for 10 uA
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 XMK1a isnk1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMK1b isnk1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMK2a isnk2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMK2b isnk2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Start-up
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 * The pull-up pair is always on and sets the standing start-up current of
 * a few hundred nA. The sense device, one nmos unit, then holds startup near
@@ -56,9 +56,9 @@ XMU1b pull    vss     vdd     vdd sky130_fd_pr__pfet_01v8     W=0.55 L=20 nf=1 a
 XMU2  startup ngate   vss     vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sense, 1 unit
 XMU3  pgate   startup vss     vss sky130_fd_pr__nfet_01v8     W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ kick, off when running
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Wire loads
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 Cw_ngate   ngate   vss 5f  $ wire estimate, drop once drawn
 Cw_pgate   pgate   vdd 5f  $ wire estimate, drop once drawn

@@ -1,11 +1,11 @@
 pga_bias testbench
-* ==========================================================================
-* pga_bias_tb.sp  Bias reference operating point and start-up
-* ==========================================================================
+* ----------------------------------------------------------------------------
+* pga_bias_tb.sp     bias operating point and start-up
+* ----------------------------------------------------------------------------
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Corner
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -14,9 +14,9 @@ pga_bias testbench
 
 .include cells/pga_bias.spice
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Supply and block
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 * The DC value serves op and dc, the PWL serves tran, which then solves its
 * initial point with the supply at 0 V. The ramp is set in the control block.
@@ -26,9 +26,9 @@ Vmvss   vssb  0     0
 
 X1 vddb vssb isrc1 isrc2 isnk1 isnk2 pga_bias
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Core loads
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 Vmsrc1  isrc1 lsrc1 0
 Vmsrc2  isrc2 lsrc2 0
@@ -40,9 +40,9 @@ Vmsnk2  lsnk2 isnk2 0
 XLsnk1  lsnk1 lsnk1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLsnk2  lsnk2 lsnk2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Output compliance copy
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 * Second instance with its outputs forced to the ends of the core node range
 Vdd2    vdd2  0     {vsup}
@@ -52,9 +52,9 @@ Vfsrc2  fsrc2 0     0.4
 Vfsnk1  fsnk1 0     {vsup-0.9}
 Vfsnk2  fsnk2 0     {vsup-0.9}
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Sheet resistance check
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 * Confirms that a res_high/res_low include after .lib takes effect
 Vrchk   rchk  0     1
@@ -72,9 +72,9 @@ set num_threads=1
 cd /tmp
 save all @m.x1.xmu1a.msky130_fd_pr__pfet_01v8[id] @m.x1.xmu3.msky130_fd_pr__nfet_01v8[id]
 
-* ==========================================================================
+* ----------------------------------------------------------------------------
 * Operating point
-* ==========================================================================
+* ----------------------------------------------------------------------------
 
 op
 let isrc1_ua  = i(vmsrc1)*1e6
@@ -135,9 +135,9 @@ echo "isnk_at_vdd_minus_0v9_ua = $isnk_lo"
 echo "isnk_at_vdd_minus_0v4_ua = $&isnk_hi_ua"
 echo "isnk_rise_pct = $&disnk_pct"
 
-* ==========================================================================
+* ----------------------------------------------------------------------------
 * Supply sweep from 0 V
-* ==========================================================================
+* ----------------------------------------------------------------------------
 
 let vstop = vsup
 dc vdd 0 $&vstop 0.005
@@ -160,9 +160,9 @@ echo "dc_vdd_at_90pct_isrc1 = $&von_src"
 echo "dc_vdd_at_90pct_isnk1 = $&von_snk"
 wrdata /tmp/pga_bias_tb_dc.txt i(vmsrc1) i(vmsrc2) i(vmsnk1) i(vmsnk2) i(vmvss)
 
-* ==========================================================================
+* ----------------------------------------------------------------------------
 * Supply ramps from 0 V
-* ==========================================================================
+* ----------------------------------------------------------------------------
 
 foreach tramp 10n 1u 1m
   alter @vdd[pwl] = [ 0 0 $tramp $&vsup ]
