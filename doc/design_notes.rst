@@ -39,7 +39,8 @@ points of the same netlists.
      - Such an amplifier gives a loop transconductance of only about
        20 / V times the steered current, near 0.7 mS here.
      - CMFB2 sinks the cm1 diode current in pga_input, so its loop has the
-       gain of both stages. The error fell to 2 to 10 mV over the corners.
+       gain of both stages, and pga_output gains a port, cm1, for it. The
+       error fell to 2 to 10 mV over the corners.
    * - 4
      - Open-loop gain fell to 64 dB when CMFB2 injected its current
        straight into midp and midn.

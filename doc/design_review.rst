@@ -80,7 +80,8 @@ the schematic, and the mismatch benches over 30 seeds at tt.
      - minor
      - The CPU budget left out the seeds and the extracted re-runs.
      - Only stability at gain 1, offset, cnet and psrr run the 30 seeds.
-     - one whole signoff run in CI, about 40 s of wall time on 8 cores.
+     - one whole signoff run in CI, about one minute of wall time on 8
+       cores.
    * - R9
      - serious
      - With the gain defined at the pins, the 1 kOhm source gives 0.88,
