@@ -68,7 +68,6 @@ def string(side, pin, out):
                 lines.append(unit(f"{count}{side}", node, nxt))
                 count += 1
             node = nxt
-        node = end
     return lines
 
 

@@ -34,14 +34,7 @@ def final_value(time, signal, start_time, band):
     return final
 
 
-def last_exit(time, signal, start_time, band):
-    """Time after start_time at which signal last leaves final +- band.
-
-    Zero when it never leaves the band after start_time. The exit is
-    interpolated between the two samples around it.
-    """
-    final = final_value(time, signal, start_time, band)
-    time, signal = _check_record(time, signal, start_time, band)
+def _exit_after(time, signal, start_time, band, final):
     outside = np.nonzero((time >= start_time) & (np.abs(signal - final) > band))[0]
     if outside.size == 0:
         return 0.0
@@ -51,6 +44,17 @@ def last_exit(time, signal, start_time, band):
     v0, v1 = signal[last], signal[last + 1]
     crossing = t0 if v1 == v0 else t0 + (edge - v0) * (t1 - t0) / (v1 - v0)
     return float(crossing - start_time)
+
+
+def last_exit(time, signal, start_time, band):
+    """Time after start_time at which signal last leaves final +- band.
+
+    Zero when it never leaves the band after start_time. The exit is
+    interpolated between the two samples around it.
+    """
+    final = final_value(time, signal, start_time, band)
+    time, signal = _check_record(time, signal, start_time, band)
+    return _exit_after(time, signal, start_time, band, final)
 
 
 def settling_time(time, signal, step_time, band):
@@ -63,4 +67,4 @@ def settling_time(time, signal, step_time, band):
     before = signal[max(np.searchsorted(time, step_time) - 1, 0)]
     if abs(final - before) <= band:
         raise MeasureError("settling: the output did not step")
-    return last_exit(time, signal, step_time, band)
+    return _exit_after(time, signal, step_time, band, final)
