@@ -3,9 +3,12 @@ quoin-pga cnet: net capacitance at each first-stage output
 * cnet.sp     Im(Y)/w at midp and midn, differential drive, 1 kHz to 100 MHz
 * ----------------------------------------------------------------------------
 
-* The core is built from its leaves so that midp and midn are reachable. The
-* string closes the loop at DC through chokes and the core inputs are held
-* in AC, so the admittance is that of the two stages and the compensation.
+.include cells/pga_core.spice
+
+* midp and midn are pins of the core, so the same deck runs on the drawn
+* core. The string closes the loop at DC through chokes and the core inputs
+* are held in AC, so the admittance is that of the two stages and the
+* compensation.
 .param cm = 0.1
 
 vdd   vdd 0 {vdd}
@@ -17,12 +20,10 @@ rsn   srcn inn 1k
 vg0   gain0 0 0
 vg1   gain1 0 0
 
-xbias    vdd 0 isrc1 isrc2 isnk1 isnk2                                 pga_bias
-xinput   vdd 0 corep coren midp midn cm1 cm1 isrc1 isnk1               pga_input
-xoutput  vdd 0 midp midn outp outn outp outn cm1 isrc2 isnk2           pga_output
-xcomp    0 midp midn outp outn                                         pga_comp
-xladder  0 inp inn outp outn ampp ampn en1 en2 en4 en8                 pga_ladder
-xdecoder vdd 0 gain0 gain1 en1 en2 en4 en8                             pga_decoder
+xbias    vdd 0 isrc1 isrc2 isnk1 isnk2                                             pga_bias
+xcore    vdd 0 corep coren outp outn outp outn cm1 cm1 isrc1 isrc2 isnk1 isnk2 midp midn pga_core
+xladder  0 inp inn outp outn ampp ampn en1 en2 en4 en8                             pga_ladder
+xdecoder vdd 0 gain0 gain1 en1 en2 en4 en8                                         pga_decoder
 
 lbp ampp corep 1k
 lbn ampn coren 1k

@@ -24,7 +24,7 @@ vg0 gain0 0 {code0*vdd}
 vg1 gain1 0 {code1*vdd}
 
 xbias    vdd 0 isrc1 isrc2 isnk1 isnk2                                       pga_bias
-xcore    vdd 0 corep coren outp outn outp outn cm1 cm1 isrc1 isrc2 isnk1 isnk2 pga_core
+xcore    vdd 0 corep coren outp outn outp outn cm1 cm1 isrc1 isrc2 isnk1 isnk2 midp midn pga_core
 xladder  0 inp inn outp outn ampp ampn en1 en2 en4 en8                       pga_ladder
 xdecoder vdd 0 gain0 gain1 en1 en2 en4 en8                                   pga_decoder
 

@@ -2,7 +2,7 @@
 * pga_core.spice     amplifier core, drawn as one cell
 * ----------------------------------------------------------------------------
 
-.subckt pga_core vdd vss ampp ampn outp outn senp senn cm1o cm1i isrc1 isrc2 isnk1 isnk2
+.subckt pga_core vdd vss ampp ampn outp outn senp senn cm1o cm1i isrc1 isrc2 isnk1 isnk2 midp midn
 
 xinput  vdd vss ampp ampn midp midn cm1o cm1i isrc1 isnk1  pga_input
 xoutput vdd vss midp midn outp outn senp senn cm1o isrc2 isnk2  pga_output
