@@ -99,23 +99,45 @@ def loops(run_dir):
     return lines
 
 
-def settling(run_dir):
-    """0.1% settling of the differential output after the source step.
+# steps of the settling bench, named by direction and place
+SETTLING_STEPS = ("up_c", "down_c", "up_h", "down_h", "up_l", "down_l", "up_t")
+
+
+def step_settling(path):
+    """Output step and 0.1% settling time of one step_PLACE.dat table.
 
     The step instant is where the source EMF crosses the middle of its
     step, so the deck and this code share no constant.
     """
-    time, vectors = read_table(Path(run_dir) / "step.dat", ["vd", "vi"])
+    time, vectors = read_table(path, ["vd", "vi"])
     source = vectors["vi"]
     if abs(source[-1] - source[0]) < 1e-6:
-        raise MeasureError("settling: the source did not step")
+        raise MeasureError(f"settling: the source did not step in {Path(path).name}")
     middle = (source[0] + source[-1]) / 2
     crossed = np.nonzero((source[:-1] - middle) * (source[1:] - middle) <= 0)[0]
     step_time = float(time[crossed[0]])
     output_step = abs(vectors["vd"][-1] - vectors["vd"][0])
     band = 1e-3 * output_step
-    return [figure("output_step_mv", output_step * 1e3),
-            figure("settle_ns", settling_time(time, vectors["vd"], step_time, band) * 1e9)]
+    return output_step, settling_time(time, vectors["vd"], step_time, band)
+
+
+def settling(run_dir):
+    """0.1% settling of every output step, by place, and the worst.
+
+    settle_ns is printed once for each step, so that a row on it holds
+    every step, and settle_worst_ns is the longest.
+    """
+    lines = []
+    times = {}
+    for place in SETTLING_STEPS:
+        output_step, time = step_settling(Path(run_dir) / f"step_{place}.dat")
+        times[place] = time
+        lines.append(figure(f"step_{place}_mv", output_step * 1e3))
+        lines.append(figure(f"settle_{place}_ns", time * 1e9))
+    for place in SETTLING_STEPS:
+        lines.append(figure("settle_ns", times[place] * 1e9))
+    lines.append(figure("settle_worst_ns", max(times.values()) * 1e9))
+    return lines
 
 
 def startup(run_dir):

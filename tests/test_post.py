@@ -56,21 +56,63 @@ def test_openloop_without_its_low_extreme_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 TIME = np.linspace(0, 2e-6, 8001)
+EDGE = 0.2e-6
+PLACES = {"up_c": (-0.2, 0.2), "down_c": (0.2, -0.2), "up_h": (0.8, 1.2), "down_h": (1.2, 0.8),
+          "up_l": (-1.2, -0.8), "down_l": (-0.8, -1.2), "up_t": (0.9, 1.3)}
 
 
-def test_settling_times_the_output_from_the_source_edge(tmp_path):
+def write_steps(folder, taus, skip=None):
+    for place, (start, end) in PLACES.items():
+        if place == skip:
+            continue
+        source = np.where(TIME < EDGE, start / 4, end / 4)
+        output = np.where(TIME < EDGE, start, end - (end - start) * np.exp(-(TIME - EDGE) / taus[place]))
+        write(folder / f"step_{place}.dat", TIME, output, source)
+
+
+def test_settling_times_every_step_from_its_source_edge(tmp_path):
     tau = 40e-9
-    source = np.where(TIME < 1e-6, -0.05, 0.05)
-    output = np.where(TIME < 1e-6, -0.2, 0.2 - 0.4 * np.exp(-(TIME - 1e-6) / tau))
-    write(tmp_path / "step.dat", TIME, output, source)
+    write_steps(tmp_path, {place: tau for place in PLACES})
     figures = read_figures(settling(tmp_path))
-    assert figures["output_step_mv"] == pytest.approx(400, rel=1e-3)
+    assert figures["step_down_h_mv"] == pytest.approx(400, rel=1e-3)
     # 0.1% of the step: tau ln(1000), about 276 ns
-    assert figures["settle_ns"] == pytest.approx(tau * np.log(1000) * 1e9, rel=0.02)
+    assert figures["settle_up_c_ns"] == pytest.approx(tau * np.log(1000) * 1e9, rel=0.02)
+    assert figures["settle_worst_ns"] == pytest.approx(tau * np.log(1000) * 1e9, rel=0.02)
+
+
+@pytest.mark.parametrize("slow, fast", [("up_t", "down_c"), ("down_c", "up_t")])
+def test_settling_reports_every_step_and_the_slowest_in_either_place(tmp_path, slow, fast):
+    taus = {place: 30e-9 for place in PLACES}
+    taus[slow] = 60e-9
+    taus[fast] = 20e-9
+    write_steps(tmp_path, taus)
+    lines = settling(tmp_path)
+    figures = read_figures(lines)
+    every = [float(line.split(" = ")[1]) for line in lines if line.startswith("settle_ns = ")]
+    assert len(every) == len(PLACES)
+    assert max(every) == pytest.approx(60e-9 * np.log(1000) * 1e9, rel=0.02)
+    assert min(every) == pytest.approx(20e-9 * np.log(1000) * 1e9, rel=0.02)
+    assert figures["settle_worst_ns"] == pytest.approx(max(every))
+    assert figures[f"settle_{slow}_ns"] == pytest.approx(max(every))
+    assert figures[f"settle_{fast}_ns"] == pytest.approx(min(every))
 
 
 def test_settling_without_a_source_step_fails(tmp_path):
-    write(tmp_path / "step.dat", TIME, np.zeros_like(TIME), np.zeros_like(TIME))
+    write_steps(tmp_path, {place: 40e-9 for place in PLACES})
+    write(tmp_path / "step_up_h.dat", TIME, np.zeros_like(TIME), np.zeros_like(TIME))
+    with pytest.raises(MeasureError, match="did not step"):
+        settling(tmp_path)
+
+
+def test_settling_with_a_step_missing_fails(tmp_path):
+    write_steps(tmp_path, {place: 40e-9 for place in PLACES}, skip="down_l")
+    with pytest.raises(MeasureError, match="missing"):
+        settling(tmp_path)
+
+
+def test_settling_with_a_garbled_table_fails(tmp_path):
+    write_steps(tmp_path, {place: 40e-9 for place in PLACES})
+    (tmp_path / "step_up_c.dat").write_text("0 -0.2 0 -0.05\n1e-9 nan 1e-9\n")
     with pytest.raises(MeasureError):
         settling(tmp_path)
 
