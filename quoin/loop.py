@@ -101,3 +101,27 @@ def dc_gain_db(frequency, response):
 def unity_gain_frequency(frequency, response):
     """Last 0 dB crossing of an open-loop response."""
     return last_crossing(frequency, response)[2]
+
+
+def peaking_db(frequency, response):
+    """Rise of |response| above its lowest-frequency value, in dB.
+
+    Zero for a response that never rises above its start. The sweep must
+    fall 3 dB below its start before it ends, or a peak beyond the sweep
+    could be missed.
+    """
+    frequency, response = _check_sweep(frequency, response)
+    magnitude_db = 20 * np.log10(np.abs(response))
+    if magnitude_db[-1] > magnitude_db[0] - 3.0:
+        raise MeasureError("peaking: the response has not fallen 3 dB by the end of the sweep")
+    return float(max(np.max(magnitude_db) - magnitude_db[0], 0.0))
+
+
+def bandwidth_3db(frequency, response):
+    """Last frequency at which |response| crosses 3 dB below its start."""
+    frequency, response = _check_sweep(frequency, response)
+    magnitude_db = 20 * np.log10(np.abs(response))
+    found = _crossings(frequency, magnitude_db, magnitude_db[0] - 3.0)
+    if not found or magnitude_db[-1] >= magnitude_db[0] - 3.0:
+        raise MeasureError("bandwidth: the response has not fallen 3 dB by the end of the sweep")
+    return found[-1][2]

@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from quoin.data import MeasureError, figure, read_table
-from quoin.loop import (crossing_count, dc_gain_db, phase_margin,
-                        tian_loop_gain, unity_gain_frequency)
+from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, peaking_db,
+                        phase_margin, tian_loop_gain, unity_gain_frequency)
 from quoin.settle import last_exit, settling_time
 
 
@@ -140,6 +140,25 @@ def settling(run_dir):
     return lines
 
 
+def closedloop(run_dir):
+    """Peaking and bandwidth of the response from the EMF at every code.
+
+    peaking_db is printed once for each gain, so that a row on it holds
+    every gain. Peaking is rounded to 0.001 dB, so that a flat response
+    reads 0 rather than a rounding residue.
+    """
+    lines = []
+    for gain in (1, 2, 4, 8):
+        frequency, vectors = read_table(Path(run_dir) / f"cl_g{gain}.dat", ["h"])
+        response = vectors["h"]
+        peaking = round(peaking_db(frequency, response), 3)
+        lines.append(figure(f"gain_g{gain}", abs(response[0])))
+        lines.append(figure(f"peaking_g{gain}_db", peaking))
+        lines.append(figure(f"f3db_g{gain}_mhz", bandwidth_3db(frequency, response) / 1e6))
+        lines.append(figure("peaking_db", peaking))
+    return lines
+
+
 def startup(run_dir):
     """Longest time after a supply ramp until bias and outputs have settled.
 
@@ -175,7 +194,8 @@ def startup(run_dir):
     return lines
 
 
-BENCHES = {"openloop": openloop, "startup": startup, "stability": stability, "loops": loops, "settling": settling}
+BENCHES = {"openloop": openloop, "startup": startup, "stability": stability, "loops": loops,
+           "settling": settling, "closedloop": closedloop}
 
 
 def main(argv):

@@ -7,8 +7,8 @@ import pytest
 from scipy.optimize import brentq
 
 from quoin.data import MeasureError
-from quoin.loop import (crossing_count, dc_gain_db, phase_margin,
-                        tian_loop_gain, unity_gain_frequency)
+from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, peaking_db,
+                        phase_margin, tian_loop_gain, unity_gain_frequency)
 
 SWEEP = np.logspace(0, 10, 501)
 
@@ -125,3 +125,39 @@ def test_garbled_sweeps_fail():
         phase_margin(SWEEP, np.full(SWEEP.shape, np.nan))
     with pytest.raises(MeasureError):
         tian_loop_gain(np.ones(3), np.ones(4))
+
+
+# ----------------------------------------------------------------------------
+# Closed-loop peaking and bandwidth
+# ----------------------------------------------------------------------------
+
+CLOSED = np.logspace(3, 9, 601)
+
+
+def second_order(gain, natural, damping):
+    s = 1j * CLOSED / natural
+    return gain / (s * s + 2 * damping * s + 1)
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.5])
+def test_peaking_of_a_second_order_response(damping):
+    # peak of 1 / (2 zeta sqrt(1 - zeta^2)) above the DC gain
+    exact = -20 * np.log10(2 * damping * np.sqrt(1 - damping ** 2))
+    assert peaking_db(CLOSED, second_order(4.0, 5e6, damping)) == pytest.approx(exact, abs=0.02)
+
+
+def test_a_flat_response_has_no_peaking():
+    assert peaking_db(CLOSED, second_order(8.0, 5e6, 0.9)) == 0.0
+    assert peaking_db(CLOSED, 2.0 / (1 + 1j * CLOSED / 3e6)) == 0.0
+
+
+def test_bandwidth_of_a_maximally_flat_response():
+    assert bandwidth_3db(CLOSED, second_order(2.0, 5e6, 1 / np.sqrt(2))) == pytest.approx(5e6, rel=0.005)
+    assert bandwidth_3db(CLOSED, 2.0 / (1 + 1j * CLOSED / 3e6)) == pytest.approx(3e6, rel=0.005)
+
+
+def test_a_response_that_has_not_rolled_off_fails():
+    with pytest.raises(MeasureError, match="3 dB"):
+        peaking_db(CLOSED, second_order(1.0, 1e10, 0.5))
+    with pytest.raises(MeasureError, match="3 dB"):
+        bandwidth_3db(CLOSED, second_order(1.0, 1e10, 0.5))

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from quoin.data import MeasureError
-from quoin.post import openloop, settling, startup
+from quoin.post import closedloop, openloop, settling, startup
 
 
 def write(path, x, *vectors):
@@ -115,6 +115,55 @@ def test_settling_with_a_garbled_table_fails(tmp_path):
     (tmp_path / "step_up_c.dat").write_text("0 -0.2 0 -0.05\n1e-9 nan 1e-9\n")
     with pytest.raises(MeasureError):
         settling(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+CLOSED = np.logspace(3, 9, 601)
+
+
+def write_closed(folder, dampings, skip=None):
+    for gain, damping in dampings.items():
+        if gain == skip:
+            continue
+        s = 1j * CLOSED / 5e6
+        write(folder / f"cl_g{gain}.dat", CLOSED, gain / (s * s + 2 * damping * s + 1))
+
+
+def peak(damping):
+    return -20 * np.log10(2 * damping * np.sqrt(1 - damping ** 2))
+
+
+@pytest.mark.parametrize("peaky, flat", [(2, 8), (8, 2)])
+def test_closedloop_reports_every_gain_in_either_order(tmp_path, peaky, flat):
+    dampings = {1: 0.6, 2: 0.6, 4: 0.6, 8: 0.6}
+    dampings[peaky] = 0.4
+    dampings[flat] = 0.8
+    write_closed(tmp_path, dampings)
+    lines = closedloop(tmp_path)
+    figures = read_figures(lines)
+    every = [float(line.split(" = ")[1]) for line in lines if line.startswith("peaking_db = ")]
+    assert len(every) == 4
+    assert max(every) == pytest.approx(peak(0.4), abs=0.02)
+    assert min(every) == 0.0
+    assert figures[f"peaking_g{peaky}_db"] == pytest.approx(peak(0.4), abs=0.02)
+    assert figures["peaking_g4_db"] == pytest.approx(peak(0.6), abs=0.02)
+    assert figures[f"gain_g{peaky}"] == pytest.approx(peaky, rel=1e-3)
+
+
+def test_closedloop_with_a_gain_missing_fails(tmp_path):
+    write_closed(tmp_path, {1: 0.6, 2: 0.6, 4: 0.6, 8: 0.6}, skip=4)
+    with pytest.raises(MeasureError, match="missing"):
+        closedloop(tmp_path)
+
+
+def test_closedloop_with_a_garbled_table_fails(tmp_path):
+    write_closed(tmp_path, {1: 0.6, 2: 0.6, 4: 0.6, 8: 0.6})
+    (tmp_path / "cl_g2.dat").write_text("1e3 2.0 0.0\n1e4 two 0.0\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        closedloop(tmp_path)
 
 
 # ----------------------------------------------------------------------------
