@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from quoin.data import MeasureError
-from quoin.post import openloop, settling, startup
+from quoin.post import closedloop, openloop, settling, startup
 
 
 def write(path, x, *vectors):
@@ -56,23 +56,114 @@ def test_openloop_without_its_low_extreme_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 TIME = np.linspace(0, 2e-6, 8001)
+EDGE = 0.2e-6
+PLACES = {"up_c": (-0.2, 0.2), "down_c": (0.2, -0.2), "up_h": (0.8, 1.2), "down_h": (1.2, 0.8),
+          "up_l": (-1.2, -0.8), "down_l": (-0.8, -1.2), "up_t": (0.9, 1.3)}
 
 
-def test_settling_times_the_output_from_the_source_edge(tmp_path):
+def write_steps(folder, taus, skip=None):
+    for place, (start, end) in PLACES.items():
+        if place == skip:
+            continue
+        source = np.where(TIME < EDGE, start / 4, end / 4)
+        output = np.where(TIME < EDGE, start, end - (end - start) * np.exp(-(TIME - EDGE) / taus[place]))
+        write(folder / f"step_{place}.dat", TIME, output, source)
+
+
+def test_settling_times_every_step_from_its_source_edge(tmp_path):
     tau = 40e-9
-    source = np.where(TIME < 1e-6, -0.05, 0.05)
-    output = np.where(TIME < 1e-6, -0.2, 0.2 - 0.4 * np.exp(-(TIME - 1e-6) / tau))
-    write(tmp_path / "step.dat", TIME, output, source)
+    write_steps(tmp_path, {place: tau for place in PLACES})
     figures = read_figures(settling(tmp_path))
-    assert figures["output_step_mv"] == pytest.approx(400, rel=1e-3)
+    assert figures["step_down_h_mv"] == pytest.approx(400, rel=1e-3)
     # 0.1% of the step: tau ln(1000), about 276 ns
-    assert figures["settle_ns"] == pytest.approx(tau * np.log(1000) * 1e9, rel=0.02)
+    assert figures["settle_up_c_ns"] == pytest.approx(tau * np.log(1000) * 1e9, rel=0.02)
+    assert figures["settle_worst_ns"] == pytest.approx(tau * np.log(1000) * 1e9, rel=0.02)
+
+
+@pytest.mark.parametrize("slow, fast", [("up_t", "down_c"), ("down_c", "up_t")])
+def test_settling_reports_every_step_and_the_slowest_in_either_place(tmp_path, slow, fast):
+    taus = {place: 30e-9 for place in PLACES}
+    taus[slow] = 60e-9
+    taus[fast] = 20e-9
+    write_steps(tmp_path, taus)
+    lines = settling(tmp_path)
+    figures = read_figures(lines)
+    every = [float(line.split(" = ")[1]) for line in lines if line.startswith("settle_ns = ")]
+    assert len(every) == len(PLACES)
+    assert max(every) == pytest.approx(60e-9 * np.log(1000) * 1e9, rel=0.02)
+    assert min(every) == pytest.approx(20e-9 * np.log(1000) * 1e9, rel=0.02)
+    assert figures["settle_worst_ns"] == pytest.approx(max(every))
+    assert figures[f"settle_{slow}_ns"] == pytest.approx(max(every))
+    assert figures[f"settle_{fast}_ns"] == pytest.approx(min(every))
 
 
 def test_settling_without_a_source_step_fails(tmp_path):
-    write(tmp_path / "step.dat", TIME, np.zeros_like(TIME), np.zeros_like(TIME))
+    write_steps(tmp_path, {place: 40e-9 for place in PLACES})
+    write(tmp_path / "step_up_h.dat", TIME, np.zeros_like(TIME), np.zeros_like(TIME))
+    with pytest.raises(MeasureError, match="did not step"):
+        settling(tmp_path)
+
+
+def test_settling_with_a_step_missing_fails(tmp_path):
+    write_steps(tmp_path, {place: 40e-9 for place in PLACES}, skip="down_l")
+    with pytest.raises(MeasureError, match="missing"):
+        settling(tmp_path)
+
+
+def test_settling_with_a_garbled_table_fails(tmp_path):
+    write_steps(tmp_path, {place: 40e-9 for place in PLACES})
+    (tmp_path / "step_up_c.dat").write_text("0 -0.2 0 -0.05\n1e-9 nan 1e-9\n")
     with pytest.raises(MeasureError):
         settling(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+CLOSED = np.logspace(3, 9, 601)
+
+
+def write_closed(folder, dampings, skip=None):
+    for gain, damping in dampings.items():
+        if gain == skip:
+            continue
+        s = 1j * CLOSED / 5e6
+        write(folder / f"cl_g{gain}.dat", CLOSED, gain / (s * s + 2 * damping * s + 1))
+
+
+def peak(damping):
+    return -20 * np.log10(2 * damping * np.sqrt(1 - damping ** 2))
+
+
+@pytest.mark.parametrize("peaky, flat", [(2, 8), (8, 2)])
+def test_closedloop_reports_every_gain_in_either_order(tmp_path, peaky, flat):
+    dampings = {1: 0.6, 2: 0.6, 4: 0.6, 8: 0.6}
+    dampings[peaky] = 0.4
+    dampings[flat] = 0.8
+    write_closed(tmp_path, dampings)
+    lines = closedloop(tmp_path)
+    figures = read_figures(lines)
+    every = [float(line.split(" = ")[1]) for line in lines if line.startswith("peaking_db = ")]
+    assert len(every) == 4
+    assert max(every) == pytest.approx(peak(0.4), abs=0.02)
+    assert min(every) == 0.0
+    assert figures[f"peaking_g{peaky}_db"] == pytest.approx(peak(0.4), abs=0.02)
+    assert figures["peaking_g4_db"] == pytest.approx(peak(0.6), abs=0.02)
+    assert figures[f"gain_g{peaky}"] == pytest.approx(peaky, rel=1e-3)
+
+
+def test_closedloop_with_a_gain_missing_fails(tmp_path):
+    write_closed(tmp_path, {1: 0.6, 2: 0.6, 4: 0.6, 8: 0.6}, skip=4)
+    with pytest.raises(MeasureError, match="missing"):
+        closedloop(tmp_path)
+
+
+def test_closedloop_with_a_garbled_table_fails(tmp_path):
+    write_closed(tmp_path, {1: 0.6, 2: 0.6, 4: 0.6, 8: 0.6})
+    (tmp_path / "cl_g2.dat").write_text("1e3 2.0 0.0\n1e4 two 0.0\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        closedloop(tmp_path)
 
 
 # ----------------------------------------------------------------------------
