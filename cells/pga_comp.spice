@@ -11,9 +11,13 @@
 * Miller capacitor with nulling resistor, each side
 * ----------------------------------------------------------------------------
 
-* Rz above 1/gm2 puts the zero in the left half plane near the crossover
-XRZP   outp zp vss sky130_fd_pr__res_high_po W=1.41 L=4
-XRZN   outn zn vss sky130_fd_pr__res_high_po W=1.41 L=4
+* Rz above 1/gm2 puts the zero in the left half plane near the crossover.
+* Above the output pole the Cc branch adds Cc (1 - gm2 Rz Cc / CL) to midp,
+* so Rz is kept low enough that gm2 Rz Cc / CL stays near 1 at fast, cold
+* and high-R crossings, where gm2 and Rz are both at their highest. At L=4
+* the net capacitance read -167 fF there.
+XRZP   outp zp vss sky130_fd_pr__res_high_po W=1.41 L=2.5
+XRZN   outn zn vss sky130_fd_pr__res_high_po W=1.41 L=2.5
 
 XCCP1  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCP2  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
