@@ -129,6 +129,17 @@ points of the same netlists.
      - The capacitor made a pole-zero doublet at 2.8 MHz in the closed-loop
        gain.
      - The capacitor ladder (45 ns on every segment) has no doublet.
+   * - 19
+     - The net capacitance at midp read -167 fF at 63 MHz at ff, 1.98 V,
+       -40 C with R and C high, and -26 fF at fs, 1.98 V, -40 C (R10).
+     - Above the output pole the output node integrates, and the Miller
+       branch adds Cc (1 - gm2 Rz Cc / CL) / (1 + (w Rz Cc)^2) to midp. The
+       term turns negative once gm2 Rz Cc / CL passes about 1, which fast
+       cold devices and high-R poly reach together. Item 14 blamed the Cnm
+       branch; a series resistor on it (Rn Cnm = Rz Cc) only moved -167 to
+       -131 fF.
+     - Rz is W = 1.41 um, L = 2.5 um (about 0.8 kOhm at tt). The worst
+       crossing reads +239 fF, the gain-1 margin 78.2 degrees at tt.
 
 2 Attempts on missed rows
 =========================
@@ -226,6 +237,20 @@ attempt and the figure that followed, from the same bench on the schematic.
      - 3
      - Rz near 1.2 kOhm
      - 25.4 fF lowest with the present design, met
+   * - cnet (R10)
+     - 1
+     - Cnm branch with its own series resistor of 11 Rz units
+     - -130.6 fF at ff, 1.98 V, -40 C, R and C high; -16.4 fF at fs,
+       1.98 V, -40 C
+   * - cnet (R10)
+     - 2
+     - Rz at L = 3 um, no resistor on the Cnm branch
+     - +99.7 fF and +204.3 fF at the same crossings
+   * - cnet (R10)
+     - 3
+     - Rz at L = 2.5 um
+     - +239.2 fF and +333.5 fF; 341.6 fF lowest over 30 seeds at ss_cold
+       and 366.1 fF at ff_cold; met
    * - vocm
      - 1
      - CMFB2 steering the loads through a diode-loaded amplifier

@@ -10,7 +10,9 @@ quoin-pga design review
 ==========
 
 The plan was reviewed before design by reviewers who had no part in it. A
-second reading of the plan added R9. The table below gives each failing
+second reading of the plan added R9. A review of the first cut, with its
+own decks at crossings of the ranges and with mismatch away from tt, added
+R10 to R14. The table below gives each failing
 case, its severity, the fix in the design as built, and the bench that
 covers it. Every bench named runs in ``signoff run`` at the five corners on
 the schematic, and the mismatch benches over 30 seeds at tt.
@@ -96,3 +98,25 @@ the schematic, and the mismatch benches over 30 seeds at tt.
      - function at every corner, 0.77% worst (ff_cold), and the project's
        row gain8_emf on gain 8 from the EMF; settling and stability at
        every corner.
+   * - R10
+     - serious
+     - The net capacitance at midp and midn turns negative: -167 fF at
+       63 MHz at ff, 1.98 V, -40 C with R and C high, -26 fF at fs,
+       1.98 V, -40 C, and -24.3 fF in mismatch at ss_cold. The locked
+       mismatch rows run at tt only.
+     - Above the output pole the Miller branch adds
+       Cc (1 - gm2 Rz Cc / CL) to midp, which turns negative where fast
+       devices and high-R poly meet. Rz is shortened from L = 4 to
+       L = 2.5 um, so gm2 Rz Cc / CL stays below 1 at the crossings.
+     - The project's rows cnet_mismatch_cold and pm_diff_mismatch_cold
+       (30 seeds at ss_cold and ff_cold) in CI: 341.6 fF and 76.4 degrees
+       lowest on the schematic. The crossing corners cannot join the configuration, which
+       holds the five locked corners, so they are covered by the
+       crossings run of the design notes (section 3): +239 fF at ff,
+       1.98 V, -40 C, R and C high, and +333 fF at fs, 1.98 V, -40 C.
+   * - R14
+     - minor
+     - pga_core had no midp and midn pins, so cnet and a stage fit could
+       not reach a drawn core.
+     - Both are ports of pga_core, labelled on metal in its layout.
+     - cnet reaches them through the core's pins.
