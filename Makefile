@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim blocks test check ladder clean
+.PHONY: all sim blocks test check ladder layout clean
 
 all: ladder
 
@@ -26,11 +26,17 @@ blocks:
 ladder:
 	$(PYTHON) cells/gen_pga_ladder.py
 
+# the drawn core; the kit's Magic generator makes its resistors and MIM units
+layout: build/gds/pga_core.gds
+
+build/gds/pga_core.gds: layout/pga_core.py
+	$(PYTHON) layout/pga_core.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration whole; FAIL and ERROR stop here
-check: test
+check: layout test
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -52,13 +52,4 @@ XCCN11 midn zn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCNP   midp outn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCNN   midn outp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* ----------------------------------------------------------------------------
-* Wire and bottom-plate estimates, drop once drawn
-* ----------------------------------------------------------------------------
-
-Cw_zp   zp   vss 60f
-Cw_zn   zn   vss 60f
-Cw_midp midp vss 10f
-Cw_midn midn vss 10f
-
 .ends pga_comp

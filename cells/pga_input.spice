@@ -80,19 +80,4 @@ XMC2A  vdd    midn   ct2    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1
 XMC2B  ck     vref1  ct2    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMPKD  ck     ck     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=4     nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 2 uA keeper diode
 
-* ----------------------------------------------------------------------------
-* Wire estimates, drop once drawn
-* ----------------------------------------------------------------------------
-
-Cw_ampp  ampp  vss 10f
-Cw_ampn  ampn  vss 10f
-Cw_midp  midp  vss 15f
-Cw_midn  midn  vss 15f
-Cw_fold1 fold1 vss 10f
-Cw_fold2 fold2 vss 10f
-Cw_tail  tail  vss 10f
-Cw_tailc tailc vss 5f
-Cw_cm1o  cm1o  vss 5f
-Cw_ck    ck    vss 2f
-
 .ends pga_input

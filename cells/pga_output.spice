@@ -45,12 +45,4 @@ XME1   cm1    vcms   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=16    nf=2
 XME2   ea2    vmid   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=16    nf=2   ad=4.64 as=4.64 pd=33.2 ps=33.2     $ weak inversion for gm
 XMD2   ea2    ea2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ matches the cm1 diode
 
-* ----------------------------------------------------------------------------
-* Wire estimates, drop once drawn
-* ----------------------------------------------------------------------------
-
-Cw_outp  outp  vss 20f
-Cw_outn  outn  vss 20f
-Cw_vcms  vcms  vss 5f
-
 .ends pga_output

@@ -1,0 +1,674 @@
+# ----------------------------------------------------------------------------
+# pga_core.py     amplifier core layout, klayout.db
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import tempfile
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "gds", "pga_core.gds")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+
+PORTS = "vdd vss ampp ampn outp outn senp senn cm1o cm1i isrc1 isrc2 isnk1 isnk2 midp midn".split()
+
+# ============================================================================
+# Layers and rules, all in nm
+# ============================================================================
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "via4": (71, 44), "m5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "m3.label": (70, 5), "boundary": (235, 4),
+}
+
+SD = 290                          # source/drain strip
+ENDCAP = 130
+GATE_CUT = {"n": 190, "p": 235}   # poly contact beyond the diffusion
+SIDE = 900                        # ring to diffusion, left and right
+ISLAND_GAP = 800
+FIRST = {"top": 900, "bottom": 600}
+TRACK_GAP = 300
+MARGIN = 600                      # last track to ring
+RING = 500
+ROW_GAP = 500                     # holds a tap bar
+GROUP_GAP = 2500
+COLUMN_GAP = 400
+
+# supply and output wires carry up to 0.7 mA and 240 uA
+TRACK_WIDTH = {"vdd": 1200, "vss": 1200, "outp": 800, "outn": 800, "tail": 500, "tailc": 500}
+COLUMN_WIDTH = {"vdd": 2000, "vss": 2000, "outp": 1000, "outn": 1000, "tail": 600, "tailc": 600}
+
+
+def nm(um):
+    return int(round(um * 200)) * 5
+
+
+# ============================================================================
+# Drawing
+# ============================================================================
+
+class Sheet:
+    """The top cell, drawn in nm."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.reach = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (int(round(value / 5)) * 5 for value in (x1, y1, x2, y2))
+        self.cell.shapes(self.index[layer]).insert(
+            db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pad(self, layer, x, y, width, height):
+        self.box(layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """A centred array of square cuts inside a box."""
+        pitch = size + space
+        nx = max(1, (x2 - x1 - size) // pitch + 1)
+        ny = max(1, (y2 - y1 - size) // pitch + 1)
+        x0 = (x1 + x2 - (nx - 1) * pitch - size) // 10 * 5
+        y0 = (y1 + y2 - (ny - 1) * pitch - size) // 10 * 5
+        for i in range(nx):
+            for j in range(ny):
+                self.box(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+    def via(self, level, x, y):
+        """One cut with its landing pads, level 1 (m1-m2) to 4 (m4-m5)."""
+        x, y = int(round(x / 5)) * 5, int(round(y / 5)) * 5
+        size, low, high = {1: (150, (260, 320), (320, 260)), 2: (200, (370, 370), (400, 400)),
+                           3: (200, (400, 400), (400, 400)), 4: (800, (1200, 1200), (1600, 1600))}[level]
+        self.pad(f"via{level}", x, y, size, size)
+        self.pad(f"m{level}", x, y, *low)
+        self.pad(f"m{level + 1}", x, y, *high)
+
+    def vias(self, level, x1, y1, x2, y2):
+        """Cuts over the crossing of two wires, as many as fit."""
+        pitch = {1: 500, 2: 500, 3: 500, 4: 2000}[level]
+        nx = max(1, (x2 - x1) // pitch)
+        ny = max(1, (y2 - y1) // pitch)
+        centres = [(x1 + (2 * i + 1) * (x2 - x1) // (2 * nx), y1 + (2 * j + 1) * (y2 - y1) // (2 * ny))
+                   for i in range(nx) for j in range(ny)]
+        for x, y in centres:
+            self.via(level, x, y)
+        # one pad over all cuts, so that no notch is left between them
+        xs, ys = [x for x, _ in centres], [y for _, y in centres]
+        grow = {1: 160, 2: 200, 3: 200, 4: 800}[level]
+        for layer in (f"m{level}", f"m{level + 1}"):
+            self.box(layer, min(xs) - grow, min(ys) - grow, max(xs) + grow, max(ys) + grow)
+
+    def stack(self, low, high, x, y):
+        for level in range(low, high):
+            self.via(level, x, y)
+
+    def hwire(self, layer, x1, x2, y, width):
+        self.box(layer, min(x1, x2), y - width // 2, max(x1, x2), y + width // 2)
+
+    def vwire(self, layer, x, y1, y2, width):
+        self.box(layer, x - width // 2, min(y1, y2), x + width // 2, max(y1, y2))
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["m3.label"]).insert(db.Text(text, db.Trans(x, y)))
+
+    def place(self, cell, x, y):
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+
+
+def generate(folder):
+    """Resistors and MIM units from the kit's own device generator."""
+    script = os.path.join(folder, "gen.tcl")
+    gds = os.path.join(folder, "devices.gds")
+    lines = ["load devices"]
+    for device in ["sky130_fd_pr__res_high_po_0p69 rs l 25 nx 32 snake 0 guard 1",
+                   "sky130_fd_pr__res_high_po_1p41 rz l 2.5 guard 0",
+                   "sky130_fd_pr__cap_mim_m3_1 cc w 10 l 10"]:
+        lines += ["box 0 0 0 0", f"magic::gencell sky130::{device}"]
+    lines += ["select top cell", f"gds write {gds}", "quit -noprompt"]
+    with open(script, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
+                   cwd=folder, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    return gds
+
+
+# ============================================================================
+# Transistors
+# ============================================================================
+
+class Island:
+    """Fingers on one diffusion: nets of the strips, gates between them (None ties a dummy)."""
+
+    def __init__(self, kind, w, l, nets, gates, lvt):
+        self.kind, self.w, self.l, self.nets, self.gates, self.lvt = kind, nm(w), nm(l), nets, gates, lvt
+        self.width = len(nets) * SD + len(gates) * self.l
+        self.height = self.w
+
+
+def units(devices, order, kind, w, l, lvt=True, dummies=False):
+    """Islands for a finger order: an upper-case letter is a unit of two fingers
+    round its drain, a lower-case one a single finger. Units share a strip where
+    their nets allow, otherwise the diffusion is broken."""
+    islands, nets, gates = [], [], []
+
+    def close():
+        if dummies:
+            nets[:0], nets[len(nets):] = [nets[0]], [nets[-1]]
+            gates[:0], gates[len(gates):] = [None], [None]
+        islands.append(Island(kind, w, l, list(nets), list(gates), lvt))
+        nets.clear()
+        gates.clear()
+
+    for k, letter in enumerate(order):
+        drain, gate, source = devices[letter.upper()]
+        count = 2 if letter.isupper() else 1
+        if nets and nets[-1] in (drain, source):
+            start = nets[-1]
+        else:
+            if nets:
+                close()
+            start = source
+            if count == 1 and k + 1 < len(order):
+                after = devices[order[k + 1].upper()]
+                if drain not in (after[0], after[2]) and source in (after[0], after[2]):
+                    start = drain
+            nets.append(start)
+        other = drain if start == source else source
+        for i in range(count):
+            gates.append(gate)
+            nets.append(other if i % 2 == 0 else start)
+    close()
+    return islands
+
+
+class Band:
+    """Metal-2 tracks beside one row of a group; nets that do not overlap share a track."""
+
+    def __init__(self, side):
+        self.side = side
+        self.points = {}
+        self.tracks = []
+
+    def add(self, net, x):
+        self.points.setdefault(net, []).append(x)
+
+    def pack(self, columns, half):
+        spans = []
+        for net, xs in self.points.items():
+            lo, hi = min(xs), max(xs)
+            if net in ("vdd", "vss"):
+                lo, hi = -half, half
+            elif net in columns:
+                lo, hi = min(lo, *columns[net]), max(hi, *columns[net])
+            spans.append((lo - 300, hi + 300, net))
+        spans.sort(key=lambda span: (span[2] not in ("vdd", "vss"), span[0]))
+        for lo, hi, net in spans:
+            for track in self.tracks:
+                if all(lo > other_hi + 300 or hi < other_lo - 300 for other_lo, other_hi, _ in track["nets"]):
+                    track["nets"].append((lo, hi, net))
+                    break
+            else:
+                self.tracks.append({"nets": [(lo, hi, net)]})
+        offset = FIRST[self.side] - TRACK_GAP
+        for track in self.tracks:
+            width = max(TRACK_WIDTH.get(net, 300) for _, _, net in track["nets"])
+            track["offset"] = offset + TRACK_GAP + width // 2
+            offset = track["offset"] + width // 2
+        self.height = offset + MARGIN
+
+    def place(self, edge):
+        """Track centres from the island edge they serve."""
+        sign = 1 if self.side == "top" else -1
+        self.y = {}
+        for track in self.tracks:
+            for _, _, net in track["nets"]:
+                self.y[net] = edge + sign * track["offset"]
+
+    def draw(self, sheet, columns):
+        for track in self.tracks:
+            for lo, hi, net in track["nets"]:
+                width = TRACK_WIDTH.get(net, 300)
+                y = self.y[net]
+                sheet.hwire("m2", lo + 150, hi - 150, y, width)
+                done = []
+                for x in columns.get(net, []):
+                    # columns that overlap are joined by their own metal 3
+                    if lo < x < hi and all(abs(x - other) > 2500 for other in done):
+                        done.append(x)
+                        half = COLUMN_WIDTH.get(net, 400) // 2
+                        sheet.vias(2, x - half, y - width // 2, x + half, y + width // 2)
+                        sheet.reach.setdefault(net, []).append(y)
+
+
+class Group:
+    """Rows of islands in one guard ring, each row with a gate band above and a strip band below."""
+
+    def __init__(self, name, kind, rows, ring=True):
+        self.name, self.kind, self.rows, self.ring = name, kind, rows, ring
+        self.ring_net = "vdd" if kind == "p" else "vss"
+        self.bands = []
+        inner = 0
+        for row in rows:
+            row_width = sum(island.width for island in row) + ISLAND_GAP * (len(row) - 1)
+            inner = max(inner, row_width)
+        self.width = inner + 2 * (SIDE + RING)
+        for row in rows:
+            row_width = sum(island.width for island in row) + ISLAND_GAP * (len(row) - 1)
+            x = -row_width // 2
+            bottom, top = Band("bottom"), Band("top")
+            for island in row:
+                island.x = x
+                island.strips = [x + k * (SD + island.l) + SD // 2 for k in range(len(island.nets))]
+                island.fingers = [strip + SD // 2 + island.l // 2 for strip in island.strips[:-1]]
+                for net, strip in zip(island.nets, island.strips):
+                    bottom.add(net, strip)
+                for gate, finger in zip(island.gates, island.fingers):
+                    if gate:
+                        top.add(gate, finger)
+                x += island.width + ISLAND_GAP
+            self.bands.append((bottom, top))
+
+    def arrange(self, columns, half):
+        height = RING
+        for (bottom, top), row in zip(self.bands, self.rows):
+            bottom.pack(columns, half)
+            top.pack(columns, half)
+            height += bottom.height + max(island.height for island in row) + top.height + ROW_GAP
+        self.height = height + RING - ROW_GAP
+
+    def place(self, y):
+        self.y = y
+        self.bars = []
+        cursor = y + RING
+        for (bottom, top), row in zip(self.bands, self.rows):
+            cursor += bottom.height
+            bottom.place(cursor)
+            for island in row:
+                island.y = cursor
+            cursor += max(island.height for island in row)
+            top.place(cursor)
+            cursor += top.height + ROW_GAP
+            self.bars.append(cursor - ROW_GAP // 2)
+        self.bars.pop()
+
+    def draw(self, sheet, columns):
+        for (bottom, top), row in zip(self.bands, self.rows):
+            for island in row:
+                self.draw_island(sheet, island, bottom, top)
+            bottom.draw(sheet, columns)
+            top.draw(sheet, columns)
+        if self.ring:
+            self.draw_ring(sheet, columns)
+
+    def draw_island(self, sheet, island, bottom, top):
+        kind, l = island.kind, island.l
+        x0, y0 = island.x, island.y
+        x1, y1 = x0 + island.width, y0 + island.w
+        sheet.box("diff", x0, y0, x1, y1)
+        sheet.box("psdm" if kind == "p" else "nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+        if island.lvt:
+            sheet.box("lvtn", x0 - 180, y0 - 180, x1 + 180, y1 + 180)
+
+        # gates, each contacted above the diffusion
+        cy = y1 + GATE_CUT[kind] + 85
+        for k, (gate, fx) in enumerate(zip(island.gates, island.fingers)):
+            sheet.box("poly", fx - l // 2, y0 - ENDCAP, fx + l // 2, cy + 165)
+            sheet.pad("licon", fx, cy, 170, 170)
+            sheet.pad("npc", fx, cy, 370, 370)
+            if gate is None:
+                # dummy tied by local interconnect to the outer strip beside it
+                sx = island.strips[0] if k == 0 else island.strips[-1]
+                sheet.box("li", min(sx - 85, fx - 165), cy - 85, max(sx + 85, fx + 165), cy + 85)
+                sheet.box("li", sx - 85, y0, sx + 85, cy + 85)
+                continue
+            sheet.pad("li", fx, cy, 330, 170)
+            sheet.pad("mcon", fx, cy, 170, 170)
+            y = top.y[gate]
+            sheet.box("m1", fx - 115, cy - 145, fx + 115, y)
+            sheet.via(1, fx, y)
+
+        # source and drain strips, each down to its track
+        for net, cx in zip(island.nets, island.strips):
+            sheet.cuts("licon", cx - 85, y0 + 80, cx + 85, y1 - 80, 170, 170)
+            sheet.box("li", cx - 85, y0, cx + 85, y1)
+            sheet.cuts("mcon", cx - 85, y0 + 80, cx + 85, y1 - 80, 170, 190)
+            y = bottom.y[net]
+            sheet.box("m1", cx - 115, y, cx + 115, y1)
+            sheet.via(1, cx, y)
+
+    def draw_ring(self, sheet, columns):
+        x, y, w, h = -self.width // 2, self.y, self.width, self.height
+        sides = [(x, y, x + w, y + RING), (x, y + h - RING, x + w, y + h),
+                 (x, y + RING, x + RING, y + h - RING), (x + w - RING, y + RING, x + w, y + h - RING)]
+        # a bar between rows keeps every diffusion within 15 um of a tap
+        bars = [(x + RING, bar - RING // 2, x + w - RING, bar + RING // 2) for bar in self.bars]
+        sides += bars
+        implant = "nsdm" if self.kind == "p" else "psdm"
+        for x1, y1, x2, y2 in sides:
+            for layer in ("tap", "li", "m1"):
+                sheet.box(layer, x1, y1, x2, y2)
+            sheet.box(implant, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+            sheet.cuts("licon", x1 + 120, y1 + 120, x2 - 120, y2 - 120, 170, 170)
+            sheet.cuts("mcon", x1 + 120, y1 + 120, x2 - 120, y2 - 120, 170, 190)
+        if self.kind == "p":
+            sheet.box("nwell", x - 180, y - 180, x + w + 180, y + h + 180)
+
+        # straps from the ring sides and bars out to the supply columns
+        xs = columns[self.ring_net]
+        half = COLUMN_WIDTH[self.ring_net] // 2
+        for ry in [y + RING // 2, y + h - RING // 2] + self.bars:
+            sheet.hwire("m2", min(xs) - half, max(xs) + half, ry, 400)
+            sheet.vias(1, x + RING, ry - 200, x + w - RING, ry + 200)
+            for cx in xs:
+                sheet.vias(2, cx - half, ry - 200, cx + half, ry + 200)
+
+
+# ============================================================================
+# Sense and mid-supply resistors
+# ============================================================================
+
+class Resistors:
+    """32 bars of 25 um from one generated array, four resistors in series chains.
+    The order ABCD DCBA repeated puts every resistor's centroid at the array's centre."""
+
+    ORDER = "ABCDDCBA" * 4
+    ENDS = {"A": ("senp", "vcms"), "B": ("senn", "vcms"), "C": ("vdd", "vmid"), "D": ("vmid", "vss")}
+
+    def __init__(self, cell, layout):
+        self.cell = cell
+        heads = [shape.bbox() for shape in cell.shapes(layout.layer(68, 20)).each()]
+        self.top = sorted((box for box in heads if box.center().y > 0), key=lambda box: box.center().x)
+        self.bottom = sorted((box for box in heads if box.center().y < 0), key=lambda box: box.center().x)
+        self.box = cell.bbox()
+        self.width = self.box.width()
+        self.bands = [(Band("bottom"), Band("top"))]
+        bottom, top = self.bands[0]
+        count = {}
+        for position, letter in enumerate(self.ORDER):
+            k = count[letter] = count.get(letter, -1) + 1
+            link = f"{letter.lower()}link"
+            first, last = self.ENDS[letter]
+            top_net = f"{link}{k}" if k % 2 == 0 else f"{link}{k - 1}"
+            bottom_net = first if k == 0 else last if k == 7 else f"{link}{k}" if k % 2 else f"{link}{k - 1}"
+            top.add(top_net, self.top[position].center().x)
+            bottom.add(bottom_net, self.bottom[position].center().x)
+        self.nets = {"top": top, "bottom": bottom}
+
+    def arrange(self, columns, half):
+        bottom, top = self.bands[0]
+        bottom.pack(columns, half)
+        top.pack(columns, half)
+        self.height = bottom.height + self.box.height() + top.height
+
+    def place(self, y):
+        bottom, top = self.bands[0]
+        self.y = y
+        self.origin = y + bottom.height - self.box.bottom
+        bottom.place(y + bottom.height)
+        top.place(y + bottom.height + self.box.height())
+
+    def draw(self, sheet, columns):
+        bottom, top = self.bands[0]
+        sheet.place(self.cell, 0, self.origin)
+        for band, heads in ((bottom, self.bottom), (top, self.top)):
+            for net, xs in band.points.items():
+                for x in xs:
+                    head = next(box for box in heads if box.center().x == x)
+                    y = band.y[net]
+                    sheet.box("m1", x - 150, y, x + 150, head.center().y + self.origin)
+                    sheet.via(1, x, y)
+            band.draw(sheet, columns)
+
+
+# ============================================================================
+# Compensation array
+# ============================================================================
+
+class Capacitors:
+    """MIM units in an 8 x 6 array: a ring of dummies round 6 x 4 active units.
+    Cc units sit on a checkerboard, mirror images of each other about the vertical
+    axis, and the two Cnm units take the centre of the third row; each side is then
+    within 0.05 unit of common centroid. Top plates run on metal 5 over the rows,
+    bottom plates drop to metal-4 tracks in the channel below their row."""
+
+    NX, NY = 8, 6
+    PX, PY = 13200, 16000
+    NETS = {"P": ("midp", "zp"), "N": ("midn", "zn"), "a": ("midp", "outn"), "b": ("midn", "outp"),
+            "d": ("vss", "vss")}
+    CHANNEL = ["vss", "zp", "zn", "outp", "outn"]
+
+    def __init__(self, cell, rz):
+        self.cell, self.rz = cell, rz
+        self.width = self.NX * self.PX + 20000
+        self.height = self.NY * self.PY + 2000
+        self.kind = {}
+        for i in range(self.NX):
+            for j in range(self.NY):
+                kind = "d"
+                if 0 < i < self.NX - 1 and 0 < j < self.NY - 1:
+                    kind = "P" if (i + j) % 2 == 0 else "N"
+                    kind = {(3, 3): "a", (4, 3): "b"}.get((i, j), kind)
+                self.kind[i, j] = kind
+        edge = self.NX * self.PX // 2 - self.PX // 2 + 5930
+        # metal 3 keeps 1.2 um from the bottom plates and 1.34 um from capm
+        self.collector = {"zp": -edge - 2000, "outp": -edge - 3200, "vss": -edge - 5200, "midp": -edge - 2000,
+                          "zn": edge + 2000, "outn": edge + 3200, "vss_right": edge + 5200, "midn": edge + 2000}
+        self.header = {"midp": self.collector["midp"], "outp": self.collector["outp"], "vss": self.collector["vss"],
+                       "midn": self.collector["midn"], "outn": self.collector["outn"]}
+
+    def draw(self, sheet, top, header):
+        """Units below y = top, then the wires up to the header tracks."""
+        collector = self.collector
+        unit_x = lambda i: (i - (self.NX - 1) / 2) * self.PX
+        unit_y = lambda j: top - 7000 - (self.NY - 1 - j) * self.PY
+        rails, plates = {}, {}
+        for (i, j), kind in self.kind.items():
+            cx, cy = int(unit_x(i)), unit_y(j)
+            sheet.place(self.cell, cx, cy)
+            upper, lower = self.NETS[kind]
+            if kind == "d":
+                sheet.box("m4", cx + 4000, cy - 4805, cx + 5500, cy + 4805)
+            else:
+                y = cy + 2400 if upper == "midp" else cy - 2400
+                sheet.via(4, cx - 730, y)
+                plates.setdefault((upper, y), []).append(cx - 730)
+            y = cy - 5800 - 800 * self.CHANNEL.index(lower)
+            sheet.vwire("m3", cx - 4000, cy - 5200, y, 400)
+            sheet.via(3, cx - 4000, y)
+            rails.setdefault((lower, y), []).append(cx - 4000)
+
+        # metal-5 rows and their collectors, midp left and midn right
+        ends = {}
+        for (net, y), xs in plates.items():
+            sheet.hwire("m5", collector[net], max(xs) if net == "midp" else min(xs), y, 1600)
+            ends.setdefault(net, []).append(y)
+        for net in ("midp", "midn"):
+            x = collector[net]
+            sheet.vwire("m5", x, min(ends[net]) - 800, top + 1000, 1600)
+            sheet.stack(3, 5, x, top + 1000)
+            sheet.vwire("m3", x, top + 1000, header[net], 400)
+
+        # metal-4 channel tracks to the metal-3 collectors
+        spans = {}
+        for (net, y), xs in rails.items():
+            if net == "vss":
+                sheet.hwire("m4", collector["vss"], collector["vss_right"], y, 400)
+                sheet.via(3, collector["vss"], y)
+                sheet.via(3, collector["vss_right"], y)
+                spans.setdefault("vss", []).append(y)
+                spans.setdefault("vss_right", []).append(y)
+                continue
+            target = collector[net]
+            sheet.hwire("m4", target, max(xs) if target < 0 else min(xs), y, 400)
+            sheet.via(3, target, y)
+            spans.setdefault(net, []).append(y)
+
+        # nulling resistors beside the array, one a side
+        middle = unit_y(3)
+        for side, (out, zero) in ((-1, ("outp", "zp")), (1, ("outn", "zn"))):
+            x = side * (self.NX * self.PX // 2 - self.PX // 2 + 5930 + 8500)
+            sheet.place(self.rz, x, middle)
+            for net, dy in ((out, 2250), (zero, -2250)):
+                sheet.via(1, x, middle + dy)
+                sheet.via(2, collector[net], middle + dy)
+                sheet.hwire("m2", x, collector[net], middle + dy, 400)
+                spans.setdefault(net, []).append(middle + dy)
+        for net, ys in spans.items():
+            width = COLUMN_WIDTH.get(net.replace("_right", ""), 600)
+            reach = header.get(net.replace("_right", ""), max(ys) + 200)
+            sheet.vwire("m3", collector[net], min(ys) - 200, reach, width)
+        self.bottom = unit_y(0) - 9500
+
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+
+def floorplan():
+    """Groups from top to bottom; each device is (drain, gate, source)."""
+    pair = {"A": ("fold1", "ampp", "tail"), "B": ("fold2", "ampn", "tail")}
+    isnk1 = {"B": ("isnk1", "isnk1", "vdd"), "L": ("vcn", "isnk1", "vdd"), "R": ("vref1", "isnk1", "vdd"),
+             "S": ("ptop1", "isnk1", "vdd"), "T": ("ptop2", "isnk1", "vdd"), "X": ("tailc", "isnk1", "vdd")}
+    cascode = {"A": ("midp", "vcp", "ptop1"), "B": ("midn", "vcp", "ptop2"), "T": ("tail", "vcp", "tailc"),
+               "D": ("vcp", "vcp", "vdd")}
+    steer = {"A": ("ptop1", "cm1i", "vdd"), "B": ("ptop2", "cm1i", "vdd")}
+    diodes = {"D": ("cm1o", "cm1o", "vdd"), "E": ("ea2", "ea2", "vdd")}
+    keeper = {"A": ("ptop1", "ck", "vdd"), "B": ("ptop2", "ck", "vdd"), "D": ("ck", "ck", "vdd")}
+    load = {"A": ("outp", "isnk2", "vdd"), "B": ("outn", "isnk2", "vdd"), "R": ("isnk2", "isnk2", "vdd")}
+    drive = {"A": ("outp", "midp", "vss"), "B": ("outn", "midn", "vss")}
+    isrc1 = {"S": ("fold1", "isrc1", "vss"), "T": ("fold2", "isrc1", "vss"), "L": ("vcp", "isrc1", "vss"),
+             "B": ("isrc1", "isrc1", "vss"), "A": ("ct1", "isrc1", "vss"), "C": ("ct2", "isrc1", "vss")}
+    small = {"C": ("vcn", "vcn", "vss"), "R": ("vref1", "vref1", "vss"), "B": ("isrc2", "isrc2", "vss"),
+             "E": ("et", "isrc2", "vss")}
+    fold = {"A": ("midp", "vcn", "fold1"), "B": ("midn", "vcn", "fold2")}
+    sense = {"A": ("vdd", "midp", "ct1"), "B": ("ck", "vref1", "ct1"),
+             "C": ("vdd", "midn", "ct2"), "D": ("ck", "vref1", "ct2")}
+    error = {"A": ("cm1o", "vcms", "et"), "B": ("ea2", "vmid", "et")}
+
+    # input pair: cross-coupled halves, 2 x 16 fingers a device, dummies at the ends
+    input_pair = Group("input", "p", [
+        units(pair, "ABBAABBAABBAABBA", "p", 12.5, 0.5, dummies=True)
+        + units(pair, "BAABBAABBAABBAAB", "p", 12.5, 0.5, dummies=True)])
+
+    # p mirrors from isnk1, cascodes, CMFB1 keeper and the cm1 line
+    p_bias = Group("p_bias", "p", [
+        units(steer, "ab", "p", 8, 2) + units(diodes, "de", "p", 8, 2)
+        + units(keeper, "ab", "p", 2, 4) + units(keeper, "d", "p", 4, 4)
+        + units(isnk1, "sttssttsstts", "p", 74 / 6, 4) + units(cascode, "ABBAABBA", "p", 8, 1)
+        + units(cascode, "TT", "p", 12, 0.5) + units(cascode, "d", "p", 1, 1),
+        units(isnk1, "LBR", "p", 16, 4) + units(isnk1, "XXXXXX", "p", 16, 4)])
+
+    # output loads, 24 x the isnk2 reference at the centre of the middle row
+    p_output = Group("p_output", "p", [
+        units(load, "ABBAABBAABBAABBA", "p", 12, 1, dummies=True),
+        units(load, "BAABBAABRBAABBAAB", "p", 12, 1, dummies=True),
+        units(load, "ABBAABBAABBAABBA", "p", 12, 1, dummies=True)])
+
+    n_output = Group("n_output", "n", [units(drive, "ABBAABBA", "n", 5, 0.5, lvt=False, dummies=True)])
+
+    # n mirrors from isrc1 and isrc2, cascodes, CMFB sense pairs and error amplifier
+    n_bias = Group("n_bias", "n", [
+        units(isrc1, "ac", "n", 3.2, 4, lvt=False) + units(small, "c", "n", 1.8, 2, lvt=False)
+        + units(small, "r", "n", 2.5, 0.5, lvt=False) + units(small, "b", "n", 4, 1, lvt=False)
+        + units(small, "e", "n", 10, 1, lvt=False) + units(fold, "ABBA", "n", 8, 1, lvt=False)
+        + units(sense, "ab", "n", 8, 0.5) + units(sense, "dc", "n", 8, 0.5) + units(error, "AB", "n", 8, 1),
+        units(isrc1, "STTSSTTS", "n", 14, 4, lvt=False) + units(isrc1, "LB", "n", 8, 4, lvt=False)])
+    return [input_pair, p_bias, p_output, n_output, n_bias]
+
+
+def assign_columns(nets, half):
+    """One metal-3 column a net; pairs mirror each other about the centre line."""
+    pairs = [("ampp", "ampn"), ("midp", "midn"), ("fold1", "fold2"), ("outp", "outn"), ("ptop1", "ptop2"),
+             ("senp", "senn"), ("ct1", "ct2")]
+    columns, left, right = {}, COLUMN_GAP // 2, COLUMN_GAP // 2
+    paired = {net for pair in pairs for net in pair}
+    for first, second in pairs:
+        if first in nets or second in nets:
+            width = max(COLUMN_WIDTH.get(first, 400), COLUMN_WIDTH.get(second, 400))
+            left = right = max(left, right)
+            columns[first], columns[second] = [-left - width // 2], [right + width // 2]
+            left += width + COLUMN_GAP
+            right += width + COLUMN_GAP
+    for net in sorted(nets - paired - {"vdd", "vss"}):
+        width = COLUMN_WIDTH.get(net, 400)
+        if left <= right:
+            columns[net] = [-left - width // 2]
+            left += width + COLUMN_GAP
+        else:
+            columns[net] = [right + width // 2]
+            right += width + COLUMN_GAP
+    edge = max(left, right, half - 3000)
+    columns["vdd"] = [-edge - 1000, edge + 1000]
+    columns["vss"] = [-edge - 4000, edge + 4000]
+    return columns
+
+
+def build():
+    sheet = Sheet("pga_core")
+    with tempfile.TemporaryDirectory() as folder:
+        sheet.layout.read(generate(folder))
+    cells = {cell.name.split("_")[-2]: cell for cell in sheet.layout.each_cell() if cell.name.startswith("sky130_fd_pr")}
+    sheet.layout.delete_cell(sheet.layout.cell("devices").cell_index())
+    resistors = Resistors(cells["0p69"], sheet.layout)
+    capacitors = Capacitors(cells["1"], cells["1p41"])
+    blocks = floorplan() + [resistors]
+
+    # nets that leave their band get a column
+    seen = {}
+    for block in blocks:
+        for pair in block.bands:
+            for band in pair:
+                for net in band.points:
+                    seen[net] = seen.get(net, 0) + 1
+    nets = {net for net, count in seen.items() if count > 1} | set(PORTS) | set(capacitors.header)
+    half = max(block.width for block in blocks) // 2
+    columns = assign_columns(nets, half)
+    half = max(half, max(max(xs) for xs in columns.values()) + 2000)
+
+    # stack the blocks downwards from y = 0, the header and the array below
+    y = 0
+    for block in blocks:
+        block.arrange(columns, half)
+        y -= block.height
+        block.place(y)
+        y -= GROUP_GAP
+    header = Band("bottom")
+    header_columns = {net: columns[net] + [capacitors.collector[net]] for net in capacitors.header}
+    header_columns["vss"].append(capacitors.collector["vss_right"])
+    for net, x in capacitors.header.items():
+        header.add(net, x)
+    header.pack(columns, capacitors.width // 2)
+    header.place(y + GROUP_GAP)
+    for block in blocks:
+        block.draw(sheet, columns)
+    header.draw(sheet, header_columns)
+    capacitors.draw(sheet, y + GROUP_GAP - header.height - 2000, header.y)
+
+    # columns from their highest to their lowest via
+    for net, xs in columns.items():
+        ys = sheet.reach.get(net, [])
+        if net in ("vdd", "vss"):
+            ys = ys + [0, blocks[-1].y] if net == "vdd" else ys + [0]
+        width = COLUMN_WIDTH.get(net, 400)
+        for x in xs:
+            sheet.vwire("m3", x, min(ys) - width // 2 - 300, max(ys) + width // 2 + 300, width)
+        if net in PORTS:
+            sheet.label(net, xs[0], max(ys))
+    bottom = capacitors.bottom
+    sheet.box("boundary", -capacitors.width // 2, bottom, capacitors.width // 2, 0)
+    return sheet
+
+
+if __name__ == "__main__":
+    sheet = build()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    sheet.layout.write(OUTPUT)
+    box = sheet.cell.bbox()
+    print(f"pga_core: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
