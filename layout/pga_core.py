@@ -22,7 +22,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
-    "via4": (71, 44), "m5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "via4": (71, 44), "m5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "m3.label": (70, 5), "boundary": (235, 4),
 }
 
@@ -446,6 +446,7 @@ class Capacitors:
 
     def __init__(self, cell, rz):
         self.cell, self.rz = cell, rz
+        self.active = self.slim(cell)
         self.width = self.NX * self.PX + 20000
         self.height = self.NY * self.PY + 2000
         self.kind = {}
@@ -463,6 +464,29 @@ class Capacitors:
         self.header = {"midp": self.collector["midp"], "outp": self.collector["outp"], "vss": self.collector["vss"],
                        "midn": self.collector["midn"], "outn": self.collector["outn"]}
 
+    @staticmethod
+    def slim(cell):
+        """The generated unit with its metal-4 top plate cut down to a strip.
+        Magic counts the full plate over the bottom plate as wiring capacitance
+        beside the MIM device, about 10 fF a unit, so Cc read 5% high."""
+        layout = cell.layout()
+        active = layout.create_cell(cell.name + "_active")
+        active.copy_shapes(cell)
+        m4, via3, capm = (layout.layer(*LAYERS[name]) for name in ("m4", "via3", "capm"))
+        plate = db.Region(cell.shapes(capm)).bbox()
+        for shape in list(active.shapes(m4).each()):
+            if shape.bbox().left < plate.right:
+                active.shapes(m4).erase(shape)
+        for shape in list(active.shapes(via3).each()):
+            if shape.bbox().left < plate.right:
+                active.shapes(via3).erase(shape)
+        x = -730
+        active.shapes(m4).insert(db.Box(x - 800, -3200, x + 800, 3200))
+        for i in (-1, 0, 1):
+            for j in (-1, 0, 1):
+                active.shapes(via3).insert(db.Box(x + 400 * i - 100, 400 * j - 100, x + 400 * i + 100, 400 * j + 100))
+        return active
+
     def draw(self, sheet, top, header):
         """Units below y = top, then the wires up to the header tracks."""
         collector = self.collector
@@ -471,7 +495,7 @@ class Capacitors:
         rails, plates = {}, {}
         for (i, j), kind in self.kind.items():
             cx, cy = int(unit_x(i)), unit_y(j)
-            sheet.place(self.cell, cx, cy)
+            sheet.place(self.cell if kind == "d" else self.active, cx, cy)
             upper, lower = self.NETS[kind]
             if kind == "d":
                 sheet.box("m4", cx + 4000, cy - 4805, cx + 5500, cy + 4805)
