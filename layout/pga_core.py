@@ -127,7 +127,7 @@ def generate(folder):
     script = os.path.join(folder, "gen.tcl")
     gds = os.path.join(folder, "devices.gds")
     lines = ["load devices"]
-    for device in ["sky130_fd_pr__res_high_po_0p69 rs l 25 nx 32 snake 0 guard 1",
+    for device in ["sky130_fd_pr__res_high_po_0p69 rs l 12.5 nx 64 snake 0 guard 1",
                    "sky130_fd_pr__res_high_po_1p41 rz l 2.5 guard 0",
                    "sky130_fd_pr__cap_mim_m3_1 cc w 10 l 10"]:
         lines += ["box 0 0 0 0", f"magic::gencell sky130::{device}"]
@@ -375,10 +375,10 @@ class Group:
 # ============================================================================
 
 class Resistors:
-    """32 bars of 25 um from one generated array, four resistors in series chains.
+    """64 bars of 12.5 um from one generated array, four resistors in series chains.
     The order ABCD DCBA repeated puts every resistor's centroid at the array's centre."""
 
-    ORDER = "ABCDDCBA" * 4
+    ORDER = "ABCDDCBA" * 8
     ENDS = {"A": ("senp", "vcms"), "B": ("senn", "vcms"), "C": ("vdd", "vmid"), "D": ("vmid", "vss")}
 
     def __init__(self, cell, layout):
@@ -396,7 +396,7 @@ class Resistors:
             link = f"{letter.lower()}link"
             first, last = self.ENDS[letter]
             top_net = f"{link}{k}" if k % 2 == 0 else f"{link}{k - 1}"
-            bottom_net = first if k == 0 else last if k == 7 else f"{link}{k}" if k % 2 else f"{link}{k - 1}"
+            bottom_net = first if k == 0 else last if k == 15 else f"{link}{k}" if k % 2 else f"{link}{k - 1}"
             top.add(top_net, self.top[position].center().x)
             bottom.add(bottom_net, self.bottom[position].center().x)
         self.nets = {"top": top, "bottom": bottom}
@@ -432,13 +432,13 @@ class Resistors:
 # ============================================================================
 
 class Capacitors:
-    """MIM units in an 8 x 6 array: a ring of dummies round 6 x 4 active units.
+    """MIM units in a 6 x 8 array: a ring of dummies round 4 x 6 active units.
     Cc units sit on a checkerboard, mirror images of each other about the vertical
-    axis, and the two Cnm units take the centre of the third row; each side is then
+    axis, and the two Cnm units take the centre of a middle row; each side is then
     within 0.05 unit of common centroid. Top plates run on metal 5 over the rows,
     bottom plates drop to metal-4 tracks in the channel below their row."""
 
-    NX, NY = 8, 6
+    NX, NY = 6, 8
     PX, PY = 13200, 16000
     NETS = {"P": ("midp", "zp"), "N": ("midn", "zn"), "a": ("midp", "outn"), "b": ("midn", "outp"),
             "d": ("vss", "vss")}
@@ -455,7 +455,7 @@ class Capacitors:
                 kind = "d"
                 if 0 < i < self.NX - 1 and 0 < j < self.NY - 1:
                     kind = "P" if (i + j) % 2 == 0 else "N"
-                    kind = {(3, 3): "a", (4, 3): "b"}.get((i, j), kind)
+                    kind = {(2, 4): "a", (3, 4): "b"}.get((i, j), kind)
                 self.kind[i, j] = kind
         edge = self.NX * self.PX // 2 - self.PX // 2 + 5930
         # metal 3 keeps 1.2 um from the bottom plates and 1.34 um from capm
@@ -535,7 +535,7 @@ class Capacitors:
             spans.setdefault(net, []).append(y)
 
         # nulling resistors beside the array, one a side
-        middle = unit_y(3)
+        middle = unit_y(4)
         for side, (out, zero) in ((-1, ("outp", "zp")), (1, ("outn", "zn"))):
             x = side * (self.NX * self.PX // 2 - self.PX // 2 + 5930 + 8500)
             sheet.place(self.rz, x, middle)
@@ -584,16 +584,15 @@ def floorplan():
     # p mirrors from isnk1, cascodes, CMFB1 keeper and the cm1 line
     p_bias = Group("p_bias", "p", [
         units(steer, "ab", "p", 8, 2) + units(diodes, "de", "p", 8, 2)
-        + units(keeper, "ab", "p", 2, 4) + units(keeper, "d", "p", 4, 4)
         + units(isnk1, "sttssttsstts", "p", 74 / 6, 4) + units(cascode, "ABBAABBA", "p", 8, 1)
         + units(cascode, "TT", "p", 12, 0.5) + units(cascode, "d", "p", 1, 1),
-        units(isnk1, "LBR", "p", 16, 4) + units(isnk1, "XXXXXX", "p", 16, 4)])
+        units(keeper, "ab", "p", 2, 4) + units(keeper, "d", "p", 4, 4)
+        + units(isnk1, "LBR", "p", 16, 4) + units(isnk1, "XXXXXX", "p", 16, 4)])
 
-    # output loads, 24 x the isnk2 reference at the centre of the middle row
+    # output loads, 24 x the isnk2 reference at the centre of the second row
     p_output = Group("p_output", "p", [
-        units(load, "ABBAABBAABBAABBA", "p", 12, 1, dummies=True),
-        units(load, "BAABBAABRBAABBAAB", "p", 12, 1, dummies=True),
-        units(load, "ABBAABBAABBAABBA", "p", 12, 1, dummies=True)])
+        units(load, "ABBA" * 6, "p", 12, 1, dummies=True),
+        units(load, "BAAB" * 3 + "R" + "BAAB" * 3, "p", 12, 1, dummies=True)])
 
     n_output = Group("n_output", "n", [units(drive, "ABBAABBA", "n", 5, 0.5, lvt=False, dummies=True)])
 
@@ -668,7 +667,7 @@ def build():
     header_columns["vss"].append(capacitors.collector["vss_right"])
     for net, x in capacitors.header.items():
         header.add(net, x)
-    header.pack(columns, capacitors.width // 2)
+    header.pack(columns, max(half, capacitors.width // 2))
     header.place(y + GROUP_GAP)
     for block in blocks:
         block.draw(sheet, columns)
