@@ -26,21 +26,21 @@ LAYERS = {
     "m3.label": (70, 5), "boundary": (235, 4),
 }
 
-SD = 290                          # source/drain strip
-ENDCAP = 130
-GATE_CUT = {"n": 190, "p": 235}   # poly contact beyond the diffusion
-SIDE = 900                        # ring to diffusion, left and right
-ISLAND_GAP = 800
-FIRST = {"top": 900, "bottom": 600}
-TRACK_GAP = 300
-MARGIN = 600                      # last track to ring
-RING = 500
-ROW_GAP = 500                     # holds a tap bar
-GROUP_GAP = 2500
-COLUMN_GAP = 400
+SD          = 290                      # source/drain strip
+ENDCAP      = 130
+GATE_CUT    = {"n": 190, "p": 235}     # poly contact beyond the diffusion
+SIDE        = 900                      # ring to diffusion, left and right
+ISLAND_GAP  = 800
+FIRST       = {"top": 900, "bottom": 600}
+TRACK_GAP   = 300
+MARGIN      = 600                      # last track to ring
+RING        = 500
+ROW_GAP     = 500                      # holds a tap bar
+GROUP_GAP   = 2500
+COLUMN_GAP  = 400
 
 # supply and output wires carry up to 0.7 mA and 240 uA
-TRACK_WIDTH = {"vdd": 1200, "vss": 1200, "outp": 800, "outn": 800, "tail": 500, "tailc": 500}
+TRACK_WIDTH  = {"vdd": 1200, "vss": 1200, "outp": 800, "outn": 800, "tail": 500, "tailc": 500}
 COLUMN_WIDTH = {"vdd": 2000, "vss": 2000, "outp": 1000, "outn": 1000, "tail": 600, "tailc": 600}
 
 
@@ -127,6 +127,7 @@ def generate(folder):
     script = os.path.join(folder, "gen.tcl")
     gds = os.path.join(folder, "devices.gds")
     lines = ["load devices"]
+    # in batch Magic places a generated device only where a box is set
     for device in ["sky130_fd_pr__res_high_po_0p69 rs l 12.5 nx 64 snake 0 guard 1",
                    "sky130_fd_pr__res_high_po_1p41 rz l 2.5 guard 0",
                    "sky130_fd_pr__cap_mim_m3_1 cc w 10 l 10"]:
@@ -250,17 +251,13 @@ class Band:
 class Group:
     """Rows of islands in one guard ring, each row with a gate band above and a strip band below."""
 
-    def __init__(self, name, kind, rows, ring=True):
-        self.name, self.kind, self.rows, self.ring = name, kind, rows, ring
+    def __init__(self, name, kind, rows):
+        self.name, self.kind, self.rows = name, kind, rows
         self.ring_net = "vdd" if kind == "p" else "vss"
         self.bands = []
-        inner = 0
-        for row in rows:
-            row_width = sum(island.width for island in row) + ISLAND_GAP * (len(row) - 1)
-            inner = max(inner, row_width)
-        self.width = inner + 2 * (SIDE + RING)
-        for row in rows:
-            row_width = sum(island.width for island in row) + ISLAND_GAP * (len(row) - 1)
+        widths = [sum(island.width for island in row) + ISLAND_GAP * (len(row) - 1) for row in rows]
+        self.width = max(widths) + 2 * (SIDE + RING)
+        for row, row_width in zip(rows, widths):
             x = -row_width // 2
             bottom, top = Band("bottom"), Band("top")
             for island in row:
@@ -304,8 +301,7 @@ class Group:
                 self.draw_island(sheet, island, bottom, top)
             bottom.draw(sheet, columns)
             top.draw(sheet, columns)
-        if self.ring:
-            self.draw_ring(sheet, columns)
+        self.draw_ring(sheet, columns)
 
     def draw_island(self, sheet, island, bottom, top):
         kind, l = island.kind, island.l
@@ -323,7 +319,8 @@ class Group:
             sheet.pad("licon", fx, cy, 170, 170)
             sheet.pad("npc", fx, cy, 370, 370)
             if gate is None:
-                # dummy tied by local interconnect to the outer strip beside it
+                # dummy tied by local interconnect to the outer strip, so that
+                # all its terminals share one net and LVS drops it
                 sx = island.strips[0] if k == 0 else island.strips[-1]
                 sheet.box("li", min(sx - 85, fx - 165), cy - 85, max(sx + 85, fx + 165), cy + 85)
                 sheet.box("li", sx - 85, y0, sx + 85, cy + 85)
@@ -368,6 +365,7 @@ class Group:
             sheet.vias(1, x + RING, ry - 200, x + w - RING, ry + 200)
             for cx in xs:
                 sheet.vias(2, cx - half, ry - 200, cx + half, ry + 200)
+            sheet.reach.setdefault(self.ring_net, []).append(ry)
 
 
 # ============================================================================
@@ -379,27 +377,28 @@ class Resistors:
     The order ABCD DCBA repeated puts every resistor's centroid at the array's centre."""
 
     ORDER = "ABCDDCBA" * 8
+    SEGMENTS = 16
     ENDS = {"A": ("senp", "vcms"), "B": ("senn", "vcms"), "C": ("vdd", "vmid"), "D": ("vmid", "vss")}
 
-    def __init__(self, cell, layout):
+    def __init__(self, cell):
         self.cell = cell
-        heads = [shape.bbox() for shape in cell.shapes(layout.layer(68, 20)).each()]
+        heads = [shape.bbox() for shape in cell.shapes(cell.layout().layer(*LAYERS["m1"])).each()]
         self.top = sorted((box for box in heads if box.center().y > 0), key=lambda box: box.center().x)
         self.bottom = sorted((box for box in heads if box.center().y < 0), key=lambda box: box.center().x)
         self.box = cell.bbox()
         self.width = self.box.width()
         self.bands = [(Band("bottom"), Band("top"))]
         bottom, top = self.bands[0]
+        # links alternate top and bottom along each chain; both ends are at the bottom
         count = {}
         for position, letter in enumerate(self.ORDER):
             k = count[letter] = count.get(letter, -1) + 1
             link = f"{letter.lower()}link"
             first, last = self.ENDS[letter]
             top_net = f"{link}{k}" if k % 2 == 0 else f"{link}{k - 1}"
-            bottom_net = first if k == 0 else last if k == 15 else f"{link}{k}" if k % 2 else f"{link}{k - 1}"
+            bottom_net = first if k == 0 else last if k == self.SEGMENTS - 1 else f"{link}{k}" if k % 2 else f"{link}{k - 1}"
             top.add(top_net, self.top[position].center().x)
             bottom.add(bottom_net, self.bottom[position].center().x)
-        self.nets = {"top": top, "bottom": bottom}
 
     def arrange(self, columns, half):
         bottom, top = self.bands[0]
@@ -409,7 +408,6 @@ class Resistors:
 
     def place(self, y):
         bottom, top = self.bands[0]
-        self.y = y
         self.origin = y + bottom.height - self.box.bottom
         bottom.place(y + bottom.height)
         top.place(y + bottom.height + self.box.height())
@@ -448,7 +446,6 @@ class Capacitors:
         self.cell, self.rz = cell, rz
         self.active = self.slim(cell)
         self.width = self.NX * self.PX + 20000
-        self.height = self.NY * self.PY + 2000
         self.kind = {}
         for i in range(self.NX):
             for j in range(self.NY):
@@ -548,7 +545,6 @@ class Capacitors:
             width = COLUMN_WIDTH.get(net.replace("_right", ""), 600)
             reach = header.get(net.replace("_right", ""), max(ys) + 200)
             sheet.vwire("m3", collector[net], min(ys) - 200, reach, width)
-        self.bottom = unit_y(0) - 9500
 
 
 # ============================================================================
@@ -556,7 +552,7 @@ class Capacitors:
 # ============================================================================
 
 def floorplan():
-    """Groups from top to bottom; each device is (drain, gate, source)."""
+    """Transistor groups in stacking order; each device is (drain, gate, source)."""
     pair = {"A": ("fold1", "ampp", "tail"), "B": ("fold2", "ampn", "tail")}
     isnk1 = {"B": ("isnk1", "isnk1", "vdd"), "L": ("vcn", "isnk1", "vdd"), "R": ("vref1", "isnk1", "vdd"),
              "S": ("ptop1", "isnk1", "vdd"), "T": ("ptop2", "isnk1", "vdd"), "X": ("tailc", "isnk1", "vdd")}
@@ -581,7 +577,8 @@ def floorplan():
         units(pair, "ABBAABBAABBAABBA", "p", 12.5, 0.5, dummies=True)
         + units(pair, "BAABBAABBAABBAAB", "p", 12.5, 0.5, dummies=True)])
 
-    # p mirrors from isnk1, cascodes, CMFB1 keeper and the cm1 line
+    # p mirrors from isnk1, cascodes, CMFB1 keeper and the cm1 line; the
+    # top sources take single fingers in the order s t t s, common-centroid
     p_bias = Group("p_bias", "p", [
         units(steer, "ab", "p", 8, 2) + units(diodes, "de", "p", 8, 2)
         + units(isnk1, "sttssttsstts", "p", 74 / 6, 4) + units(cascode, "ABBAABBA", "p", 8, 1)
@@ -594,6 +591,7 @@ def floorplan():
         units(load, "ABBA" * 6, "p", 12, 1, dummies=True),
         units(load, "BAAB" * 3 + "R" + "BAAB" * 3, "p", 12, 1, dummies=True)])
 
+    # output drivers, in their own ring beside the loads' ring
     n_output = Group("n_output", "n", [units(drive, "ABBAABBA", "n", 5, 0.5, lvt=False, dummies=True)])
 
     # n mirrors from isrc1 and isrc2, cascodes, CMFB sense pairs and error amplifier
@@ -603,7 +601,9 @@ def floorplan():
         + units(small, "e", "n", 10, 1, lvt=False) + units(fold, "ABBA", "n", 8, 1, lvt=False)
         + units(sense, "ab", "n", 8, 0.5) + units(sense, "dc", "n", 8, 0.5) + units(error, "AB", "n", 8, 1),
         units(isrc1, "STTSSTTS", "n", 14, 4, lvt=False) + units(isrc1, "LB", "n", 8, 4, lvt=False)])
-    return [input_pair, p_bias, p_output, n_output, n_bias]
+    # the output stage sits next to the capacitor array, to keep outp, outn,
+    # midp and midn short, and the folding sinks next to the input pair
+    return [input_pair, n_bias, p_bias, n_output, p_output]
 
 
 def assign_columns(nets, half):
@@ -639,9 +639,9 @@ def build():
         sheet.layout.read(generate(folder))
     cells = {cell.name.split("_")[-2]: cell for cell in sheet.layout.each_cell() if cell.name.startswith("sky130_fd_pr")}
     sheet.layout.delete_cell(sheet.layout.cell("devices").cell_index())
-    resistors = Resistors(cells["0p69"], sheet.layout)
+    resistors = Resistors(cells["0p69"])
     capacitors = Capacitors(cells["1"], cells["1p41"])
-    blocks = floorplan() + [resistors]
+    blocks = [resistors] + floorplan()
 
     # nets that leave their band get a column
     seen = {}
@@ -674,18 +674,16 @@ def build():
     header.draw(sheet, header_columns)
     capacitors.draw(sheet, y + GROUP_GAP - header.height - 2000, header.y)
 
-    # columns from their highest to their lowest via
+    # columns from their highest to their lowest via, ports labelled at the top
     for net, xs in columns.items():
-        ys = sheet.reach.get(net, [])
-        if net in ("vdd", "vss"):
-            ys = ys + [0, blocks[-1].y] if net == "vdd" else ys + [0]
+        ys = sheet.reach[net]
         width = COLUMN_WIDTH.get(net, 400)
         for x in xs:
             sheet.vwire("m3", x, min(ys) - width // 2 - 300, max(ys) + width // 2 + 300, width)
         if net in PORTS:
             sheet.label(net, xs[0], max(ys))
-    bottom = capacitors.bottom
-    sheet.box("boundary", -capacitors.width // 2, bottom, capacitors.width // 2, 0)
+    box = sheet.cell.bbox()
+    sheet.box("boundary", box.left, box.bottom, box.right, box.top)
     return sheet
 
 
