@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = os.path.join(ROOT, "build", "gds", "pga_core.gds")
 TARGET = os.path.join(ROOT, "doc", "pga_core_layout.png")
 
-# device, implant and marker layers are left out so that the wiring reads
+# implants, markers, cuts and local interconnect are hidden so that the wiring reads
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
 
 
