@@ -21,6 +21,12 @@ SHUNT_L   = 0.15
 
 LADDER_TAU_NS = 45.0   # ns, RC of every string segment with its MIM
 
+# met3 bottom plate to substrate, Magic's sky130A figures; the plate
+# encloses capm by 0.14 um on every side
+PLATE_AREA_AF  = 12.37   # aF/um^2
+PLATE_EDGE_AF  = 40.99   # aF/um
+PLATE_ENCLOSE  = 0.14    # um
+
 DIFF = 0.29        # um, diffusion length beside a gate
 
 # String segments from the pin, in 1 kOhm units. A segment is a chain of
@@ -76,18 +82,24 @@ def segment_kohm(groups):
 
 
 def ladder_caps(side, pin, out):
-    lines = []
+    caps, plates = [], []
     node = pin
     for index, (tap, groups, note) in enumerate(SEGMENTS):
         end = f"{tap}{side}" if tap else out
         capacitance_pf = LADDER_TAU_NS / segment_kohm(groups)
         edge = (capacitance_pf * 1e3 / 2.0) ** 0.5 - 0.15
-        lines.append(
-            f"XCL{index}{side}  {node:<5} {end:<5} sky130_fd_pr__cap_mim_m3_1 W={edge:.2f} L={edge:.2f}"
+        top, bottom = (end, node) if index < len(SEGMENTS) - 1 else (node, end)
+        caps.append(
+            f"XCL{index}{side}  {top:<5} {bottom:<5} sky130_fd_pr__cap_mim_m3_1 W={edge:.2f} L={edge:.2f}"
             f"  $ {capacitance_pf:.2f} pF across {note}"
         )
+        plate = edge + 2 * PLATE_ENCLOSE
+        plate_ff = (PLATE_AREA_AF * plate * plate + PLATE_EDGE_AF * 4 * plate) / 1e3
+        plates.append(
+            f"Cb{index}{side}   {bottom:<5} vss   {plate_ff:4.1f}f  $ bottom-plate estimate, drop once drawn"
+        )
         node = end
-    return lines
+    return caps, plates
 
 
 def switches(side, amp):
@@ -144,9 +156,25 @@ def main():
         "* Each segment has a MIM across it with the same RC, so the string divides",
         "* alike at every frequency, and the input pair and switches at the",
         "* summing node cannot put a pole into the feedback factor.",
+        "",
+        "* The met3 bottom plate of every MIM goes to the end of its segment",
+        "* nearer the pin, where the source and the larger capacitors give the",
+        "* lower impedance. The top segment's plate goes to the output.",
     ]
-    out += ladder_caps("p", "inp", "outn")
-    out += ladder_caps("n", "inn", "outp")
+    plates = []
+    for side, pin, output in (("p", "inp", "outn"), ("n", "inn", "outp")):
+        caps, side_plates = ladder_caps(side, pin, output)
+        out += caps
+        plates += side_plates
+    out += [
+        "",
+        rule,
+        "* MIM bottom plates",
+        rule,
+        "",
+        "* cap_mim_m3_1 models no bottom plate.",
+    ]
+    out += plates
     out += [
         "",
         rule,
