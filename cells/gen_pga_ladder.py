@@ -19,8 +19,6 @@ SUM_L     = 0.18   # um, summing side, longer to cut Vgs = 0 leakage
 SHUNT_W   = 1.0    # um, holds an off midpoint within mV of vss
 SHUNT_L   = 0.15
 
-LADDER_TAU_NS = 45.0   # ns, RC of every string segment with its MIM
-
 # met3 bottom plate to substrate, Magic's sky130A figures; the plate
 # encloses capm by 0.14 um on every side
 PLATE_AREA_AF  = 12.37   # aF/um^2
@@ -36,12 +34,19 @@ DIFF = 0.29        # um, diffusion length beside a gate
 # Rf / (Rin + 1 kOhm) of 8, 4, 2 and 1. The string is long so that the
 # source's share of the input resistance, which res_high_po's corners do
 # not track, stays below 1/24.
+#
+# The last field is the segment's MIM in pF. The RC rises from the pin
+# to the output so that the feedback side leads the input side by enough
+# to cancel the summing node's pole against the string. That pole comes
+# from about 0.5 pF a side (input pair and switches) together with the
+# string's own poly capacitance and the MIM bottom plates. With equal RC
+# it left a doublet at 2 to 3.5 MHz, which peaked and gave a slow tail.
 SEGMENTS = [
-    ("t8", [1] * 24,            "24 kOhm"),
-    ("t4", [1] * 20,            "20 kOhm"),
-    ("t2", [1] * 30,            "30 kOhm"),
-    ("t1", [1] * 37 + [2],      "37.5 kOhm"),
-    (None, [1] * 112 + [2],     "112.5 kOhm"),
+    ("t8", [1] * 24,            "24 kOhm",    1.51),   # 36 ns, input side at every gain
+    ("t4", [1] * 20,            "20 kOhm",    1.77),   # 35 ns, feedback side at gain 8 only
+    ("t2", [1] * 30,            "30 kOhm",    1.63),   # 49 ns, feedback side at gains 8 and 4
+    ("t1", [1] * 37 + [2],      "37.5 kOhm",  1.56),   # 58 ns, input side at gain 1 only
+    (None, [1] * 112 + [2],     "112.5 kOhm", 0.51),   # 57 ns, feedback side at every gain
 ]
 
 GAINS = ["8", "4", "2", "1"]
@@ -65,7 +70,7 @@ def string(side, pin, out):
     lines = []
     node = pin
     count = 0
-    for tap, groups, note in SEGMENTS:
+    for tap, groups, note, _ in SEGMENTS:
         end = f"{tap}{side}" if tap else out
         lines.append(f"* {note}")
         for index, group in enumerate(groups):
@@ -84,14 +89,13 @@ def segment_kohm(groups):
 def ladder_caps(side, pin, out):
     caps, plates = [], []
     node = pin
-    for index, (tap, groups, note) in enumerate(SEGMENTS):
+    for index, (tap, groups, note, capacitance_pf) in enumerate(SEGMENTS):
         end = f"{tap}{side}" if tap else out
-        capacitance_pf = LADDER_TAU_NS / segment_kohm(groups)
         edge = (capacitance_pf * 1e3 / 2.0) ** 0.5 - 0.15
         top, bottom = (end, node) if index < len(SEGMENTS) - 1 else (node, end)
         caps.append(
             f"XCL{index}{side}  {top:<5} {bottom:<5} sky130_fd_pr__cap_mim_m3_1 W={edge:.2f} L={edge:.2f}"
-            f"  $ {capacitance_pf:.2f} pF across {note}"
+            f"  $ {capacitance_pf:.2f} pF across {note}, {capacitance_pf * segment_kohm(groups):.0f} ns"
         )
         plate = edge + 2 * PLATE_ENCLOSE
         plate_ff = (PLATE_AREA_AF * plate * plate + PLATE_EDGE_AF * 4 * plate) / 1e3
@@ -127,7 +131,7 @@ def switches(side, amp):
     return lines
 
 
-def main():
+def netlist():
     rule = "* " + "-" * 76
     out = [
         rule,
@@ -153,9 +157,11 @@ def main():
         "* Capacitor ladder",
         rule,
         "",
-        "* Each segment has a MIM across it with the same RC, so the string divides",
-        "* alike at every frequency, and the input pair and switches at the",
-        "* summing node cannot put a pole into the feedback factor.",
+        "* Each segment has a MIM across it. The RC is near 36 ns on the pin side",
+        "* and 49 to 58 ns toward the output, which cancels the pole of the summing",
+        "* node (input pair and switches), the strings' poly capacitance and the",
+        "* bottom plates. The response from the source EMF then neither peaks nor",
+        "* settles with a slow tail at any gain.",
         "",
         "* The met3 bottom plate of every MIM goes to the end of its segment",
         "* nearer the pin, where the source and the larger capacitors give the",
@@ -207,8 +213,12 @@ def main():
         for gain in GAINS:
             out.append(f"Cw_t{gain}{side}   t{gain}{side}  vss 2f  $ wire estimate, drop once drawn")
     out += ["", ".ends pga_ladder", ""]
+    return "\n".join(out)
+
+
+def main():
     path = pathlib.Path(__file__).with_name("pga_ladder.spice")
-    path.write_text("\n".join(out))
+    path.write_text(netlist())
 
 
 if __name__ == "__main__":
