@@ -41,12 +41,14 @@ DIFF = 0.29        # um, diffusion length beside a gate
 # from about 0.5 pF a side (input pair and switches) together with the
 # string's own poly capacitance and the MIM bottom plates. With equal RC
 # it left a doublet at 2 to 3.5 MHz, which peaked and gave a slow tail.
+# The last step of the tune was made with the drawn core extracted: the
+# 0.9 to 1.3 V step at ss_hot overshot the 0.1% band below these values.
 SEGMENTS = [
-    ("t8", [1] * 24,            "24 kOhm",    1.51),   # 36 ns, input side at every gain
-    ("t4", [1] * 20,            "20 kOhm",    1.77),   # 35 ns, feedback side at gain 8 only
-    ("t2", [1] * 30,            "30 kOhm",    1.63),   # 49 ns, feedback side at gains 8 and 4
-    ("t1", [1] * 37 + [2],      "37.5 kOhm",  1.56),   # 58 ns, input side at gain 1 only
-    (None, [1] * 112 + [2],     "112.5 kOhm", 0.51),   # 57 ns, feedback side at every gain
+    ("t8", [1] * 24,            "24 kOhm",    1.489),   # 36 ns, input side at every gain
+    ("t4", [1] * 20,            "20 kOhm",    1.743),   # 35 ns, feedback side at gain 8 only
+    ("t2", [1] * 30,            "30 kOhm",    1.640),   # 49 ns, feedback side at gains 8 and 4
+    ("t1", [1] * 37 + [2],      "37.5 kOhm",  1.577),   # 59 ns, input side at gain 1 only
+    (None, [1] * 112 + [2],     "112.5 kOhm", 0.514),   # 58 ns, feedback side at every gain
 ]
 
 GAINS = ["8", "4", "2", "1"]
