@@ -32,6 +32,12 @@ XMPF2  outn   isnk2  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=576   nf=4
 XRS1   senp vcms vss sky130_fd_pr__res_high_po W=0.69 L=200
 XRS2   senn vcms vss sky130_fd_pr__res_high_po W=0.69 L=200
 
+* The bars' wiring capacitance puts a pole in the sense path near the CM
+* loop's 7 MHz crossover. One unit across each sense resistor bypasses it,
+* top plate on vcms and the bottom plate on the driven side.
+XCS1   vcms senp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCS2   vcms senn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
 * mid-supply reference, two equal units
 XRM1   vdd vmid vss sky130_fd_pr__res_high_po W=0.69 L=200
 XRM2   vmid vss vss sky130_fd_pr__res_high_po W=0.69 L=200

@@ -118,8 +118,8 @@ class Sheet:
     def label(self, text, x, y):
         self.cell.shapes(self.index["m3.label"]).insert(db.Text(text, db.Trans(x, y)))
 
-    def place(self, cell, x, y):
-        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+    def place(self, cell, x, y, mirror=False):
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M90 if mirror else db.Trans.R0, x, y)))
 
 
 def generate(folder):
@@ -374,14 +374,19 @@ class Group:
 
 class Resistors:
     """64 bars of 12.5 um from one generated array, four resistors in series chains.
-    The order ABCD DCBA repeated puts every resistor's centroid at the array's centre."""
+    The order ABCD DCBA repeated puts every resistor's centroid at the array's centre.
+    A MIM unit on each side bridges a sense resistor, mirror images of each other,
+    each with its bottom plate on the sense input and its top plate on vcms."""
 
     ORDER = "ABCDDCBA" * 8
     SEGMENTS = 16
     ENDS = {"A": ("senp", "vcms"), "B": ("senn", "vcms"), "C": ("vdd", "vmid"), "D": ("vmid", "vss")}
+    BRIDGES = {-1: "senp", 1: "senn"}
+    PLATE_DROP = 4500                  # bottom-plate wire from the unit centre, inwards
+    STRIP = 730                        # top-plate strip from the unit centre, outwards
 
-    def __init__(self, cell):
-        self.cell = cell
+    def __init__(self, cell, unit):
+        self.cell, self.unit = cell, unit
         heads = [shape.bbox() for shape in cell.shapes(cell.layout().layer(*LAYERS["m1"])).each()]
         self.top = sorted((box for box in heads if box.center().y > 0), key=lambda box: box.center().x)
         self.bottom = sorted((box for box in heads if box.center().y < 0), key=lambda box: box.center().x)
@@ -399,6 +404,15 @@ class Resistors:
             bottom_net = first if k == 0 else last if k == self.SEGMENTS - 1 else f"{link}{k}" if k % 2 else f"{link}{k - 1}"
             top.add(top_net, self.top[position].center().x)
             bottom.add(bottom_net, self.bottom[position].center().x)
+
+        # bridge units just outside the guard ring, wired down to the bottom band
+        self.unit_x = self.box.right + 1000 + unit.bbox().right
+        self.taps = set()
+        for side, net in self.BRIDGES.items():
+            centre = side * self.unit_x
+            for tap_net, x in ((net, centre - side * self.PLATE_DROP), ("vcms", centre + side * self.STRIP)):
+                bottom.add(tap_net, x)
+                self.taps.add((tap_net, x))
 
     def arrange(self, columns, half):
         bottom, top = self.bands[0]
@@ -418,11 +432,30 @@ class Resistors:
         for band, heads in ((bottom, self.bottom), (top, self.top)):
             for net, xs in band.points.items():
                 for x in xs:
+                    if (net, x) in self.taps:
+                        continue
                     head = next(box for box in heads if box.center().x == x)
                     y = band.y[net]
                     sheet.box("m1", x - 150, y, x + 150, head.center().y + self.origin)
                     sheet.via(1, x, y)
             band.draw(sheet, columns)
+
+        # bridge units, the one on the right mirrored
+        plate = self.unit.bbox()
+        for side, net in self.BRIDGES.items():
+            centre = side * self.unit_x
+            sheet.place(self.unit, centre, self.origin, mirror=side > 0)
+            x = centre - side * self.PLATE_DROP
+            sheet.vwire("m3", x, self.origin + plate.bottom + 200, bottom.y[net], 400)
+            sheet.via(2, x, bottom.y[net])
+
+            # top plate out below the unit on metal 4; metal 3 keeps 1.4 um from the bottom plate
+            x = centre + side * self.STRIP
+            y = self.origin + plate.bottom - 1600
+            sheet.vwire("m4", x, self.origin, y - 200, 800)
+            sheet.via(3, x, y)
+            sheet.vwire("m3", x, y, bottom.y["vcms"], 400)
+            sheet.via(2, x, bottom.y["vcms"])
 
 
 # ============================================================================
@@ -639,8 +672,8 @@ def build():
         sheet.layout.read(generate(folder))
     cells = {cell.name.split("_")[-2]: cell for cell in sheet.layout.each_cell() if cell.name.startswith("sky130_fd_pr")}
     sheet.layout.delete_cell(sheet.layout.cell("devices").cell_index())
-    resistors = Resistors(cells["0p69"])
     capacitors = Capacitors(cells["1"], cells["1p41"])
+    resistors = Resistors(cells["0p69"], capacitors.active)
     blocks = [resistors] + floorplan()
 
     # nets that leave their band get a column
