@@ -19,6 +19,10 @@
 XRZP   outp zp vss sky130_fd_pr__res_high_po W=1.41 L=2.5
 XRZN   outn zn vss sky130_fd_pr__res_high_po W=1.41 L=2.5
 
+* Cc is 10 units (about 2.1 pF) a side. With 11 the drawn core's wiring
+* left the unity-gain frequency at 25.2 MHz at ss_cold, 0.7% above its
+* limit; 10 gives 27.5 MHz there, and the margins lose about 1 degree.
+
 XCCP1  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCP2  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCP3  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -29,7 +33,6 @@ XCCP7  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCP8  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCP9  midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCP10 midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCCP11 midp zp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 XCCN1  midn zn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCN2  midn zn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -41,7 +44,6 @@ XCCN7  midn zn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCN8  midn zn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCN9  midn zn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCCN10 midn zn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCCN11 midn zn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * ----------------------------------------------------------------------------
 * Negative-Miller pair, cross-coupled

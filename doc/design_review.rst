@@ -39,7 +39,7 @@ the schematic, and the mismatch benches over 30 seeds at tt.
      - serious
      - The second pole left out the grounded 2 Cnm and the string current,
        so the margin at ss_hot was overstated.
-     - Cnm is one 0.2 pF unit a side against an 11-unit Cc, and the loads
+     - Cnm is one 0.2 pF unit a side against a 10-unit Cc, and the loads
        carry the output pair's current and the string's.
      - openloop and stability at every corner, stability over 30 seeds.
    * - R3

@@ -463,11 +463,12 @@ class Resistors:
 # ============================================================================
 
 class Capacitors:
-    """MIM units in a 6 x 8 array: a ring of dummies round 4 x 6 active units.
-    Cc units sit on a checkerboard, mirror images of each other about the vertical
-    axis, and the two Cnm units take the centre of a middle row; each side is then
-    within 0.05 unit of common centroid. Top plates run on metal 5 over the rows,
-    bottom plates drop to metal-4 tracks in the channel below their row."""
+    """MIM units in a 6 x 8 array: a ring of dummies round 4 x 6 inner units.
+    Cc units, 10 a side, sit on a checkerboard, mirror images of each other
+    about the vertical axis. The two Cnm units take the centre of a middle
+    row and two dummies the places below them, which puts both Cc centroids
+    on the array's centre. Top plates run on metal 5 over the rows, bottom
+    plates drop to metal-4 tracks in the channel below their row."""
 
     NX, NY = 6, 8
     PX, PY = 13200, 16000
@@ -485,7 +486,7 @@ class Capacitors:
                 kind = "d"
                 if 0 < i < self.NX - 1 and 0 < j < self.NY - 1:
                     kind = "P" if (i + j) % 2 == 0 else "N"
-                    kind = {(2, 4): "a", (3, 4): "b"}.get((i, j), kind)
+                    kind = {(2, 4): "a", (3, 4): "b", (2, 3): "d", (3, 3): "d"}.get((i, j), kind)
                 self.kind[i, j] = kind
         edge = self.NX * self.PX // 2 - self.PX // 2 + 5930
         # metal 3 keeps 1.2 um from the bottom plates and 1.34 um from capm
