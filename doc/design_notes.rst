@@ -6,13 +6,16 @@
 quoin-pga design notes
 =======================
 
-1 First-cut failures
-====================
+1 Design failures
+=================
 
-Each failure below was seen in simulation while the first cut was built.
-The figures come from ``signoff sim signoff/quoin_pga.toml BENCH --corner C``
-on the schematic at the corner named (tt where none is), or from operating
-points of the same netlists.
+Each failure below was seen in simulation, items 1 to 18 while the first
+cut was built and items 19 on while the corners were closed and the core
+was drawn. The figures come from
+``signoff sim signoff/quoin_pga.toml BENCH --corner C`` at the corner named
+(tt where none is), on the schematic up to item 22 and on the extracted
+core from item 23 on, or from operating points of the same netlists;
+items 24 to 26 come from ``signoff run signoff/pga_core.toml --only drc,lvs``.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +144,95 @@ points of the same netlists.
      - Rz is W = 1.41 um, L = 2.5 um (about 0.8 kOhm at tt). The worst
        crossing reads +239 fF, the gain-1 margin 78.2 degrees at tt.
 
+   * - 20
+     - The closed-loop response peaked by 0.49 to 0.71 dB at gains 2 and 4
+       at every corner (closedloop, schematic), while the margin at the
+       last crossing read 75 degrees (R12).
+     - The input pair, the switches and the string's own poly capacitance
+       (about 0.52 pF a summing node, 0.78 fF a string unit) sit across
+       the ladder and lower the feedback factor above 2 MHz; equal RC on
+       every segment cannot balance that and leaves a doublet.
+     - Each segment has its own MIM, from a nodal model of the ladder with
+       the measured node capacitances, finished by a line search on the
+       transistors: the RC rises from 36 ns at the pin to 58 ns at the
+       output, with 6.96 pF a side, less than before. Peaking reads 0 dB;
+       the closed-loop bandwidth at gain 1 fell from 12.0 to 8.0 MHz (tt).
+   * - 21
+     - The 0.9 to 1.3 V step at gain 4 took 552 ns at ss_hot (settling,
+       schematic, ladder with its bottom plates), and a ladder tuned for
+       the flattest magnitude still overshot by 3 to 5% (R11).
+     - The same doublet, slower near the rails where the loop gain is
+       lower. Flat magnitude and 0.1% settling are different targets.
+     - The ladder is tuned for settling at every gain and corner. The last
+       step was taken on the extracted core, where the schematic's best
+       values overshot the 0.1% band by 0.02% at ss_hot and took 422 ns.
+   * - 22
+     - The ladder's MIM bottom plates were missing from the netlist (R13).
+     - cap_mim_m3_1's model has no met3-to-substrate capacitance.
+     - Marked estimates from Magic's sky130A figures, 5.8 to 15.9 fF a
+       capacitor, on the lower-impedance end, tuned with the ladder.
+   * - 23
+     - LVS refused the first drawn core.
+     - pga_input, pga_output and pga_comp still held their ideal wire
+       estimates (Cw lines), which signoff's LVS does not accept.
+     - The estimates are gone now that the core is drawn and extracted.
+   * - 24
+     - KLayout's deck found capm.11 and capm.2b_a in the compensation array.
+     - The generated MIM unit's met3 plate reaches 1.66 um past capm, so at
+       a 12.5 um pitch a neighbour's capm came 0.84 um from unrelated met3.
+     - The pitch is 13.2 by 16 um, and the collectors keep 1.7 um from the
+       plates.
+   * - 25
+     - LU.2 and LU.3 (latch-up tap distance) failed in the tall groups.
+     - Diffusion in the middle of a group sat more than 15 um from a tap.
+     - A tap bar runs between device rows; the wide mirrors are split into
+       more, shorter fingers (XMPS 6 x 12.3 um, XMNS 8 x 14 um, XMTAIL
+       12 x 16 um).
+   * - 26
+     - LVS found untied wells and substrate, then metal-2 notches and
+       vertices off the 5 nm grid.
+     - The supply columns missed the rings of the narrower groups; separate
+       via pads left gaps under 0.14 um; halved coordinates fell off grid.
+     - Every ring side and tap bar is strapped on metal 2 to the supply
+       columns, one pad covers each via array, and coordinates snap to
+       5 nm.
+   * - 27
+     - Cc read 5% high on the extracted core, and core_ugb at ss_hot 25.9
+       MHz against 26.7 (openloop).
+     - Magic counts the generated unit's whole metal-4 top plate over its
+       own bottom plate as wiring, about 10 fF a unit beside the MIM.
+     - Active units keep a 1.6 by 6.4 um metal-4 strip; midp to zp wiring
+       fell from 109 to 33 fF.
+   * - 28
+     - After the core was compacted, 6 of 30 cnet samples at ss_cold read
+       as low as -23 pF on the extracted core, and the DC gain fell 1.2 dB.
+     - The header's vss track no longer reached the stack's vss columns,
+       so the dummy MIM ring floated. LVS drops shorted dummies and did not
+       see it.
+     - The header track spans the wider of the stack and the array. The
+       extracted netlist is checked for every dummy unit on vss after a
+       layout change.
+   * - 29
+     - The common-mode margin fell from 65.3 degrees on the schematic to
+       54.5 on the extracted core at ff_hot (loops, 7.2 MHz crossover).
+     - Removing Magic's wiring capacitors net by net from the extracted
+       netlist: the links between the 64 bars of the CMFB2 sense resistors
+       gave 5 degrees, vcms 2.5, cm1o 1.5 and vmid 1. The 0.58 MOhm sense
+       resistors and that wiring put a pole in the sense path near the
+       crossover.
+     - One MIM unit across each sense resistor (XCS1, XCS2, top plate on
+       vcms), drawn as mirror images beside the resistor array: 61.6
+       degrees at ff_hot on the extracted core, 60.0 with the Cc of
+       item 30.
+   * - 30
+     - The drawn core's unity-gain frequency read 25.2 MHz at ss_cold
+       (openloop, extracted), 0.7% above the limit.
+     - The core's wiring adds to midp, zp and the outputs; the schematic
+       read 25.8 MHz.
+     - Cc is 10 units a side instead of 11; two dummies take the places
+       below the Cnm pair, which keeps both Cc centroids on the array's
+       centre. 27.5 MHz at ss_cold; the margins lost about 1 degree.
+
 2 Attempts on missed rows
 =========================
 
@@ -251,6 +343,26 @@ attempt and the figure that followed, from the same bench on the schematic.
      - Rz at L = 2.5 um
      - +239.2 fF and +333.5 fF; 341.6 fF lowest over 30 seeds at ss_cold
        and 366.1 fF at ff_cold; met
+   * - settling (R11)
+     - 1
+     - ladder MIMs for the flattest closed-loop magnitude (1.758, 2.101,
+       1.543, 1.383, 0.431 pF from the pin)
+     - 437.2 ns at ss_hot, 386.7 ns at ss_cold (schematic)
+   * - settling (R11)
+     - 2
+     - MIMs fitted for settling at every gain in the nodal model (1.539,
+       1.809, 1.620, 1.536, 0.496 pF)
+     - 427.4 ns at ss_hot, a 0.1% tail over 70 ns (schematic)
+   * - settling (R11)
+     - 3
+     - line search from try 2 away from try 1, C (C2 / C1)^a, a = 0.15
+     - 304.1 ns at ss_hot on the schematic, but 422.1 ns on the extracted
+       core, where the top step overshot the band by 0.02%
+   * - settling (R11)
+     - 4
+     - a = 0.25 on the extracted core (1.489, 1.743, 1.640, 1.577,
+       0.514 pF); a = 0.3 and 0.4 gave 318.6 and 344.8 ns
+     - 306.7 ns at ss_hot, 309.6 ns with Cc at 10 units; met
    * - vocm
      - 1
      - CMFB2 steering the loads through a diode-loaded amplifier

@@ -14,8 +14,10 @@ second reading of the plan added R9. A review of the first cut, with its
 own decks at crossings of the ranges and with mismatch away from tt, added
 R10 to R14. The table below gives each failing
 case, its severity, the fix in the design as built, and the bench that
-covers it. Every bench named runs in ``signoff run`` at the five corners on
-the schematic, and the mismatch benches over 30 seeds at tt.
+covers it. Every bench named runs in ``signoff run`` at the five corners,
+with the drawn core simulated from its extracted netlist and the bias,
+ladder and decoder from their schematics, and the mismatch benches over
+30 seeds at tt (and at ss_cold and ff_cold where the row says so).
 
 .. list-table::
    :header-rows: 1
@@ -81,9 +83,10 @@ the schematic, and the mismatch benches over 30 seeds at tt.
    * - R8
      - minor
      - The CPU budget left out the seeds and the extracted re-runs.
-     - Only stability at gain 1, offset, cnet and psrr run the 30 seeds.
-     - one whole signoff run in CI, about one minute of wall time on 8
-       cores.
+     - Only stability at gain 1, offset, cnet and psrr run the 30 seeds at
+       tt, and cnet and stability at ss_cold and ff_cold.
+     - one whole signoff run in CI; its spec group took 190 s of wall time
+       on 8 cores with the extracted core.
    * - R9
      - serious
      - With the gain defined at the pins, the 1 kOhm source gives 0.88,
@@ -109,11 +112,41 @@ the schematic, and the mismatch benches over 30 seeds at tt.
        devices and high-R poly meet. Rz is shortened from L = 4 to
        L = 2.5 um, so gm2 Rz Cc / CL stays below 1 at the crossings.
      - The project's rows cnet_mismatch_cold and pm_diff_mismatch_cold
-       (30 seeds at ss_cold and ff_cold) in CI: 341.6 fF and 76.4 degrees
-       lowest on the schematic. The crossing corners cannot join the configuration, which
-       holds the five locked corners, so they are covered by the
-       crossings run of the design notes (section 3): +239 fF at ff,
-       1.98 V, -40 C, R and C high, and +333 fF at fs, 1.98 V, -40 C.
+       (30 seeds at ss_cold and ff_cold) in CI: 617.9 fF and 76.5 degrees
+       lowest on the extracted core. The crossing corners cannot join the
+       configuration, which holds the five locked corners, so they are
+       covered by the crossings run of the design notes (section 3).
+   * - R11
+     - serious
+     - Settling was measured only across zero. At gain 4 and ss_hot the
+       0.9 to 1.3 V step took 533 ns, and 0.8 to 1.2 V 485 ns; every step
+       overshot by 5 to 7% with a tail of some 300 ns.
+     - The bench steps 0.4 V differential at seven places (-0.2 to +0.2
+       and back, +0.8 to +1.2 and back, -0.8 to -1.2 and back, 0.9 to
+       1.3), each printed as settle_ns, so the locked row holds the worst.
+       The tail was the doublet of R12; the retuned ladder removes it.
+     - settling at every corner: 309.6 ns worst (ss_hot, 0.9 to 1.3 V) on
+       the extracted core.
+   * - R12
+     - serious
+     - The closed-loop response peaked by 0.5 to 0.7 dB at gains 2 and 4
+       while the margin at the last crossing read 75 to 82 degrees: the
+       loop gain came within 70 degrees of -180 at 2 to 3.5 MHz.
+     - The summing node (input pair, switches and the string's own poly,
+       about 0.52 pF a side) sits across the ladder, so equal RC on every
+       segment left a doublet. The segment RC now rises from 36 ns at the
+       pin to 58 ns at the output.
+     - closedloop at every corner and the project's row closedloop_peaking
+       (at most 0.1 dB at every gain): 0 dB at all five corners.
+   * - R13
+     - serious
+     - cap_mim_m3_1 carries no bottom plate, so the ladder's 11 to 19 fF a
+       tap of met3 to substrate was left out.
+     - Each ladder MIM has its plate in the netlist as a marked estimate
+       (12.37 aF/um2 and 40.99 aF/um), on the pin, on the output or on the
+       tap nearer the pin, and the ladder was retuned with them.
+     - settling and closedloop at every corner run with the estimates; they
+       are dropped once the ladder is drawn and extracted.
    * - R14
      - minor
      - pga_core had no midp and midn pins, so cnet and a stage fit could

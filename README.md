@@ -13,7 +13,7 @@ two-stage Miller design with a cross-coupled negative-Miller capacitor pair.
 One side of the signal path is shown; the other is its mirror image.
 
 ```
- source -1k- inp --+ 224 kOhm res_high_po string, equal-RC MIM ladder +-- outn
+ source -1k- inp --+ 224 kOhm res_high_po string, tuned MIM ladder    +-- outn
                    |  taps  t8   t4   t2   t1  (2 series nfet_01v8_lvt each)
                    +---------------------------> ampp (summing node)
 
@@ -31,45 +31,66 @@ One side of the signal path is shown; the other is its mirror image.
 ## 2 Results
 
 The table below gives every row of the specification that the transistor
-benches measure. Each figure comes from `signoff run signoff/quoin_pga.toml`
-on the schematic netlists (with estimated wire loads, no layout) and the
-sky130A models at the five locked corners. Mismatch rows use 30 fixed seeds
-at tt. No figure here comes from an extracted layout or from the model.
+benches measure. Each figure comes from one
+`signoff run signoff/quoin_pga.toml --only spec` with the sky130A models at
+the five locked corners. The amplifier core, pga_core, is simulated from the
+netlist that Magic extracts from its drawn layout (capacitance only); the
+bias, the ladder and the decoder are simulated from their schematics, with
+the ladder's MIM bottom plates as marked estimates. Mismatch rows use 30
+fixed seeds. No figure here comes from the model.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |-----|--------|-------|----|--------|---------|---------|--------|
-| dc_gain | open-loop DC gain, lower extreme (dB) | >= 70 | 86.3 | 82.9 | 84.7 | 88.7 | 80.3 |
-| ugb | open-loop unity-gain frequency (MHz) | >= 25 | 41.0 | 29.7 | 27.4 | 56.2 | 54.0 |
-| pm_diff | differential margin at gain 1 (deg) | >= 55 | 81.6 | 81.8 | 81.4 | 80.8 | 79.0 |
-| pm_gains | differential margin, gains 2, 4, 8 (deg) | >= 45 | 77.9 | 77.8 | 77.9 | 77.6 | 75.8 |
-| pm_cm | common-mode margin, both probes, every gain (deg) | >= 50 | 70.6 | 73.8 | 75.9 | 66.5 | 66.2 |
-| cnet | net capacitance at midp, midn (fF) | >= 0 | 84.8 | 101.7 | 70.9 | 73.5 | 204.5 |
-| startup | longest start after a supply ramp (us) | <= 20 | 1.00 | 1.22 | 0.97 | 0.82 | 1.09 |
-| swing_high | gap to vdd at 1.62 V (mV) | <= 150 | 40.4 | 43.3 | 53.1 | 38.4 | 34.2 |
-| swing_low | gap to ground at 1.62 V (mV) | <= 150 | 22.2 | 33.0 | 13.2 | 15.9 | 41.5 |
-| settling | 0.4 V step to 0.1% at gain 4 (ns) | <= 400 | 261 | 350 | 348 | 192 | 274 |
-| function | worst gain error from the EMF (%) | <= 1 | 0.06 | 0.51 | 0.27 | 0.77 | 0.45 |
-| vocm | output common mode from mid-supply (mV) | <= 20 | 1.9 | 2.7 | 9.8 | 10.3 | 1.7 |
-| iq | quiescent current, load excluded (mA) | <= 0.9 | 0.79 | | | | |
-| gain8_emf (project) | gain 8 from the EMF, positive half-wave | 7.92 to 8.08 | 8.00 | 8.04 | 8.02 | 7.94 | 7.96 |
+| dc_gain | open-loop DC gain, lower extreme (dB) | >= 70 | 86.2 | 82.8 | 84.4 | 88.8 | 80.4 |
+| ugb | open-loop unity-gain frequency (MHz) | >= 25 | 40.0 | 29.1 | 27.5 | 54.5 | 51.8 |
+| pm_diff | differential margin at gain 1 (deg) | >= 55 | 78.8 | 79.3 | 79.6 | 77.8 | 76.2 |
+| pm_gains | differential margin, gains 2, 4, 8 (deg) | >= 45 | 80.3 | 80.6 | 80.9 | 79.5 | 77.8 |
+| pm_cm | common-mode margin, both probes, every gain (deg) | >= 50 | 64.4 | 67.7 | 69.5 | 60.3 | 60.0 |
+| cnet | net capacitance at midp, midn (fF) | >= 0 | 678.7 | 702.3 | 691.0 | 666.5 | 757.8 |
+| startup | longest start after a supply ramp (us) | <= 20 | 0.99 | 1.22 | 0.97 | 0.81 | 1.09 |
+| swing_high | gap to vdd at 1.62 V (mV) | <= 150 | 40.1 | 43.1 | 53.0 | 37.9 | 33.9 |
+| swing_low | gap to ground at 1.62 V (mV) | <= 150 | 22.1 | 33.0 | 13.2 | 15.9 | 41.5 |
+| settling | 0.4 V step to 0.1% at gain 4, worst of 7 places (ns) | <= 400 | 231 | 310 | 286 | 170 | 276 |
+| function | worst gain error from the EMF (%) | <= 1 | 0.13 | 0.37 | 0.15 | 0.81 | 0.50 |
+| vocm | output common mode from mid-supply (mV) | <= 20 | 0.9 | 6.5 | 13.8 | 9.9 | 1.4 |
+| iq | quiescent current, load excluded (mA) | <= 0.9 | 0.79 |  |  |  |  |
+| gain8_emf | gain 8 from the EMF, positive half-wave (project) | 7.92 to 8.08 | 7.990 | 8.030 | 8.012 | 7.936 | 7.961 |
+| closedloop_peaking | closed-loop peaking, every gain (project, dB) | <= 0.1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
-The mismatch rows, at tt over 30 seeds, are met as follows.
+The mismatch rows, over 30 seeds each, are met as follows (same run).
 
 | Row | Figure | Limit | Result |
 |-----|--------|-------|--------|
-| pm_diff_mismatch | lowest differential margin at gain 1 | >= 55 deg | 80.3 deg |
-| cnet_mismatch | lowest net capacitance | >= 0 fF | 25.4 fF |
-| offset | input offset sigma at gain 1 | <= 3 mV | 2.57 mV |
-| psrr (stretch) | lowest PSRR at 100 kHz | >= 40 dB | 56.2 dB |
+| pm_diff_mismatch | lowest differential margin at gain 1, tt | >= 55 deg | 77.6 deg |
+| cnet_mismatch | lowest net capacitance, tt | >= 0 fF | 633.3 fF |
+| pm_diff_mismatch_cold (project) | lowest margin at gain 1, ss_cold and ff_cold | >= 55 deg | 76.5 deg |
+| cnet_mismatch_cold (project) | lowest net capacitance, ss_cold and ff_cold | >= 0 fF | 617.9 fF |
+| offset | input offset sigma at gain 1, tt | <= 3 mV | 2.25 mV |
+| psrr (stretch) | lowest PSRR at 100 kHz, tt | >= 40 dB | 56.0 dB |
+
+The drawn core (`layout/pga_core.py`, picture in `doc/pga_core_layout.png`)
+is 104.9 x 341.8 um, 35,860 um2, with 3.0 pF of extracted wiring
+capacitance, most of it on vdd and vss. `signoff run signoff/pga_core.toml`
+passes DRC (the kit's KLayout deck and Magic's full rules) and LVS
+(Magic and netgen), and catches its planted layout fault. Its one row,
+core_ugb, reads 40.0, 29.1 and 54.5 MHz at tt, ss_hot and ff_cold on the
+extracted core, but stays open in `signoff/pending` because the bias, the
+ladder and the decoder that its bench uses are not drawn.
+
+The closed-loop -3 dB bandwidth from the EMF is 8.8, 6.2, 4.6 and 3.5 MHz
+at gains 1, 2, 4 and 8 at tt (closedloop, same run), and 6.4, 4.6, 3.4 and
+2.5 MHz at ss_cold: the ladder trades about a quarter of it for a flat
+response and fast settling (design notes, items 20 and 21).
 
 The Verilog-A model, the decoder's logic bench and flow, the negative-Miller
-sweep, the drawn core and the planted faults are not built yet. They, and
+sweep and two of the four planted faults are not built yet. They, and
 every other open item, are listed in `signoff/pending`, which CI prints.
 
 ## 3 Set-up
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45 and the
-`signoff` command on the PATH. `signoff` is the project's sign-off. Only a
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic,
+netgen, KLayout with its Python module `klayout`, and the `signoff` command
+on the PATH. `signoff` is the project's sign-off. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that everything that failed is on the pending list.
 
@@ -78,8 +99,12 @@ python3 -m pip install numpy scipy pytest
 make check
 ```
 
-`make check` runs the tests of the measurement code and then `signoff run`
-on each configuration in `signoff/`, and prints `signoff/pending`.
+`make check` builds the core's layout (`make layout`: build/gds/pga_core.gds
+from layout/pga_core.py, with the resistors and MIM units made by the kit's
+Magic device generator), runs the tests of the measurement code, then
+`signoff run` on each configuration in `signoff/` (quoin_pga.toml for the
+specification's rows, pga_core.toml for the drawn core's DRC, LVS and
+extraction), and prints `signoff/pending`.
 `make sim` runs the whole circuit at typical and prints the gain and the
 output common mode at every code. `bash .ci/run` does all of this from a
 clean clone, as CI does.
@@ -104,6 +129,7 @@ The folders below hold the project, one kind of file each.
 | cells/ | one SPICE subcircuit a block, pga_core.spice and pga.spice; pga_ladder.spice is generated by gen_pga_ladder.py |
 | benches/ | one ngspice deck a bench name, the Tian probe wrapper, and block benches in blocks/ |
 | quoin/ | Python measurement code (Tian's loop gain, margins, bandwidth, settling, start-up) |
-| tests/ | pytest tests, with tests/cases for inputs the project writes |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
+| layout/ | pga_core.py, the klayout.db script that draws the core, and render.py, which writes its picture |
+| signoff/ | the two configurations, the copy of the locked limits and the pending list |
+| doc/ | design review, design notes and the layout picture |
