@@ -33,22 +33,34 @@ XRS1   senp vcms vss sky130_fd_pr__res_high_po W=0.69 L=200
 XRS2   senn vcms vss sky130_fd_pr__res_high_po W=0.69 L=200
 
 * The bars' wiring capacitance puts a pole in the sense path near the CM
-* loop's 7 MHz crossover. One unit across each sense resistor bypasses it,
-* top plate on vcms and the bottom plate on the driven side.
-XCS1   vcms senp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCS2   vcms senn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* loop's 7 MHz crossover. Two units across each sense resistor bypass it,
+* top plates on vcms and the bottom plates on the driven side.
+XCS1A  vcms senp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCS1B  vcms senp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCS2A  vcms senn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCS2B  vcms senn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * mid-supply reference, two equal units
 XRM1   vdd vmid vss sky130_fd_pr__res_high_po W=0.69 L=200
 XRM2   vmid vss vss sky130_fd_pr__res_high_po W=0.69 L=200
 
+* vmid is 0.29 MOhm, and the error amplifier's tail couples the common
+* mode into it through XME2's gate. One unit to each rail holds it at
+* half the supply above 3 MHz, top plates on vmid.
+XCVP   vmid vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCVN   vmid vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
 * Error amplifier. It sinks the cm1 diode current in pga_input, so a high
 * output common mode lowers cm1 and raises the first stage's top current.
 * The loop then has the gain of both stages and the Miller capacitors, as
 * the differential path has. Port cm1 is an addition to the plan's list.
+* The pair is W=32: it must unbalance to steer the first stage, and the
+* steering needed moves by 20% over the crossings of the ranges; at 16 um
+* that left the output common mode 20.6 mV off at ss, 1.62 V, 125 C with
+* R and C low.
 XMET   et     isrc2  vss    vss  sky130_fd_pr__nfet_01v8     L=1    W=10    nf=1   ad=2.9 as=2.9 pd=20.6 ps=20.6       $ 25 uA tail
-XME1   cm1    vcms   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=16    nf=2   ad=4.64 as=4.64 pd=33.2 ps=33.2     $ weak inversion for gm
-XME2   ea2    vmid   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=16    nf=2   ad=4.64 as=4.64 pd=33.2 ps=33.2     $ weak inversion for gm
+XME1   cm1    vcms   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=32    nf=4   ad=4.64 as=6.96 pd=33.2 ps=49.7     $ weak inversion for gm
+XME2   ea2    vmid   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=32    nf=4   ad=4.64 as=6.96 pd=33.2 ps=49.7     $ weak inversion for gm
 XMD2   ea2    ea2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ matches the cm1 diode
 
 .ends pga_output

@@ -633,7 +633,7 @@ def floorplan():
         units(isrc1, "ac", "n", 3.2, 4, lvt=False) + units(small, "c", "n", 1.8, 2, lvt=False)
         + units(small, "r", "n", 2.5, 0.5, lvt=False) + units(small, "b", "n", 4, 1, lvt=False)
         + units(small, "e", "n", 10, 1, lvt=False) + units(fold, "ABBA", "n", 8, 1, lvt=False)
-        + units(sense, "ab", "n", 8, 0.5) + units(sense, "dc", "n", 8, 0.5) + units(error, "AB", "n", 8, 1),
+        + units(sense, "ab", "n", 8, 0.5) + units(sense, "dc", "n", 8, 0.5) + units(error, "ABBA", "n", 8, 1),
         units(isrc1, "STTSSTTS", "n", 14, 4, lvt=False) + units(isrc1, "LB", "n", 8, 4, lvt=False)])
     # the output stage sits next to the capacitor array, to keep outp, outn,
     # midp and midn short, and the folding sinks next to the input pair
