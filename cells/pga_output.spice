@@ -44,9 +44,10 @@ XCS2B  vcms senn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XRM1   vdd vmid vss sky130_fd_pr__res_high_po W=0.69 L=200
 XRM2   vmid vss vss sky130_fd_pr__res_high_po W=0.69 L=200
 
-* vmid is 0.29 MOhm, and the error amplifier's tail couples the common
-* mode into it through XME2's gate. One unit to each rail holds it at
-* half the supply above 3 MHz, top plates on vmid.
+* vmid is a 0.29 MOhm node beside the error pair's gate; with ideal 0.2 pF
+* from it to each rail the extracted core's CM margin at ff_hot rose by 6
+* degrees. One unit to each rail keeps it at half the supply above 3 MHz,
+* top plates on vmid.
 XCVP   vmid vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCVN   vmid vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
