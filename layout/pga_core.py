@@ -375,15 +375,20 @@ class Group:
 class Resistors:
     """64 bars of 12.5 um from one generated array, four resistors in series chains.
     The order ABCD DCBA repeated puts every resistor's centroid at the array's centre.
-    A MIM unit on each side bridges a sense resistor, mirror images of each other,
-    each with its bottom plate on the sense input and its top plate on vcms."""
+    Two stacked MIM units on each side bridge a sense resistor, bottom plates on
+    the sense input and top plates on vcms. The vmid bypass units sit below the
+    strip band, top plates up to vmid and bottom plates out to a supply column.
+    Each side is the mirror image of the other."""
 
     ORDER = "ABCDDCBA" * 8
     SEGMENTS = 16
     ENDS = {"A": ("senp", "vcms"), "B": ("senn", "vcms"), "C": ("vdd", "vmid"), "D": ("vmid", "vss")}
     BRIDGES = {-1: "senp", 1: "senn"}
+    BYPASS = {-1: "vdd", 1: "vss"}
     PLATE_DROP = 4500                  # bottom-plate wire from the unit centre, inwards
     STRIP = 730                        # top-plate strip from the unit centre, outwards
+    EDGE = 4770                        # bottom-plate vias from the unit centre, clear of capm
+    PITCH = 11200                      # bridge rows, plates joined across the gap
 
     def __init__(self, cell, unit):
         self.cell, self.unit = cell, unit
@@ -416,15 +421,25 @@ class Resistors:
 
     def arrange(self, columns, half):
         bottom, top = self.bands[0]
+        plate = self.unit.bbox()
+
+        # bypass units 1.4 um inside the vdd columns, top plates tapped on the band
+        self.bypass_x = columns["vdd"][1] - COLUMN_WIDTH["vdd"] // 2 - 1400 - plate.right
+        for side in self.BYPASS:
+            x = side * (self.bypass_x - self.STRIP)
+            bottom.add("vmid", x)
+            self.taps.add(("vmid", x))
+
         bottom.pack(columns, half)
         top.pack(columns, half)
-        self.height = bottom.height + self.box.height() + top.height
+        above = max(self.box.top + top.height, self.PITCH + plate.top)
+        self.height = plate.height() + bottom.height - self.box.bottom + above
 
     def place(self, y):
         bottom, top = self.bands[0]
-        self.origin = y + bottom.height - self.box.bottom
-        bottom.place(y + bottom.height)
-        top.place(y + bottom.height + self.box.height())
+        self.origin = y + self.unit.bbox().height() + bottom.height - self.box.bottom
+        bottom.place(self.origin + self.box.bottom)
+        top.place(self.origin + self.box.top)
 
     def draw(self, sheet, columns):
         bottom, top = self.bands[0]
@@ -440,22 +455,44 @@ class Resistors:
                     sheet.via(1, x, y)
             band.draw(sheet, columns)
 
-        # bridge units, the one on the right mirrored
+        # bridge units, two a side, those on the right mirrored
         plate = self.unit.bbox()
         for side, net in self.BRIDGES.items():
             centre = side * self.unit_x
-            sheet.place(self.unit, centre, self.origin, mirror=side > 0)
+            for row in (0, self.PITCH):
+                sheet.place(self.unit, centre, self.origin + row, mirror=side > 0)
+            sheet.box("m3", centre + plate.left, self.origin + plate.top,
+                      centre + plate.right, self.origin + self.PITCH + plate.bottom)
             x = centre - side * self.PLATE_DROP
             sheet.vwire("m3", x, self.origin + plate.bottom + 200, bottom.y[net], 400)
             sheet.via(2, x, bottom.y[net])
 
-            # top plate out below the unit on metal 4; metal 3 keeps 1.4 um from the bottom plate
+            # top plates out below the lower unit on metal 4; metal 3 keeps 1.4 um from the bottom plate
             x = centre + side * self.STRIP
             y = self.origin + plate.bottom - 1600
-            sheet.vwire("m4", x, self.origin, y - 200, 800)
+            sheet.vwire("m4", x, self.origin + self.PITCH, y - 200, 800)
             sheet.via(3, x, y)
             sheet.vwire("m3", x, y, bottom.y["vcms"], 400)
             sheet.via(2, x, bottom.y["vcms"])
+
+        # bypass units below the band, those on the left mirrored so that
+        # the top-plate strip faces inwards and the bottom-plate vias outwards
+        y = self.origin + self.box.bottom - bottom.height - plate.top
+        for side, net in self.BYPASS.items():
+            centre = side * self.bypass_x
+            sheet.place(self.unit, centre, y, mirror=side < 0)
+            x = centre - side * self.STRIP
+            sheet.vwire("m4", x, y, bottom.y["vmid"], 800)
+            sheet.stack(2, 4, x, bottom.y["vmid"])
+            sheet.pad("m3", x, bottom.y["vmid"], 400, 700)  # metal-3 minimum area
+
+            # bottom plate to its column on metal 2, under the vdd column on the right
+            x, column = centre + side * self.EDGE, columns[net][side > 0]
+            half = COLUMN_WIDTH[net] // 2
+            sheet.vias(2, x - 200, y - 1000, x + 200, y + 1000)
+            sheet.hwire("m2", x, column, y, 2000)
+            sheet.vias(2, column - half, y - 1000, column + half, y + 1000)
+            sheet.reach[net].append(y)
 
 
 # ============================================================================
