@@ -220,10 +220,10 @@ items 24 to 26 come from ``signoff run signoff/pga_core.toml --only drc,lvs``.
        gave 5 degrees, vcms 2.5, cm1o 1.5 and vmid 1. The 0.58 MOhm sense
        resistors and that wiring put a pole in the sense path near the
        crossover.
-     - One MIM unit across each sense resistor (XCS1, XCS2, top plate on
-       vcms), drawn as mirror images beside the resistor array: 61.6
-       degrees at ff_hot on the extracted core, 60.0 with the Cc of
-       item 30.
+     - One MIM unit across each sense resistor (top plate on vcms), drawn
+       as mirror images beside the resistor array: 61.6 degrees at ff_hot
+       on the extracted core, 60.0 with the Cc of item 30. Item 31 made it
+       two units a side.
    * - 30
      - The drawn core's unity-gain frequency read 25.2 MHz at ss_cold
        (openloop, extracted), 0.7% above the limit.
@@ -232,6 +232,28 @@ items 24 to 26 come from ``signoff run signoff/pga_core.toml --only drc,lvs``.
      - Cc is 10 units a side instead of 11; two dummies take the places
        below the Cnm pair, which keeps both Cc centroids on the array's
        centre. 27.5 MHz at ss_cold; the margins lost about 1 degree.
+
+   * - 31
+     - The crossings run (section 3) read the output common mode 20.6 mV
+       from mid-supply at ss, 1.62 V, 125 C with R and C low (function,
+       extracted), over the 20 mV of vocm; the locked corners read 13.8 mV
+       at most.
+     - The first stage's top current is the sink less the pair and the
+       fixed top source, a small difference of large currents, so the
+       steering that CMFB2 must supply moves by +7% to -21% over the
+       crossings; the error pair unbalances to supply it, and at 16 um it
+       left 16.6 mV of input offset (schematic; operating points of
+       XME1, XME2 and XMPX1). A wider pair lifts the CM loop's crossover
+       and cut its margin to 52.3 degrees at ff_hot.
+     - The error pair is W = 32 um, and the CM loop gets its margin back
+       from a second bridge unit across each sense resistor and a MIM unit
+       from vmid to each rail: 15.9 mV at that crossing, 63.8 degrees at
+       ff_hot (extracted). Attempts are in section 2.
+   * - 32
+     - KLayout's deck found m3.6 at the vmid bypass units.
+     - A via2 and a via3 stacked on the vmid track left a 0.16 um2 metal-3
+       pad, under the 0.24 um2 minimum.
+     - One 0.4 by 0.7 um metal-3 pad at each stack.
 
 2 Attempts on missed rows
 =========================
@@ -363,6 +385,29 @@ attempt and the figure that followed, from the same bench on the schematic.
      - a = 0.25 on the extracted core (1.489, 1.743, 1.640, 1.577,
        0.514 pF); a = 0.3 and 0.4 gave 318.6 and 344.8 ns
      - 306.7 ns at ss_hot, 309.6 ns with Cc at 10 units; met
+   * - vocm (crossing)
+     - 1
+     - error tail 25 to 50 uA, steered share of the top current doubled,
+       fixed top source halved
+     - 16.3 mV at ss, 1.62 V, 125 C, R and C low; 8.3 mV at ff, 1.98 V,
+       -40 C, R and C high (schematic)
+   * - vocm (crossing)
+     - 2
+     - as try 1 with the error pair at W = 48 um
+     - 7.3 mV worst, but the CM margin fell to 46.0 degrees at ff_hot
+       (schematic)
+   * - vocm (crossing)
+     - 3
+     - folding nodes raised (XMNCB at W = 1.2 and 0.9 um)
+     - every crossing moved up: 34.3 and 40.8 mV at the ss crossing
+   * - vocm (crossing)
+     - 4
+     - error pair alone at W = 32 um
+     - 15.9 mV worst, CM margin 52.3 degrees at ff_hot (extracted)
+   * - vocm (crossing)
+     - 5
+     - try 4 with two bridge units a side and the vmid bypass units
+     - 15.9 mV, 63.8 degrees at ff_hot (extracted); met
    * - vocm
      - 1
      - CMFB2 steering the loads through a diode-loaded amplifier

@@ -42,18 +42,18 @@ fixed seeds. No figure here comes from the model.
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |-----|--------|-------|----|--------|---------|---------|--------|
 | dc_gain | open-loop DC gain, lower extreme (dB) | >= 70 | 86.2 | 82.8 | 84.4 | 88.8 | 80.4 |
-| ugb | open-loop unity-gain frequency (MHz) | >= 25 | 40.0 | 29.1 | 27.5 | 54.5 | 51.8 |
-| pm_diff | differential margin at gain 1 (deg) | >= 55 | 78.8 | 79.3 | 79.6 | 77.8 | 76.2 |
-| pm_gains | differential margin, gains 2, 4, 8 (deg) | >= 45 | 80.3 | 80.6 | 80.9 | 79.5 | 77.8 |
-| pm_cm | common-mode margin, both probes, every gain (deg) | >= 50 | 64.4 | 67.7 | 69.5 | 60.3 | 60.0 |
-| cnet | net capacitance at midp, midn (fF) | >= 0 | 678.7 | 702.3 | 691.0 | 666.5 | 757.8 |
-| startup | longest start after a supply ramp (us) | <= 20 | 0.99 | 1.22 | 0.97 | 0.81 | 1.09 |
+| ugb | open-loop unity-gain frequency (MHz) | >= 25 | 39.8 | 29.0 | 27.4 | 54.2 | 51.5 |
+| pm_diff | differential margin at gain 1 (deg) | >= 55 | 78.4 | 78.9 | 79.3 | 77.4 | 75.8 |
+| pm_gains | differential margin, gains 2, 4, 8 (deg) | >= 45 | 80.0 | 80.3 | 80.6 | 79.2 | 77.5 |
+| pm_cm | common-mode margin, both probes, every gain (deg) | >= 50 | 68.0 | 70.8 | 72.1 | 64.6 | 63.8 |
+| cnet | net capacitance at midp, midn (fF) | >= 0 | 700.8 | 725.3 | 714.5 | 686.9 | 775.1 |
+| startup | longest start after a supply ramp (us) | <= 20 | 0.96 | 1.18 | 0.93 | 0.79 | 1.06 |
 | swing_high | gap to vdd at 1.62 V (mV) | <= 150 | 40.1 | 43.1 | 53.0 | 37.9 | 33.9 |
 | swing_low | gap to ground at 1.62 V (mV) | <= 150 | 22.1 | 33.0 | 13.2 | 15.9 | 41.5 |
-| settling | 0.4 V step to 0.1% at gain 4, worst of 7 places (ns) | <= 400 | 231 | 310 | 286 | 170 | 276 |
+| settling | 0.4 V step to 0.1% at gain 4, worst of 7 places (ns) | <= 400 | 232 | 309 | 286 | 170 | 279 |
 | function | worst gain error from the EMF (%) | <= 1 | 0.13 | 0.37 | 0.15 | 0.81 | 0.50 |
-| vocm | output common mode from mid-supply (mV) | <= 20 | 0.9 | 6.5 | 13.8 | 9.9 | 1.4 |
-| iq | quiescent current, load excluded (mA) | <= 0.9 | 0.79 |  |  |  |  |
+| vocm | output common mode from mid-supply (mV) | <= 20 | 0.4 | 4.7 | 11.9 | 9.1 | 0.6 |
+| iq | quiescent current, load excluded (mA) | <= 0.9 | 0.793 |  |  |  |  |
 | gain8_emf | gain 8 from the EMF, positive half-wave (project) | 7.92 to 8.08 | 7.990 | 8.030 | 8.012 | 7.936 | 7.961 |
 | closedloop_peaking | closed-loop peaking, every gain (project, dB) | <= 0.1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
@@ -61,23 +61,23 @@ The mismatch rows, over 30 seeds each, are met as follows (same run).
 
 | Row | Figure | Limit | Result |
 |-----|--------|-------|--------|
-| pm_diff_mismatch | lowest differential margin at gain 1, tt | >= 55 deg | 77.6 deg |
-| cnet_mismatch | lowest net capacitance, tt | >= 0 fF | 633.3 fF |
-| pm_diff_mismatch_cold (project) | lowest margin at gain 1, ss_cold and ff_cold | >= 55 deg | 76.5 deg |
-| cnet_mismatch_cold (project) | lowest net capacitance, ss_cold and ff_cold | >= 0 fF | 617.9 fF |
-| offset | input offset sigma at gain 1, tt | <= 3 mV | 2.25 mV |
-| psrr (stretch) | lowest PSRR at 100 kHz, tt | >= 40 dB | 56.0 dB |
+| pm_diff_mismatch | lowest differential margin at gain 1, tt | >= 55 deg | 77.4 deg |
+| cnet_mismatch | lowest net capacitance, tt | >= 0 fF | 643.6 fF |
+| pm_diff_mismatch_cold (project) | lowest margin at gain 1, ss_cold and ff_cold | >= 55 deg | 76.4 deg |
+| cnet_mismatch_cold (project) | lowest net capacitance, ss_cold and ff_cold | >= 0 fF | 624.6 fF |
+| offset | input offset sigma at gain 1, tt | <= 3 mV | 2.66 mV |
+| psrr (stretch) | lowest PSRR at 100 kHz, tt | >= 40 dB | 56.5 dB |
 
 The drawn core (`layout/pga_core.py`, picture in `doc/pga_core_layout.png`)
-is 104.9 x 341.8 um, 35,860 um2, with 3.0 pF of extracted wiring
+is 104.9 x 356.4 um, 37,401 um2, with 3.05 pF of extracted wiring
 capacitance, most of it on vdd and vss. `signoff run signoff/pga_core.toml`
 passes DRC (the kit's KLayout deck and Magic's full rules) and LVS
 (Magic and netgen), and catches its planted layout fault. Its one row,
-core_ugb, reads 40.0, 29.1 and 54.5 MHz at tt, ss_hot and ff_cold on the
+core_ugb, reads 39.8, 29.0 and 54.2 MHz at tt, ss_hot and ff_cold on the
 extracted core, but stays open in `signoff/pending` because the bias, the
 ladder and the decoder that its bench uses are not drawn.
 
-The closed-loop -3 dB bandwidth from the EMF is 8.8, 6.2, 4.6 and 3.5 MHz
+The closed-loop -3 dB bandwidth from the EMF is 8.8, 6.2, 4.6 and 3.6 MHz
 at gains 1, 2, 4 and 8 at tt (closedloop, same run), and 6.4, 4.6, 3.4 and
 2.5 MHz at ss_cold: the ladder trades about a quarter of it for a flat
 response and fast settling (design notes, items 20 and 21).
