@@ -247,8 +247,9 @@ items 24 to 26 come from ``signoff run signoff/pga_core.toml --only drc,lvs``.
        and cut its margin to 52.3 degrees at ff_hot.
      - The error pair is W = 32 um, and the CM loop gets its margin back
        from a second bridge unit across each sense resistor and a MIM unit
-       from vmid to each rail: 15.9 mV at that crossing, 63.8 degrees at
-       ff_hot (extracted). Attempts are in section 2.
+       from vmid to each rail: 15.6 mV at that crossing, 15.9 mV worst over
+       the crossings, 63.8 degrees at ff_hot (extracted). Attempts are in
+       section 2.
    * - 32
      - KLayout's deck found m3.6 at the vmid bypass units.
      - A via2 and a via3 stacked on the vmid track left a 0.16 um2 metal-3
@@ -407,7 +408,8 @@ attempt and the figure that followed, from the same bench on the schematic.
    * - vocm (crossing)
      - 5
      - try 4 with two bridge units a side and the vmid bypass units
-     - 15.9 mV, 63.8 degrees at ff_hot (extracted); met
+     - 15.9 mV worst over the crossings (section 3), 63.8 degrees at ff_hot
+       (extracted); met
    * - vocm
      - 1
      - CMFB2 steering the loads through a diode-loaded amplifier
@@ -421,3 +423,210 @@ attempt and the figure that followed, from the same bench on the schematic.
      - top sources re-centred
      - 10.3 mV worst, met
 
+3 Crossings run
+===============
+
+The locked corners pair slow devices with high R and C and fast devices
+with low R and C. The table below runs each block's shortest bench once at
+the crossings that the ranges allow: fast devices with R and C high at
+1.98 V, -40 C and at 1.62 V, 125 C; slow devices with R and C low at
+1.62 V, -40 C and 125 C; sf and fs with R and C typical at 1.98 V, -40 C
+and 1.62 V, 125 C. It was run outside CI, with
+``signoff sim CONFIG BENCH --corner X --samples 0`` on a copy of
+signoff/quoin_pga.toml that adds these eight corners and the block benches
+of benches/blocks (the configuration holds the five locked corners only).
+The core is the extracted one of the design as committed with this table;
+the bias and decoder rows come from the same blocks before the core's last
+change, which does not reach them. The rows name the figure and its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 9
+
+   * - Figure
+     - ff hiRC -40
+     - ff hiRC 125
+     - ss loRC -40
+     - ss loRC 125
+     - sf -40
+     - sf 125
+     - fs -40
+     - fs 125
+   * - bias: isrc1 (uA)
+     - 7.44
+     - 9.75
+     - 10.03
+     - 14.56
+     - 8.60
+     - 11.42
+     - 8.80
+     - 11.89
+   * - bias: isnk1 (uA)
+     - 7.59
+     - 9.82
+     - 9.84
+     - 14.52
+     - 8.72
+     - 11.44
+     - 8.93
+     - 11.93
+   * - decoder: check errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - decoder: worst settle (ns)
+     - 1.01
+     - 1.13
+     - 1.98
+     - 1.51
+     - 1.30
+     - 1.43
+     - 0.96
+     - 1.14
+   * - ladder: worst gain error (%)
+     - 0.43
+     - 0.79
+     - 0.80
+     - 0.47
+     - 0.09
+     - 0.29
+     - 0.09
+     - 0.20
+   * - dc_gain (dB, >= 70)
+     - 86.8
+     - 80.9
+     - 86.7
+     - 82.4
+     - 87.4
+     - 82.7
+     - 88.6
+     - 79.0
+   * - ugb (MHz, >= 25)
+     - 31.4
+     - 29.0
+     - 47.8
+     - 51.6
+     - 39.9
+     - 37.3
+     - 40.7
+     - 38.9
+   * - pm_diff (deg, >= 55)
+     - 81.4
+     - 79.8
+     - 75.4
+     - 74.8
+     - 78.7
+     - 77.2
+     - 79.5
+     - 77.9
+   * - pm_gains (deg, >= 45)
+     - 82.6
+     - 81.1
+     - 77.2
+     - 76.7
+     - 80.4
+     - 78.9
+     - 80.8
+     - 79.2
+   * - pm_cm (deg, >= 50)
+     - 71.0
+     - 70.2
+     - 66.1
+     - 64.5
+     - 69.4
+     - 68.1
+     - 67.4
+     - 66.9
+   * - cnet (fF, >= 0)
+     - 561
+     - 664
+     - 807
+     - 829
+     - 674
+     - 755
+     - 627
+     - 718
+   * - settling (ns, <= 400)
+     - 331
+     - 336
+     - 206
+     - 268
+     - 240
+     - 237
+     - 228
+     - 351
+   * - closed-loop peaking (dB, <= 0.1)
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - function (%, <= 1)
+     - 0.25
+     - 0.50
+     - 0.90
+     - 0.63
+     - 0.22
+     - 0.44
+     - 0.21
+     - 0.07
+   * - vocm (mV, <= 20)
+     - 15.0
+     - 12.1
+     - 15.9
+     - 15.6
+     - 1.4
+     - 4.7
+     - 10.5
+     - 4.2
+   * - gain 8, positive half-wave (7.92 to 8.08)
+     - 8.020
+     - 8.040
+     - 7.929
+     - 7.951
+     - 7.984
+     - 8.008
+     - 7.984
+     - 7.998
+   * - startup (us, <= 20)
+     - 0.73
+     - 1.22
+     - 0.83
+     - 1.03
+     - 0.74
+     - 1.08
+     - 0.89
+     - 1.18
+   * - swing_high (mV, <= 150)
+     - 51.1
+     - 43.5
+     - 37.8
+     - 33.0
+     - 45.7
+     - 38.1
+     - 44.5
+     - 38.7
+   * - swing_low (mV, <= 150)
+     - 12.3
+     - 30.6
+     - 17.1
+     - 45.1
+     - 13.3
+     - 34.0
+     - 15.2
+     - 39.3
+
+Every figure meets its limit. The thinnest are gain 8 from the EMF, 7.929
+at ss, 1.62 V, -40 C with R and C low (limit 7.92), and the gain error,
+0.90% at the same crossing (limit 1%): the 1 kOhm source, which does not
+move with res_high_po, is the larger share of the input resistance when
+the string is low. Before the fix of item 31 the output common mode read
+20.6 mV at ss, 1.62 V, 125 C, R and C low.

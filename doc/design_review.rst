@@ -153,3 +153,78 @@ ladder and decoder from their schematics, and the mismatch benches over
        not reach a drawn core.
      - Both are ports of pga_core, labelled on metal in its layout.
      - cnet reaches them through the core's pins.
+
+2 Review of the changed ladder and compensation
+===============================================
+
+The ladder's capacitors, Cc and the CMFB2 sense network changed while the
+corners were closed (design notes, items 20, 29 to 31). A reviewer who had
+no part in the design read only the specification and a description of the
+three changes, and worked by hand and with an ideal-amplifier model of the
+ladder. The findings, and what covers each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 26 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - F1
+     - serious
+     - The tuned ladder is no longer a compensated divider, so settling
+       depends on the R C product: with an ideal amplifier the gain-4 step
+       creeps with a 55 ns tail, and R and C both high could pass 400 ns.
+     - The transistor runs do not show it: the locked ss_hot and ss_cold
+       corners have R and C high and read 309 and 286 ns, and the crossings
+       with fast devices and R and C high read 331 and 336 ns.
+     - settling at every corner in CI; the crossings run of the design
+       notes (section 3).
+   * - F2
+     - minor
+     - The slow tail near the top of the range may be large-signal, so a
+       linear retune at one level can hide it.
+     - The settling bench steps at seven places, low, centre and top,
+       each printed, at every corner.
+     - settling.
+   * - F3
+     - minor
+     - The flat closed-loop response droops inside the band (about 0.3 dB
+       at 1 MHz by the ladder alone).
+     - Not measured as a figure; the closedloop bench prints the -3 dB
+       frequency only. The datasheet, not written yet, is to give the
+       closed-loop response at each gain.
+     - open, under the pending key datasheet.
+   * - F4
+     - serious until run
+     - Cc at 10 units leaves 10% of UGB margin, which a high MIM corner
+       could take.
+     - The locked ss_cold and ss_hot corners have R and C high: 27.4 and
+       29.0 MHz on the extracted core.
+     - ugb at every corner.
+   * - F5
+     - minor
+     - The margins were quoted without saying at which gains, with or
+       without mismatch, and with all three changes in place.
+     - All rows were re-run together on the extracted core: margins at
+       every gain, both CM probes, and 30 seeds at tt, ss_cold and ff_cold.
+     - stability, loops, pm_diff_mismatch and pm_diff_mismatch_cold.
+   * - F6
+     - minor
+     - The sense bridge leaves a doublet near 1.2 MHz in the CM loop, so a
+       common-mode step settles with a part of about 16% and a 130 to
+       145 ns time constant.
+     - It reaches the differential output only through mismatch. No bench
+       records a common-mode step, and the specification has no row for
+       it.
+     - not measured.
+   * - F7
+     - minor
+     - A final value taken from a short window flatters settling when tails
+       of 55 and 130 ns are present.
+     - The final value is the mean of the last 5% of a record that runs
+       1.8 us past the step, and the measurement fails if the record still
+       moves there.
+     - settling; tests/test_settle.py.
