@@ -15,7 +15,8 @@ was drawn. The figures come from
 ``signoff sim signoff/quoin_pga.toml BENCH --corner C`` at the corner named
 (tt where none is), on the schematic up to item 22 and on the extracted
 core from item 23 on, or from operating points of the same netlists;
-items 24 to 26 come from ``signoff run signoff/pga_core.toml --only drc,lvs``.
+items 24 to 26 and 32 come from
+``signoff run signoff/pga_core.toml --only drc,lvs``.
 
 .. list-table::
    :header-rows: 1
