@@ -160,7 +160,7 @@ def netlist():
         rule,
         "",
         "* Each segment has a MIM across it. The RC is near 36 ns on the pin side",
-        "* and 49 to 58 ns toward the output, which cancels the pole of the summing",
+        "* and 49 to 59 ns toward the output, which cancels the pole of the summing",
         "* node (input pair and switches), the strings' poly capacitance and the",
         "* bottom plates. The response from the source EMF then neither peaks nor",
         "* settles with a slow tail at any gain.",
