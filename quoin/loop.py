@@ -117,6 +117,17 @@ def peaking_db(frequency, response):
     return float(max(np.max(magnitude_db) - magnitude_db[0], 0.0))
 
 
+def droop_db(frequency, response, at):
+    """Loss of |response| at frequency `at` below its lowest-frequency
+    value, in dB (positive for a drop), interpolated on log frequency."""
+    frequency, response = _check_sweep(frequency, response)
+    if not frequency[0] < at <= frequency[-1]:
+        raise MeasureError(f"droop: {at:g} Hz lies outside the sweep")
+    magnitude_db = 20 * np.log10(np.abs(response))
+    level = np.interp(np.log10(at), np.log10(frequency), magnitude_db)
+    return float(magnitude_db[0] - level)
+
+
 def bandwidth_3db(frequency, response):
     """Last frequency at which |response| crosses 3 dB below its start."""
     frequency, response = _check_sweep(frequency, response)

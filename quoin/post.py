@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from quoin.data import MeasureError, figure, read_table
-from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, peaking_db,
+from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, droop_db, peaking_db,
                         phase_margin, tian_loop_gain, unity_gain_frequency)
 from quoin.settle import last_exit, settling_time
 
@@ -144,7 +144,8 @@ def closedloop(run_dir):
     """Peaking and bandwidth of the response from the EMF at every code.
 
     peaking_db is printed once for each gain, so that a row on it holds
-    every gain. Peaking is rounded to 0.001 dB, so that a flat response
+    every gain. droop_gN_db is the loss at 1 MHz, inside every gain's band.
+    Peaking is rounded to 0.001 dB, so that a flat response
     reads 0 rather than a rounding residue.
     """
     lines = []
@@ -155,6 +156,7 @@ def closedloop(run_dir):
         lines.append(figure(f"gain_g{gain}", abs(response[0])))
         lines.append(figure(f"peaking_g{gain}_db", peaking))
         lines.append(figure(f"f3db_g{gain}_mhz", bandwidth_3db(frequency, response) / 1e6))
+        lines.append(figure(f"droop_g{gain}_db", droop_db(frequency, response, 1e6)))
         lines.append(figure("peaking_db", peaking))
     return lines
 

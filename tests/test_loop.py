@@ -7,7 +7,7 @@ import pytest
 from scipy.optimize import brentq
 
 from quoin.data import MeasureError
-from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, peaking_db,
+from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, droop_db, peaking_db,
                         phase_margin, tian_loop_gain, unity_gain_frequency)
 
 SWEEP = np.logspace(0, 10, 501)
@@ -161,3 +161,25 @@ def test_a_response_that_has_not_rolled_off_fails():
         peaking_db(CLOSED, second_order(1.0, 1e10, 0.5))
     with pytest.raises(MeasureError, match="3 dB"):
         bandwidth_3db(CLOSED, second_order(1.0, 1e10, 0.5))
+
+
+# ----------------------------------------------------------------------------
+# In-band droop
+# ----------------------------------------------------------------------------
+
+def test_droop_of_a_single_pole():
+    frequency = np.logspace(3, 9, 601)
+    response = 4 / (1 + 1j * frequency / 2e6)
+    assert droop_db(frequency, response, 1e6) == pytest.approx(10 * np.log10(1.25), abs=0.005)
+
+
+def test_droop_of_a_rising_response_is_negative():
+    frequency = np.logspace(3, 9, 601)
+    response = (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 2e8)
+    assert droop_db(frequency, response, 1e6) < -0.9
+
+
+def test_droop_outside_the_sweep_fails():
+    frequency = np.logspace(3, 5, 201)
+    with pytest.raises(MeasureError):
+        droop_db(frequency, 1 / (1 + 1j * frequency / 2e6), 1e6)

@@ -151,6 +151,9 @@ def test_closedloop_reports_every_gain_in_either_order(tmp_path, peaky, flat):
     assert figures[f"peaking_g{peaky}_db"] == pytest.approx(peak(0.4), abs=0.02)
     assert figures["peaking_g4_db"] == pytest.approx(peak(0.6), abs=0.02)
     assert figures[f"gain_g{peaky}"] == pytest.approx(peaky, rel=1e-3)
+    # second order at 5 MHz: |H(1 MHz)| = 1 / |1 - 0.04 + 0.4 j damping|
+    expected = 20 * np.log10(abs(1 - 0.04 + 0.4j * 0.8))
+    assert figures[f"droop_g{flat}_db"] == pytest.approx(expected, abs=0.005)
 
 
 def test_closedloop_with_a_gain_missing_fails(tmp_path):

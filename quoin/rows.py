@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------------
+# quoin/rows.py     datasheet table from a sign-off run's values
+# ----------------------------------------------------------------------------
+
+"""Usage: python3 -m quoin.rows VALUES_CSV [CONFIG ...]
+
+Reads the rows of each configuration (with its included limits) and the
+values.csv that `signoff run` leaves in build/signoff/NAME/spec, and prints
+the datasheet's table of rows as reStructuredText.
+"""
+
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from quoin.data import MeasureError
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+
+# what each bench simulates
+BASIS = {
+    "model": "model",
+    "logic": "RTL",
+    "flow":  "routed",
+    "nmc":   "extracted",
+}
+
+
+def load_rows(config):
+    """Every [[spec]] of a configuration and the files it includes."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    rows = []
+    include = data.get("include")
+    if include:
+        for name in [include] if isinstance(include, str) else include:
+            rows += load_rows(Path(name))
+    return rows + list(data.get("spec", []))
+
+
+def read_values(path):
+    """Values by row, as (corner, where, value) tuples."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path}: no row, where and value columns")
+        for number, record in enumerate(reader, 2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError) as error:
+                raise MeasureError(f"{path}:{number}: unparsed value {record['value']!r}") from error
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: non-finite value")
+            where = record["where"] or ""
+            corner = where.split()[0] if where.split() else ""
+            values.setdefault(record["row"], []).append((corner, where, value))
+    return values
+
+
+def margin(row, value):
+    """Distance from the nearer bound, negative when the value misses it."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    if not distances:
+        raise MeasureError(f"{row['name']}: no bound")
+    return min(distances)
+
+
+def worst(row, entries):
+    """The entry nearest to or furthest past the row's bound."""
+    if not entries:
+        raise MeasureError(f"{row['name']}: no values")
+    return min(entries, key=lambda entry: margin(row, entry[2]))
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = " and ".join(parts)
+    return f"{text} {unit}".strip()
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table(rows, values, pending=()):
+    """Lines of a list-table: row, limit, worst and where, typical, basis, status."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Worst", "     - Where",
+             "     - Typical (tt)", "     - Basis", "     - Status"]
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        basis = BASIS.get(bench, "extracted")
+        entries = values.get(row["name"], [])
+        if entries:
+            corner, where, value = worst(row, entries)
+            typical = [entry for entry in entries if entry[0] == "tt"]
+            typical_text = number(worst(row, typical)[2]) if typical and not row.get("samples") else ""
+            met = margin(row, value) >= 0
+            status = "met" if met else "unmet"
+            worst_text = number(value)
+        else:
+            where, worst_text, typical_text = "", "", ""
+            status = "not measured"
+        if row.get("stretch"):
+            status += " (stretch)"
+        elif row["name"] in pending and status != "met":
+            status += ", pending"
+        lines += [f"   * - {row['name']}", f"     - {limit_text(row)}", f"     - {worst_text}",
+                  f"     - {where}", f"     - {typical_text}", f"     - {basis}", f"     - {status}"]
+    return lines
+
+
+def pending_rows(path):
+    """Row names that signoff/pending lists as NAME:spec:ROW."""
+    path = Path(path)
+    if not path.is_file():
+        return set()
+    names = set()
+    for line in path.read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.add(parts[2])
+    return names
+
+
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    values = read_values(argv[0])
+    rows = []
+    for config in argv[1:]:
+        rows += load_rows(config)
+    print("\n".join(table(rows, values, pending_rows("signoff/pending"))))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except MeasureError as error:
+        print(f"rows: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# test_rows.py     datasheet table from known values
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from quoin.data import MeasureError
+from quoin.rows import read_values, table, worst
+
+ROW_MIN = {"name": "ugb", "figure": "openloop.ugb_mhz", "min": 25, "unit": "MHz"}
+ROW_MAX = {"name": "settling", "figure": "settling.settle_ns", "max": 400, "unit": "ns"}
+ROW_BAND = {"name": "gain8_emf", "figure": "function.gain_g8_pos", "min": 7.92, "max": 8.08}
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_lower_bound(tmp_path, order):
+    lines = ["ugb,tt,39.8,MHz,schematic", "ugb,ss_cold,27.4,MHz,schematic"][::order]
+    values = read_values(write(tmp_path, lines))
+    assert worst(ROW_MIN, values["ugb"])[2] == pytest.approx(27.4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_an_upper_bound(tmp_path, order):
+    lines = ["settling,tt,232,ns,schematic", "settling,ss_hot,309,ns,schematic"][::order]
+    values = read_values(write(tmp_path, lines))
+    assert worst(ROW_MAX, values["settling"])[1] == "ss_hot"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_band(tmp_path, order):
+    lines = ["gain8_emf,tt,8.07,,schematic", "gain8_emf,ff_cold,7.936,,schematic"][::order]
+    values = read_values(write(tmp_path, lines))
+    assert worst(ROW_BAND, values["gain8_emf"])[2] == pytest.approx(8.07)
+
+
+def test_unmet_and_unmeasured_rows(tmp_path):
+    values = read_values(write(tmp_path, ["ugb,tt,20,MHz,schematic"]))
+    text = "\n".join(table([ROW_MIN, ROW_MAX], values))
+    assert "     - unmet" in text
+    assert "     - not measured" in text
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_values(write(tmp_path, ["ugb,tt,fast,MHz,schematic"]))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_values(tmp_path / "values.csv")
