@@ -35,6 +35,21 @@ build/gds/pga_core.gds: layout/pga_core.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# ----------------------------------------------------------------------------
+# Gain decoder
+# ----------------------------------------------------------------------------
+
+.PHONY: logic flow
+
+# RTL benches in Icarus
+logic:
+	sh benches/logic.sh
+
+# ORFS flow on sky130hd, then the routed netlist for the analog benches
+flow:
+	sh flow/run.sh
+	$(PYTHON) flow/netlist_to_spice.py
+
 # tests, then every sign-off configuration whole; FAIL and ERROR stop here
 check: layout test
 	@for config in $(CONFIGS); do \

@@ -1,0 +1,31 @@
+// ----------------------------------------------------------------------------
+// pga_decoder.sv     two-bit gain code to one-hot enables
+// ----------------------------------------------------------------------------
+
+module pga_decoder (
+    input  logic gain0,
+    input  logic gain1,
+    output logic en1,
+    output logic en2,
+    output logic en4,
+    output logic en8
+);
+
+    logic [3:0] decoded;
+
+    // one enable per code, gain1 is the high bit
+    assign decoded[0] = ~gain1 & ~gain0;
+    assign decoded[1] = ~gain1 &  gain0;
+    assign decoded[2] =  gain1 & ~gain0;
+    assign decoded[3] =  gain1 &  gain0;
+
+    // Break before make. Each enable rises only once the other three have
+    // fallen, because a tap pair that turns on while another still conducts
+    // finds its midpoint pulled to vss. The loop through the enables settles,
+    // as at most one decoded line is high.
+    pga_decoder_gate gate1 (.decoded(decoded[0]), .others({en2, en4, en8}), .enable(en1));
+    pga_decoder_gate gate2 (.decoded(decoded[1]), .others({en1, en4, en8}), .enable(en2));
+    pga_decoder_gate gate4 (.decoded(decoded[2]), .others({en1, en2, en8}), .enable(en4));
+    pga_decoder_gate gate8 (.decoded(decoded[3]), .others({en1, en2, en4}), .enable(en8));
+
+endmodule
