@@ -46,3 +46,29 @@ check: layout test
 
 clean:
 	rm -rf build .pytest_cache
+
+# ----------------------------------------------------------------------------
+# Sweeps and datasheet plots
+# ----------------------------------------------------------------------------
+
+.PHONY: nmc recovery plots
+
+NMC_RUN      := build/signoff/quoin_pga.sim.nmc/spec/nmc/tt
+PLOT_BENCHES := openloop closedloop settling recovery
+
+# Cnm stepped with Cc retuned, and Cc stepped with and without Cnm, at
+# typical on the extracted core; reuses the nmc bench's header and netlist
+nmc: layout
+	$(SIGNOFF) sim signoff/quoin_pga.toml nmc --corner tt
+	$(PYTHON) -m quoin.nmc sweep $(NMC_RUN) doc/results/nmc.csv
+
+# gain 8 overdriven to the rails and back
+recovery: layout
+	$(SIGNOFF) sim signoff/quoin_pga.toml recovery --corner tt
+
+# benches at typical first; a missing sweep table fails after the others are drawn
+plots: layout
+	@for bench in $(PLOT_BENCHES); do \
+		$(SIGNOFF) sim signoff/quoin_pga.toml $$bench --corner tt || exit 1; \
+	done
+	$(PYTHON) -m quoin.plots build/signoff doc/results doc/plots

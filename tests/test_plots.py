@@ -1,0 +1,55 @@
+# ----------------------------------------------------------------------------
+# tests/test_plots.py     datasheet plots from recorded sweep tables
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from quoin.data import MeasureError
+from quoin.plots import make_all, plot_nmc, plot_noise, plot_thd, read_csv
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("plot, table", [(plot_noise, "plots_noise.csv"), (plot_thd, "plots_thd.csv"),
+                                         (plot_nmc, "plots_nmc.csv")])
+def test_plot_is_drawn_from_a_small_table(tmp_path, plot, table):
+    out = tmp_path / "plot.png"
+    caption = plot(CASES / table, out)
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 0 < out.stat().st_size < 100_000
+    assert "made-up" in caption
+
+
+def test_comment_lines_are_skipped_and_columns_kept():
+    rows = read_csv(CASES / "plots_thd.csv", ("gain", "thd_db", "status"))
+    assert len(rows) == 6
+    assert rows[-1]["status"] == "failed"
+
+
+@pytest.mark.parametrize("plot", [plot_noise, plot_thd, plot_nmc])
+def test_missing_table_fails(tmp_path, plot):
+    with pytest.raises(MeasureError, match="missing"):
+        plot(tmp_path / "none.csv", tmp_path / "plot.png")
+
+
+def test_table_without_its_columns_fails(tmp_path):
+    table = tmp_path / "noise.csv"
+    table.write_text("gain,frequency_hz,output\n1,1000,60\n")
+    with pytest.raises(MeasureError, match="no column"):
+        plot_noise(table, tmp_path / "plot.png")
+
+
+def test_garbled_value_fails(tmp_path):
+    table = tmp_path / "thd.csv"
+    table.write_text("gain,frequency_hz,amplitude_vpd,thd_db,status\n1,1e4,0.2,-9O,ok\n")
+    with pytest.raises(MeasureError, match="thd_db"):
+        plot_thd(table, tmp_path / "plot.png")
+
+
+def test_missing_inputs_are_reported_not_skipped(tmp_path):
+    missing = make_all(tmp_path / "runs", tmp_path / "results", tmp_path / "plots")
+    assert set(missing) == {"openloop.png", "closedloop.png", "settling.png", "noise.png", "thd.png",
+                            "nmc.png", "recovery.png"}
+    assert "pga_core_layout.png" in (tmp_path / "plots" / "README.md").read_text()
