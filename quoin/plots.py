@@ -140,7 +140,7 @@ def plot_nmc(path, out):
                      key=lambda row: number(row, "cnm_units", path))
     if not retuned:
         raise MeasureError(f"{path}: no retuned point")
-    figure, (left, right) = plt.subplots(1, 2, figsize=(9.0, 4.6))
+    figure, (left, middle, right) = plt.subplots(1, 3, figsize=(10.5, 4.2))
 
     cnm = [number(row, "cnm_units", path) for row in retuned]
     left.plot(cnm, [number(row, "ugb_mhz", path) for row in retuned], marker="o")
@@ -151,25 +151,26 @@ def plot_nmc(path, out):
     for row in failed:
         if row["series"] == "retuned":
             left.axvline(float(row["cnm_units"]), color="red", linestyle=":", linewidth=1)
-    left.set_xlabel("Cnm (units of 0.21 pF a side)")
+    left.set_xlabel("Cnm a side (units of 0.21 pF)")
     left.set_ylabel("open-loop unity-gain frequency (MHz)")
-    left.set_title("Cc retuned to equal margin", fontsize=10)
-    left.grid(True, alpha=0.3)
+    left.set_title("Cc retuned to both margins of the design", fontsize=9)
 
-    for series in sorted({row["series"] for row in good if row["series"] != "retuned"}):
-        chosen = sorted((row for row in good if row["series"] == series),
-                        key=lambda row: number(row, "cc_units", path))
-        label = f"Cnm {number(chosen[0], 'cnm_units', path):g} unit a side, Cc stepped"
-        right.plot([number(row, "pm_diff_deg", path) for row in chosen],
-                   [number(row, "ugb_mhz", path) for row in chosen], marker="o", markersize=3, label=label)
-    right.plot([number(row, "pm_diff_deg", path) for row in retuned],
-               [number(row, "ugb_mhz", path) for row in retuned], linestyle="none", marker="s",
-               markerfacecolor="none", color="black", label="retuned points")
-    right.set_xlabel("differential margin at gain 1 (deg)")
-    right.set_ylabel("open-loop unity-gain frequency (MHz)")
-    right.set_title("bandwidth against margin", fontsize=10)
-    right.grid(True, alpha=0.3)
-    right.legend(fontsize=8)
+    for axis, margin, text in ((middle, "pm_diff_deg", "differential margin at gain 1 (deg)"),
+                               (right, "pm_cm_deg", "common-mode margin, worst loop (deg)")):
+        for series in sorted({row["series"] for row in good if row["series"] != "retuned"}):
+            chosen = sorted((row for row in good if row["series"] == series),
+                            key=lambda row: number(row, "cc_units", path))
+            axis.plot([number(row, margin, path) for row in chosen],
+                      [number(row, "ugb_mhz", path) for row in chosen], marker="o", markersize=3,
+                      label=f"Cc stepped, Cnm {number(chosen[0], 'cnm_units', path):g}")
+        axis.plot([number(row, margin, path) for row in retuned],
+                  [number(row, "ugb_mhz", path) for row in retuned], linestyle="none", marker="s",
+                  markerfacecolor="none", color="black", label="retuned points")
+        axis.set_xlabel(text)
+        axis.set_title("bandwidth against margin", fontsize=9)
+        axis.legend(fontsize=7)
+    for axis in (left, middle, right):
+        axis.grid(True, alpha=0.3)
     figure.suptitle(f"Negative-Miller sweep (make nmc), nmc bench code at tt, {EXTRACTED}"
                     + (f"\n{len(failed)} failed points" if failed else ""), fontsize=10)
     save(figure, out)
@@ -281,7 +282,7 @@ def make_all(runs, results, out):
         ("recovery.png", "Overdrive recovery at gain 8", lambda path: plot_recovery(runs, path)),
     ]
     index = ["# Plots", "",
-             "Written by quoin/plots.py (`make plots`); do not edit by hand.", "",
+             "This page and the plots beside it are written by quoin/plots.py (`make plots`).", "",
              "The table below names each plot and the run it comes from.", "",
              "| Plot | Run |", "|------|-----|"]
     missing = []
@@ -291,6 +292,7 @@ def make_all(runs, results, out):
         except MeasureError as error:
             print(f"plots: {name} not drawn: {error}", file=sys.stderr)
             missing.append(name)
+            index.append(f"| {title} | not drawn: {error} |")
             continue
         index.append(f"| [{title}]({name}) | {caption} |")
     index.append(f"| [Drawn core]({LAYOUT}) | layout/render.py from build/gds/pga_core.gds |")
