@@ -11,9 +11,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: ladder
 
-# whole circuit at typical, gain and output common mode at every code
-sim:
-	$(SIGNOFF) sim signoff/quoin_pga.toml function --corner tt
+# one bench at one corner; by default the whole circuit at typical, with
+# the gain and output common mode at every code
+BENCH  ?= function
+CORNER ?= tt
+
+sim: layout
+	$(SIGNOFF) sim signoff/quoin_pga.toml $(BENCH) --corner $(CORNER)
 
 # each block's own bench at typical, from the blocks' first cuts
 blocks:
