@@ -36,7 +36,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration whole; FAIL and ERROR stop here
-check: layout test
+check: layout model test
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -46,3 +46,27 @@ check: layout test
 
 clean:
 	rm -rf build .pytest_cache
+
+# ----------------------------------------------------------------------------
+# Verilog-A model and the sweeps that run on it
+# ----------------------------------------------------------------------------
+
+.PHONY: model thd noise
+
+OPENVAF ?= openvaf
+
+model: build/model/pga_amp.osdi
+
+build/model/pga_amp.osdi: model/pga_amp.va
+	mkdir -p build/model
+	$(OPENVAF) model/pga_amp.va -o $@
+
+# closed-loop THD at every gain on the model fitted at tt, and the
+# transistor comparison at tt and ss_hot; writes doc/results/thd*.csv
+thd: model
+	$(PYTHON) -m quoin.sweep thd
+
+# closed-loop noise at every gain on the model fitted at tt; writes
+# doc/results/noise*.csv
+noise: model
+	$(PYTHON) -m quoin.sweep noise

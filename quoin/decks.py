@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# quoin/decks.py     ngspice decks of the model bench and sweeps
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from quoin.data import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "pga_amp.osdi"
+
+# gain codes of the decoder, gain: (gain0, gain1)
+CODES = {1: (0, 0), 2: (1, 0), 4: (0, 1), 8: (1, 1)}
+
+# ----------------------------------------------------------------------------
+# Amplifier views
+# ----------------------------------------------------------------------------
+
+# Both views put the core's outputs on outcp and outcn. The 0 V sources
+# vsop and vson carry them to the outputs, so that the load current of the
+# string and the rated load can be read.
+TRANSISTOR = """\
+xbias vdd 0 isrc1 isrc2 isnk1 isnk2 pga_bias
+xcore vdd 0 corep coren outcp outcn outcp outcn cm1 cm1 isrc1 isrc2 isnk1 isnk2 midp midn pga_core
+"""
+
+# test currents into the mid nodes, off until an analysis turns them on
+INJECTION = """\
+imp 0 midp dc 0 ac 0
+imn midn 0 dc 0 ac 0
+"""
+
+MODEL = """\
+.model pga_fit pga_amp {parameters}
+namp corep coren outcp outcn vdd 0 pga_fit
+"""
+
+# ----------------------------------------------------------------------------
+# Loop opened for AC at the summing nodes, as in benches/openloop.sp
+# ----------------------------------------------------------------------------
+
+OPENLOOP = """\
+* {title}
+.include {header}
+.include {netlist}
+{options}
+
+vdd   vdd 0 {{vdd}}
+vmid  mid 0 {{vdd/2}}
+
+vsrcp srcp 0 {cm}
+vsrcn srcn 0 {cm}
+rsp   srcp inp 1k {quiet}
+rsn   srcn inn 1k {quiet}
+
+vg0 gain0 0 {{{code0}*vdd}}
+vg1 gain1 0 {{{code1}*vdd}}
+
+{amplifier}
+xladder  0 inp inn outp outn ampp ampn en1 en2 en4 en8 pga_ladder
+xdecoder vdd 0 gain0 gain1 en1 en2 en4 en8 pga_decoder
+
+vsop outcp outp 0
+vson outcn outn 0
+
+lbp ampp corep 1k
+lbn ampn coren 1k
+cbp corep testp 1
+cbn coren testn 1
+vtp testp 0 dc 0 ac {acp} {wavep}
+vtn testn 0 dc 0 ac {acn} {waven}
+
+rlp outp mid 10k {quiet}
+rln outn mid 10k {quiet}
+clp outp 0 2p
+cln outn 0 2p
+
+.control
+{preamble}
+set num_threads=1
+{analyses}
+.endc
+.end
+"""
+
+# ----------------------------------------------------------------------------
+# Whole circuit from the source EMF, as in benches/closedloop.sp
+# ----------------------------------------------------------------------------
+
+CLOSEDLOOP = """\
+* {title}
+.include {header}
+.include {netlist}
+{options}
+
+vdd   vdd 0 {{vdd}}
+vmid  mid 0 {{vdd/2}}
+
+vsrcp srcp 0 dc {cm} ac 0.5 {sinep}
+vsrcn srcn 0 dc {cm} ac 0.5 180 {sinen}
+rsp   srcp inp 1k {quiet}
+rsn   srcn inn 1k {quiet}
+
+vg0 gain0 0 {{{code0}*vdd}}
+vg1 gain1 0 {{{code1}*vdd}}
+
+{amplifier}
+xladder  0 inp inn outp outn corep coren en1 en2 en4 en8 pga_ladder
+xdecoder vdd 0 gain0 gain1 en1 en2 en4 en8 pga_decoder
+
+vsop outcp outp 0
+vson outcn outn 0
+
+rlp outp mid 10k {quiet}
+rln outn mid 10k {quiet}
+clp outp mid 2p
+cln outn mid 2p
+
+.control
+{preamble}
+set num_threads=1
+{analyses}
+.endc
+.end
+"""
+
+
+# Sparse 1.3 under ngbehavior=hs solves the model's loop with the 1 F and
+# 1 kH parts wrongly above 1 MHz (the gain grows with frequency), while KLU
+# gives the same answer as Sparse without hs. KLU breaks .noise, so noise
+# decks keep the default solver.
+KLU = ".options klu"
+
+
+def model_view(parameters):
+    text = " ".join(f"{name}={value:.6g}" for name, value in sorted(parameters.items()))
+    return MODEL.format(parameters=text)
+
+
+def preamble(model):
+    """pre_osdi for a deck that holds the model; the .osdi must exist."""
+    if not model:
+        return ""
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI}: missing, build it with make model")
+    return f"pre_osdi {OSDI}"
+
+
+def run(deck_path, text):
+    """Write a deck and run it in its folder; raise on any ngspice failure."""
+    deck_path = Path(deck_path)
+    deck_path.write_text(text)
+    log_path = deck_path.with_suffix(".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT, env=_environment())
+    log_text = log_path.read_text(errors="replace")
+    failed = [line for line in log_text.splitlines()
+              if line.lower().startswith(("error", "fatal"))
+              or "simulation(s) aborted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise MeasureError(f"{deck_path.name}: ngspice failed: {failed[:3]} (exit {result.returncode})")
+    return log_text
+
+
+def _environment():
+    environment = dict(os.environ)
+    environment.setdefault("OMP_NUM_THREADS", "1")
+    return environment
+
+
+def note(*words):
+    print(*words, file=sys.stderr, flush=True)
