@@ -52,7 +52,7 @@ vdd   vdd 0 {{vdd}}
 vmid  mid 0 {{vdd/2}}
 
 vsrcp srcp 0 {cm}
-vsrcn srcn 0 {cm}
+{srcn}
 rsp   srcp inp 1k {quiet}
 rsn   srcn inn 1k {quiet}
 
@@ -85,6 +85,11 @@ set num_threads=1
 .endc
 .end
 """
+
+# source of the inn leg: a fixed level, or the mirror of srcp about cm for
+# a differential DC sweep of vsrcp
+SOURCE_FIXED = "vsrcn srcn 0 {cm}"
+SOURCE_MIRROR = "bsrcn srcn 0 v = {double} - v(srcp)"
 
 # ----------------------------------------------------------------------------
 # Whole circuit from the source EMF, as in benches/closedloop.sp

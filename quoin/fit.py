@@ -151,6 +151,41 @@ def dc_gains(parameters, load_conductance):
 
 
 # ----------------------------------------------------------------------------
+# Output stage at large signal
+# ----------------------------------------------------------------------------
+
+def fit_output_limit(v1, vo, gm2, span):
+    """Current limit io2 of the output stage from its DC transfer.
+
+    The model's stage 2 gives vo = -io2 tanh(gm2 v1 / io2) / g per side. v1
+    and vo are half-differential, and the points with |vo| up to span are
+    used. The gain g / gm2 at the origin and the offset of v1 are fitted
+    alongside, so that only the curvature sets io2.
+    """
+    v1 = np.asarray(v1, dtype=float)
+    vo = np.asarray(vo, dtype=float)
+    if v1.shape != vo.shape or v1.size < 10:
+        raise MeasureError("output limit: v1 and vo must be equal vectors of 10 or more points")
+    used = np.abs(vo) <= span
+    if np.count_nonzero(used) < 10 or np.ptp(vo[used]) < span:
+        raise MeasureError("output limit: the sweep does not cover the span")
+    v1, vo = v1[used], vo[used]
+    slope = np.polyfit(v1, vo, 1)[0]
+    if slope >= 0:
+        raise MeasureError("output limit: the output stage does not invert")
+
+    def residual(x):
+        gain, limit, offset = -np.exp(x[0]), np.exp(x[1]), x[2]
+        return (vo - gain * limit / gm2 * np.tanh(gm2 * (v1 - offset) / limit)) / span
+
+    start = [np.log(-slope), np.log(gm2 * np.max(np.abs(v1))), 0.0]
+    found = least_squares(residual, start)
+    if not found.success:
+        raise MeasureError(f"output limit: no convergence ({found.message})")
+    return float(np.exp(found.x[1]))
+
+
+# ----------------------------------------------------------------------------
 # Slew and noise
 # ----------------------------------------------------------------------------
 

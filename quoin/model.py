@@ -19,7 +19,8 @@ import numpy as np
 
 from quoin import decks
 from quoin.data import MeasureError, figure, read_table
-from quoin.fit import NAMES, dc_gains, fit_noise, fit_stages, poles_and_zeros, slew_rate
+from quoin.fit import (NAMES, dc_gains, fit_noise, fit_output_limit, fit_stages,
+                       poles_and_zeros, slew_rate)
 from quoin.loop import unity_gain_frequency
 
 # first guesses, the Miller branch from the compensation netlist
@@ -34,6 +35,15 @@ FIT_HIGH = 100e6
 
 # ideal resistors of the bench stay quiet in .noise
 QUIET = "noisy=0"
+
+# source common mode, the summing nodes at their highest
+CM = 0.2
+
+# Differential DC sweep of the closed loop for the output stage's transfer.
+# The tanh is fitted up to 1 V differential, where the THD comparison is
+# made; the transistors compress faster than a tanh nearer the rails.
+TRANSFER_SPAN = 1.6
+OUTPUT_SPAN = 1.0
 
 # differential input steps: out to the low rail, up to the high rail, down again
 STEP = 0.25
@@ -50,9 +60,14 @@ def step_wave(sign):
 
 
 def openloop_deck(header, netlist, amplifier, analyses, model, acp=0.5, acn=-0.5, quiet="",
-                  options=decks.KLU):
+                  options=decks.KLU, mirror=False):
+    if mirror:
+        srcn = decks.SOURCE_MIRROR.format(double=2 * CM)
+    else:
+        srcn = decks.SOURCE_FIXED.format(cm=CM)
     return decks.OPENLOOP.format(
-        title="quoin-pga model bench", header=header, netlist=netlist, options=options, cm=0.2,
+        title="quoin-pga model bench", header=header, netlist=netlist, options=options, cm=CM,
+        srcn=srcn,
         code0=0, code1=0, amplifier=amplifier, acp=acp, acn=acn,
         wavep=step_wave(1), waven=step_wave(-1), quiet=quiet,
         preamble=decks.preamble(model), analyses=analyses)
@@ -90,6 +105,11 @@ let outp = v(outp)
 let outn = v(outn)
 linearize out outp outn
 wrdata step.dat out outp outn
+destroy
+dc vsrcp {CM - TRANSFER_SPAN / 2:.4g} {CM + TRANSFER_SPAN / 2:.4g} 0.05
+let mid = v(midp) - v(midn)
+let out = v(outp) - v(outn)
+wrdata transfer.dat mid out
 """
 
 NOISE_ANALYSES = """\
@@ -148,7 +168,7 @@ def _run_ac(run_dir, name, injected):
 def measure_blocks(run_dir, header, netlist):
     """AC from the input and from the mid nodes, and the large steps."""
     amplifier = decks.TRANSISTOR + decks.INJECTION
-    deck = openloop_deck(header, netlist, amplifier, BLOCK_ANALYSES, model=False)
+    deck = openloop_deck(header, netlist, amplifier, BLOCK_ANALYSES, model=False, mirror=True)
     decks.run(Path(run_dir) / "blocks.sp", deck)
     return read_blocks(run_dir)
 
@@ -159,7 +179,8 @@ def read_blocks(run_dir):
     if not np.array_equal(frequency, mid_frequency):
         raise MeasureError("blocks: the two AC runs have different sweeps")
     time, step = read_table(Path(run_dir) / "step.dat", ["out", "outp", "outn"])
-    return frequency, input_run, mid_run, time, step
+    _, transfer = read_table(Path(run_dir) / "transfer.dat", ["mid", "out"])
+    return frequency, input_run, mid_run, time, step, transfer
 
 
 def measure_noise(run_dir, header, netlist):
@@ -213,7 +234,7 @@ def step_figures(time, step):
 
 def fit_corner(run_dir, header, netlist, vdd, temperature):
     """Fitted model parameters and the figures behind them."""
-    frequency, input_run, mid_run, time, step = measure_blocks(run_dir, header, netlist)
+    frequency, input_run, mid_run, time, step, transfer = measure_blocks(run_dir, header, netlist)
     band = (frequency >= FIT_LOW) & (frequency <= FIT_HIGH)
     runs = [{key: (value[band] if np.ndim(value) else value) for key, value in run.items()}
             for run in (half_run(input_run, False), half_run(mid_run, True))]
@@ -241,8 +262,8 @@ def fit_corner(run_dir, header, netlist, vdd, temperature):
     # Slewing steers the whole tail into one side's Miller and negative-Miller
     # pair, so the differential slew rate is itail / (cc - cnm).
     parameters["itail"] = slew * (fitted["cc"] - fitted["cnm"])
-    # class-A limit of the output pair, gm2 times half of a 0.2 V overdrive
-    parameters["io2"] = fitted["gm2"] * 0.1
+    parameters["io2"] = fit_output_limit(transfer["mid"] / 2, transfer["out"] / 2, fitted["gm2"],
+                                         OUTPUT_SPAN / 2)
     parameters["cin"] = max(cin, 0.0)
     parameters["vhead"] = vdd - slews["swing_high"]
     parameters["vfoot"] = slews["swing_low"]

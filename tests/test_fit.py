@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from quoin.data import MeasureError
-from quoin.fit import (NAMES, dc_gains, fit_noise, fit_stages, poles_and_zeros, slew_rate,
-                       stage_voltages)
+from quoin.fit import (NAMES, dc_gains, fit_noise, fit_output_limit, fit_stages, poles_and_zeros,
+                       slew_rate, stage_voltages)
 from quoin.model import read_blocks
 
 TRUE = {"gm1": 0.53e-3, "r1": 2.6e6, "c1": 0.6e-12, "tfold": 1.2e-9,
@@ -106,6 +106,18 @@ def test_slew_rate_of_a_ramp():
         slew_rate(time, np.zeros_like(time), -1.5, 1.5)
 
 
+def test_output_limit_fit():
+    gm2, conductance, limit = 3e-3, 1.8e-4, 0.35e-3
+    v1 = np.linspace(-0.08, 0.08, 161)
+    vo = -limit / conductance * np.tanh(gm2 * (v1 - 2e-3) / limit)
+    assert fit_output_limit(v1, vo, gm2, 0.7) == pytest.approx(limit, rel=0.01)
+    assert fit_output_limit(v1, vo, gm2, 0.7) != pytest.approx(2 * limit, rel=0.1)
+    with pytest.raises(MeasureError):
+        fit_output_limit(v1, -vo, gm2, 0.7)
+    with pytest.raises(MeasureError):
+        fit_output_limit(v1[:20], vo[:20], gm2, 0.7)
+
+
 def test_noise_fit():
     frequency = np.logspace(0, 8, 161)
     density = 16e-9 * np.sqrt(1 + (70e3 / frequency) ** 0.85)
@@ -133,7 +145,8 @@ def test_block_tables_read(tmp_path):
     write_table(tmp_path / "drive_input.dat", good_rows(5))
     write_table(tmp_path / "drive_mid.dat", good_rows(4))
     write_table(tmp_path / "step.dat", [[t, 0.1, t, 1.0, t, 0.9] for t in (0.0, 1e-9, 2e-9)])
-    frequency, input_run, mid_run, time, step = read_blocks(tmp_path)
+    write_table(tmp_path / "transfer.dat", [[v, -v / 16, v, v] for v in (0.1, 0.2, 0.3)])
+    frequency, input_run, mid_run, time, step, transfer = read_blocks(tmp_path)
     assert frequency.tolist() == [1.0, 10.0, 100.0]
     assert input_run["iin"][0] == 5.0 + 0.5j
 
