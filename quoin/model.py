@@ -39,11 +39,15 @@ QUIET = "noisy=0"
 # source common mode, the summing nodes at their highest
 CM = 0.2
 
-# Differential DC sweep of the closed loop for the output stage's transfer.
-# The tanh is fitted up to 1 V differential, where the THD comparison is
-# made; the transistors compress faster than a tanh nearer the rails.
-TRANSFER_SPAN = 1.6
+# Differential DC sweep of the closed loop for the output stage's transfer,
+# kept off the rails, where each point needs gmin stepping. The tanh is
+# fitted up to 1 V differential, where the THD comparison is made; the
+# transistors compress faster than a tanh nearer the rails.
+TRANSFER_SPAN = 1.2
 OUTPUT_SPAN = 1.0
+
+# passes of the large-signal correction
+CALIBRATION_PASSES = 4
 
 # differential input steps: out to the low rail, up to the high rail, down again
 STEP = 0.25
@@ -66,9 +70,8 @@ def openloop_deck(header, netlist, amplifier, analyses, model, acp=0.5, acn=-0.5
     else:
         srcn = decks.SOURCE_FIXED.format(cm=CM)
     return decks.OPENLOOP.format(
-        title="quoin-pga model bench", header=header, netlist=netlist, options=options, cm=CM,
-        srcn=srcn,
-        code0=0, code1=0, amplifier=amplifier, acp=acp, acn=acn,
+        title="quoin-pga model bench", header=header, netlist=netlist, options=options,
+        cm=CM, srcn=srcn, code0=0, code1=0, amplifier=amplifier, acp=acp, acn=acn,
         wavep=step_wave(1), waven=step_wave(-1), quiet=quiet,
         preamble=decks.preamble(model), analyses=analyses)
 
@@ -279,11 +282,12 @@ def fit_corner(run_dir, header, netlist, vdd, temperature):
 
 
 def calibrate(parameters, measured, model_slews):
-    """Second pass on the large-signal parameters from the model's own steps.
+    """Large-signal parameters corrected by the model's own steps.
 
-    The fold pole and the soft clamps leave the model's slew rate and
-    limits a few percent and some tens of mV from the first estimate, so
-    itail and the clamp levels are corrected once by what the model showed.
+    The fold pole, the output stage's current limit and the soft clamps leave
+    the model's slew rate and limits a few percent and some tens of mV from
+    the first estimate, so itail and the clamp levels are corrected by what
+    the model showed.
     """
     target = measured["slews"]
     corrected = dict(parameters)
@@ -292,6 +296,15 @@ def calibrate(parameters, measured, model_slews):
     corrected["vhead"] += model_slews["swing_high"] - target["swing_high"]
     corrected["vfoot"] -= model_slews["swing_low"] - target["swing_low"]
     return corrected
+
+
+def settled(target, model_slews):
+    """True when the model's slew is within 1% and its limits within 5 mV."""
+    slew = min(target["slew_rise"], target["slew_fall"])
+    model_slew = min(model_slews["slew_rise"], model_slews["slew_fall"])
+    return (abs(model_slew / slew - 1) < 0.01
+            and abs(model_slews["swing_high"] - target["swing_high"]) < 5e-3
+            and abs(model_slews["swing_low"] - target["swing_low"]) < 5e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -360,9 +373,14 @@ def environment():
 
 def main():
     run_dir, header, netlist, vdd, temperature = environment()
+    # a missing model fails before the transistor runs, not after them
+    decks.preamble(model=True)
     parameters, measured = fit_corner(run_dir, header, netlist, vdd, temperature)
-    _, _, model_slews = model_loop(run_dir, header, netlist, parameters)
-    parameters = calibrate(parameters, measured, model_slews)
+    for _ in range(CALIBRATION_PASSES):
+        _, _, model_slews = model_loop(run_dir, header, netlist, parameters)
+        if settled(measured["slews"], model_slews):
+            break
+        parameters = calibrate(parameters, measured, model_slews)
     (run_dir / "fit.json").write_text(json.dumps(parameters, indent=2, sort_keys=True) + "\n")
     decks.note("fitted " + " ".join(f"{name}={value:.4g}" for name, value in sorted(parameters.items())))
 
