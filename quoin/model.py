@@ -138,6 +138,7 @@ wrdata model_step.dat out outp outn
 POLY_DECK = """\
 * quoin-pga model bench: poly resistor noise
 .include {header}
+.include {netlist}
 
 vbias top 0 dc 1 ac 1
 xunit top bottom 0 sky130_fd_pr__res_high_po W=1.41 L=3.135
@@ -195,9 +196,9 @@ def measure_noise(run_dir, header, netlist):
     return frequency, vectors["inoise"]
 
 
-def poly_noise_ratio(run_dir, header, temperature):
+def poly_noise_ratio(run_dir, header, netlist, temperature):
     """Noise of a ladder unit over 4kTR; near 1 when the kit's poly is noisy."""
-    decks.run(Path(run_dir) / "poly.sp", POLY_DECK.format(header=header))
+    decks.run(Path(run_dir) / "poly.sp", POLY_DECK.format(header=header, netlist=netlist))
     _, op = read_table(Path(run_dir) / "poly_op.dat", ["vbottom"])
     _, noise = read_table(Path(run_dir) / "poly_noise.dat", ["onoise"])
     vbottom = float(op["vbottom"][0])
@@ -386,7 +387,7 @@ def main():
 
     frequency, out, model_slews = model_loop(run_dir, header, netlist, parameters)
     model_ugb = unity_gain_frequency(frequency, out)
-    poly_ratio = poly_noise_ratio(run_dir, header, temperature)
+    poly_ratio = poly_noise_ratio(run_dir, header, netlist, temperature)
     for line in figures(parameters, measured, model_ugb, model_slews, poly_ratio):
         print(line)
 

@@ -52,8 +52,9 @@ NOISE_SWEEP = "dec 20 10 100meg"
 # closer tolerances than the header's, for harmonics 80 dB down
 THD_OPTIONS = ".options klu reltol=1e-6 abstol=1e-13 vntol=1e-9"
 
-# the settings that signoff gives ngspice, so that the kit reads alike
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+# The kit's models are read in HSPICE compatibility mode, as under signoff,
+# and wrdata keeps 10 digits for harmonics far below the fundamental.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
 # ----------------------------------------------------------------------------
