@@ -32,21 +32,6 @@ layout: build/gds/pga_core.gds
 build/gds/pga_core.gds: layout/pga_core.py
 	$(PYTHON) layout/pga_core.py
 
-test:
-	$(PYTHON) -m pytest -q tests
-
-# tests, then every sign-off configuration whole; FAIL and ERROR stop here
-check: layout model test
-	@for config in $(CONFIGS); do \
-		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
-
-clean:
-	rm -rf build .pytest_cache
-
 # ----------------------------------------------------------------------------
 # Verilog-A model and the sweeps that run on it
 # ----------------------------------------------------------------------------
@@ -70,3 +55,18 @@ thd: model
 # doc/results/noise*.csv
 noise: model
 	$(PYTHON) -m quoin.sweep noise
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# tests, then every sign-off configuration whole; FAIL and ERROR stop here
+check: layout model test
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build .pytest_cache
