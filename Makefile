@@ -36,6 +36,30 @@ layout: build/gds/pga_core.gds
 build/gds/pga_core.gds: layout/pga_core.py
 	$(PYTHON) layout/pga_core.py
 
+# ----------------------------------------------------------------------------
+# Verilog-A model and the sweeps that run on it
+# ----------------------------------------------------------------------------
+
+.PHONY: model thd noise
+
+OPENVAF ?= openvaf
+
+model: build/model/pga_amp.osdi
+
+build/model/pga_amp.osdi: model/pga_amp.va
+	mkdir -p build/model
+	$(OPENVAF) model/pga_amp.va -o $@
+
+# closed-loop THD at every gain on the model fitted at tt, and the
+# transistor comparison at tt and ss_hot; writes doc/results/thd*.csv
+thd: model
+	$(PYTHON) -m quoin.sweep thd
+
+# closed-loop noise at every gain on the model fitted at tt; writes
+# doc/results/noise*.csv
+noise: model
+	$(PYTHON) -m quoin.sweep noise
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -55,7 +79,7 @@ flow:
 	$(PYTHON) flow/netlist_to_spice.py
 
 # tests, then every sign-off configuration whole; FAIL and ERROR stop here
-check: layout test
+check: layout model test
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
