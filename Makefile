@@ -36,6 +36,9 @@ layout: build/gds/pga_core.gds
 build/gds/pga_core.gds: layout/pga_core.py
 	$(PYTHON) layout/pga_core.py
 
+test:
+	$(PYTHON) -m pytest -q tests
+
 # ----------------------------------------------------------------------------
 # Verilog-A model and the sweeps that run on it
 # ----------------------------------------------------------------------------
@@ -60,9 +63,6 @@ thd: model
 noise: model
 	$(PYTHON) -m quoin.sweep noise
 
-test:
-	$(PYTHON) -m pytest -q tests
-
 # ----------------------------------------------------------------------------
 # Gain decoder
 # ----------------------------------------------------------------------------
@@ -73,13 +73,18 @@ test:
 logic:
 	sh benches/logic.sh
 
-# ORFS flow on sky130hd, then the routed netlist for the analog benches
-flow:
-	sh flow/run.sh
+# ORFS flow on sky130hd, then the routed netlist for the analog benches;
+# the flow reruns only when its inputs change
+FLOW_STAMP := build/flow/inputs.sha256
+
+flow: $(FLOW_STAMP)
 	$(PYTHON) flow/netlist_to_spice.py
 
+$(FLOW_STAMP): $(wildcard rtl/*.sv) flow/config.mk flow/pga_decoder.sdc flow/run.sh
+	sh flow/run.sh
+
 # tests, then every sign-off configuration whole; FAIL and ERROR stop here
-check: layout model test
+check: layout model flow test
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
