@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim blocks test check ladder layout clean
+.PHONY: all sim blocks test check ladder layout rows clean
 
 all: ladder
 
@@ -91,6 +91,13 @@ check: layout model flow test
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# the datasheet's table of rows from the last signoff run of both configurations
+RUN ?= signoff run of the working tree
+rows:
+	$(PYTHON) -m quoin.rows "$(RUN)" \
+		build/signoff/quoin_pga/spec/values.csv signoff/quoin_pga.toml \
+		build/signoff/pga_core/spec/values.csv signoff/pga_core.toml > doc/datasheet_rows.rst
 
 clean:
 	rm -rf build .pytest_cache

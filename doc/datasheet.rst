@@ -146,3 +146,301 @@ temperature and passives as follows: tt at 1.8 V and 27 C; ss with R and
 C high at 1.62 V and 125 C (ss_hot) and at 1.62 V and -40 C (ss_cold); ff
 with R and C low at 1.98 V and -40 C (ff_cold) and at 1.62 V and 125 C
 (ff_hot).
+
+4 Electrical characteristics
+============================
+
+The table below gives every row of the sign-off with its limit, its worst
+value over the five corners and where that falls, and its value at tt. It
+is typed out by ``quoin/rows.py`` (``make rows``) from the values that
+``signoff run`` left in ``build/signoff/*/spec/values.csv``, in the run
+named at the head of ``doc/datasheet_rows.rst``. The basis column says
+what was simulated: ``extracted`` is the transistor circuit with the drawn
+core from its extracted netlist (capacitance only) and the bias, ladder and
+decoder from their schematics, ``model`` is the model bench of section 7
+(its rows compare the model with the same transistor circuit), ``RTL`` is
+the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
+Rows with samples take 30 fixed mismatch seeds at tt (and at ss_cold and
+ff_cold where the row's name says cold). Stretch rows are printed and gate
+nothing.
+
+.. include:: datasheet_rows.rst
+
+The closed-loop response from the EMF is flat at every gain. Its -3 dB
+bandwidth, its loss at 1 MHz (in-band droop) and its peaking are given in
+the table below, from the closedloop bench of the same run.
+
+CLOSEDLOOP_TABLE
+
+
+5 Noise and distortion
+======================
+
+Noise and distortion are swept on the model of section 7, fitted at tt,
+in the closed loop with the schematic ladder and decoder, the rated load
+and 1 kOhm sources (``make noise`` and ``make thd``). The model's input
+noise comes from a .noise run of the transistor core at the same corner;
+its flicker noise falls as 1/f^0.85. The source and load resistors are
+noiseless in these runs, and the ladder's poly resistors make their own
+noise. The table below gives the integrated noise from 10 Hz to 10 MHz,
+at the output and referred to the differential EMF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - 1
+     - 2
+     - 4
+     - 8
+   * - Output noise, 10 Hz to 10 MHz (uV rms)
+     - 218
+     - 299
+     - 408
+     - 553
+   * - Referred to the EMF (uV rms)
+     - 218
+     - 150
+     - 102
+     - 69
+   * - Output density at 100 kHz (nV/rtHz)
+     - 95
+     - 136
+     - 199
+     - 302
+
+THD is taken over harmonics 2 to 10 with the input common mode at 0.1 V.
+At gain 8 and 1 V differential output peak it is -102 dB at 10 kHz, -84 dB
+at 100 kHz, -68 dB at 1 MHz and -41 dB at 4 MHz. At gain 1 and 1 V it is
+-83 dB up to 1 MHz. The model was compared once with a transient of the
+whole transistor circuit at the same amplitude, each fitted and run at the
+same corner, as the table below gives. The model reads up to 7 dB worse
+than the transistors at gain 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Frequency
+     - Output peak (V differential)
+     - THD, model (dB)
+     - THD, transistors (dB)
+   * - tt
+     - 1
+     - 1 MHz
+     - 1
+     - -83.4
+     - -88.1
+   * - tt
+     - 8
+     - 1 MHz
+     - 1
+     - -67.8
+     - -74.6
+   * - tt
+     - 1
+     - 4 MHz
+     - 0.5
+     - -49.5
+     - -51.6
+   * - ss_hot
+     - 1
+     - 1 MHz
+     - 1
+     - -64.5
+     - -63.0
+   * - ss_hot
+     - 8
+     - 1 MHz
+     - 1
+     - -61.4
+     - -67.9
+   * - ss_hot
+     - 1
+     - 4 MHz
+     - 0.5
+     - -46.0
+     - -48.0
+
+At gain 1 a large signal with a low input common mode drives the input
+pins about 0.25 V below ground, where the off tap switches' junctions begin
+to conduct. At 1.4 V differential output peak and 10 kHz the THD is then
+-47 dB with a 0.1 V common mode, -67 dB with 0.2 V and -105 dB with 0.4 V
+(model with the real ladder, tt; the transistors agree within 1.5 dB at
+ss_hot). The pins stay inside their -0.3 V limit, so this is a property of
+the part and not a fault of the bench. Keep the gain-1 signal below about
+1 V differential peak where the common mode is near ground.
+
+6 Overdrive recovery
+====================
+
+An EMF step from 0.05 V to 0.6 V differential (and its negative) at gain 8
+drives the outputs into the rails for 1 us and then returns, with 2 ns
+edges (``make recovery``, recovery bench, extracted core). The output stays
+clipped for about 100 ns after the overdrive ends, because both stages
+saturate, and then slews back. The table below gives the recovery at each
+corner, from ``signoff sim signoff/quoin_pga.toml recovery --corner C``.
+
+RECOVERY_TABLE
+
+While the outputs sit at the rails CMFB2 loses control, so the output
+common mode moves most at ss_cold. An ADC that samples during recovery
+must accept that excursion in its input common-mode range.
+
+7 Behavioural model
+===================
+
+``model/pga_amp.va`` is a Verilog-A model of the amplifier core, compiled
+by OpenVAF (``make model``). It has a transconductance first stage with a
+tanh current limit (the slew rate), a fold pole, the first-stage node with
+its resistance and capacitance, a second stage with its own current limit,
+the Miller capacitor with its nulling resistor, the cross-coupled
+negative-Miller pair, a static output common-mode conductance, soft swing
+limits at each rail, and white and flicker input noise. It uses
+continuous-time constructs only.
+
+The model bench fits it at each corner from the drawn core itself. Two AC
+runs, one driving the summing nodes and one injecting a known current at
+midp and midn, fit each stage apart. A large step fits the slew rate and
+the swing limits, a DC transfer fits the output stage's current limit and
+a .noise run fits the noise. The fitted model then runs in the same
+closed loop as the transistors' unity-gain measurement, with the real
+ladder, decoder, load and sources, and the bench prints both unity-gain
+frequencies. The table below gives the fitted figures, from
+``signoff sim signoff/quoin_pga.toml model --corner C``.
+
+MODEL_TABLE
+
+The model leaves out the common-mode loops' dynamics (the output common
+mode is held by a static conductance), supply current and PSRR, offset and
+the input common-mode range. Its output stage is fitted up to 1.2 V
+differential, and nearer the rails the transistors compress sooner.
+
+8 Negative-Miller compensation
+==============================
+
+The nmc bench compares the design with the same amplifier without the
+Cnm pair, whose Miller capacitors are retuned to the smallest value that
+keeps both the differential margin at gain 1 and the worst common-mode
+margin of the design. Cnm is removed and Cc is found by a bisection of
+seven steps on a copy of the extracted netlist. The table below gives the
+result at every corner, from ``signoff sim signoff/quoin_pga.toml nmc
+--corner C``.
+
+NMC_TABLE
+
+The stretch row nmc_bandwidth asks for a ratio of 1.3 and is not met. In
+common mode Cnm adds to Cc, so the reference must keep nearly the same Cc
+to hold the common-mode margin, and the bandwidth gains only 8 to 10%. The
+sweep of ``make nmc`` at tt (figure 6) steps Cnm from 0 to 3 units a side
+with Cc retuned at each point. The design's one unit a side is the best of
+them, at 39.5 MHz against 36.6 MHz without the pair.
+
+9 Gain decoder
+==============
+
+The decoder, ``rtl/pga_decoder.sv``, turns the code into one-hot enables
+with break-before-make: each enable is its own code and none of the other
+three enables, so a new tap pair turns on only after the old one is off.
+It goes through the stock ORFS flow on sky130hd (``make flow``), and the
+analog benches simulate its routed gate netlist, typed out by
+``flow/netlist_to_spice.py`` with each net's extracted capacitance. Its
+timing uses a virtual 10 ns clock with 2 ns input and output delays, a
+0.2 pF load on each enable and a 5% derate, at the slow (ss, 100 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) Liberty corners. The table below gives the
+logic and flow figures from the same run as section 4.
+
+DECODER_TABLE
+
+The decoder bench drives the gate netlist through every code change with
+the ladder's switch gates as its load. No two enables are above 0.4 V at
+once at any corner, and the dead time between them is DEADTIME.
+
+10 Layout
+=========
+
+The core is drawn by ``layout/pga_core.py`` with klayout.db, with the
+resistors and MIM units from the kit's Magic device generator. It is
+104.9 by 356.4 um (37,401 um2). The input pair is common-centroid with
+dummies, the mirrors are interdigitated, and the Cc and Cnm pairs share one
+6 by 8 MIM array with a ring of dummies, both Cc centroids and the Cnm
+pair at its centre. DRC (the kit's KLayout deck and Magic's full rules)
+and LVS (Magic and netgen) are clean in ``signoff run
+signoff/pga_core.toml``. The bias, ladder and decoder are not drawn as
+part of the core, so the ladder's MIM bottom plates are marked estimates
+in its netlist.
+
+.. image:: pga_core_layout.png
+   :width: 300
+
+11 Typical performance curves
+=============================
+
+The curves below are drawn by ``quoin/plots.py`` (``make plots``) from the
+benches at tt on the extracted core and from the recorded sweeps. Each
+plot's title names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Figure
+     - Curve
+     - File
+   * - 1
+     - open-loop gain and phase, last 0 dB crossing marked
+     - ``plots/openloop.png``
+   * - 2
+     - closed-loop response from the EMF at every gain
+     - ``plots/closedloop.png``
+   * - 3
+     - step response at gain 4
+     - ``plots/settling.png``
+   * - 4
+     - noise density at every gain (model)
+     - ``plots/noise.png``
+   * - 5
+     - THD against amplitude at every gain (model)
+     - ``plots/thd.png``
+   * - 6
+     - negative-Miller sweep
+     - ``plots/nmc.png``
+   * - 7
+     - overdrive recovery at gain 8, with the output common mode
+     - ``plots/recovery.png``
+   * - 8
+     - the drawn core
+     - ``pga_core_layout.png``
+
+.. image:: plots/openloop.png
+.. image:: plots/closedloop.png
+.. image:: plots/settling.png
+.. image:: plots/noise.png
+.. image:: plots/thd.png
+.. image:: plots/nmc.png
+.. image:: plots/recovery.png
+
+12 Verification status
+======================
+
+Every row in section 4 is held by ``signoff run`` at the five corners in
+CI, on the extracted core, and every row that it holds is met. The
+sign-off does not end in SIGNOFF PASS. Its one open item,
+``pga_core:spec:core_ugb``, is the drawn core's own row in
+``signoff/pga_core.toml``: it reads 39.8, 29.0 and 54.2 MHz at tt, ss_hot
+and ff_cold against 25 MHz, but the sign-off holds it only once the bias,
+the ladder and the decoder beside the core are drawn as well, and they are
+not. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10 (section 8).
+
+Four planted faults are caught in ``signoff run``: a missing segment of
+the bias resistor (iq), a beta-multiplier ratio of 2 instead of 4
+(model_slew), a layout slip that moves a sense gate to the wrong net
+(LVS) and a swapped gain code in the RTL (logic_bench).
+
+The following were not run: noise and THD on the model at corners other
+than tt (the THD comparison with the transistors also ran at ss_hot),
+a common-mode step (the review's finding F6 gives the expected tail), the
+decoder's gate netlist in Icarus (it is simulated in ngspice by the
+decoder bench), and a power-down, which the specification leaves to later
+work.

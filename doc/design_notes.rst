@@ -16,7 +16,9 @@ was drawn. The figures come from
 (tt where none is), on the schematic up to item 22 and on the extracted
 core from item 23 on, or from operating points of the same netlists;
 items 24 to 26 and 32 come from
-``signoff run signoff/pga_core.toml --only drc,lvs``.
+``signoff run signoff/pga_core.toml --only drc,lvs``. Items 33 to 35 come
+from the decoder's flow and its benches, and items 36 to 40 from the
+model bench and the sweeps on the model.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +259,66 @@ items 24 to 26 and 32 come from
        pad, under the 0.24 um2 minimum.
      - One 0.4 by 0.7 um metal-3 pad at each stack.
 
+   * - 33
+     - The decoder as the stock flow first built it let two enables overlap
+       by 0.07 to 0.23 ns at tt in 11 of the 12 code changes (decoder,
+       gate netlist from the flow).
+     - Each enable passed through a different gate type (nor2, and2b,
+       nor2b, and2) ahead of its buffer, so falling and rising delays did
+       not line up. An overlap turns a new tap pair on while its midpoint
+       is still held at vss.
+     - Break-before-make in the RTL: each enable is its code and none of
+       the other three. No overlap at tt, ff_cold or ss_hot; the dead time
+       is 0.11 to 0.55 ns.
+   * - 34
+     - After synthesis the interlock terms were gone.
+     - Flattened, ABC drops them as redundant, since they matter only
+       while a code changes.
+     - The interlock is its own module with keep_hierarchy, one nor4b cell
+       an enable.
+   * - 35
+     - The logic and flow benches' logs were read as figures and as errors.
+     - signoff reads a command bench's stderr as well as its stdout, both
+       for ``name = value`` lines and for lines that start with
+       ``error:``.
+     - The benches log their counts as ``name: value`` and the testbench's
+       messages do not start with ``error:``.
+   * - 36
+     - The model's stage fit was not unique: gm1, 1/R1, C1, Cc, 1/Rz and
+       Cnm fitted the input-driven run equally well at any common scale.
+     - One transfer function fixes only the ratios.
+     - A second AC run injects a known current at midp and midn, which sets
+       the scale.
+   * - 37
+     - The fitted first stage was 9 degrees off in phase at 40 MHz, and the
+       two fit runs disagreed.
+     - The folding nodes put a pole at 104 to 157 MHz.
+     - The model has a fold pole, fitted up to 100 MHz; the fit residual is
+       0.2 to 0.5%.
+   * - 38
+     - In the openloop topology (1 F and 1 kH with the ladder) the model's
+       gain rose with frequency above 1 MHz.
+     - With ``ngbehavior=hs`` ngspice's default sparse solver solved that
+       circuit wrongly; KLU, and the sparse solver without hs mode, agree.
+     - The model's AC and transient decks use KLU. The .noise decks keep
+       the sparse solver (KLU breaks .noise) and are each checked against
+       a KLU AC run within 1%. The transistors' figure is the same with
+       either solver.
+   * - 39
+     - The model's THD at gain 8 was 15 dB better than the transistors'.
+     - The output stage's current limit was a guess (gm2 times 0.1 V).
+     - It is fitted from a closed-loop DC transfer of the mid nodes to the
+       outputs, kept to 1.2 V differential where gmin stepping converges.
+       The model now reads 2 to 7 dB worse than the transistors (section 4).
+   * - 40
+     - At gain 1 the closed-loop THD falls to -47 dB at 1.4 V differential
+       peak with the input common mode at 0.1 V (model with the real
+       ladder, 10 kHz, tt). The transistors agree within 1.5 dB at ss_hot.
+     - The input pins swing about 0.25 V below ground at that amplitude,
+       and the off tap switches' junctions begin to conduct.
+     - Not fixed. It lies inside the pins' range, so the datasheet gives
+       it: -67 dB at 0.2 V of common mode and -105 dB at 0.4 V.
+
 2 Attempts on missed rows
 =========================
 
@@ -423,6 +485,29 @@ attempt and the figure that followed, from the same bench on the schematic.
      - 3
      - top sources re-centred
      - 10.3 mV worst, met
+
+   * - nmc_bandwidth (stretch)
+     - 1
+     - Cnm of 0.5 unit a side, Cc retuned to both margins of the design
+       (make nmc, tt)
+     - 38.2 MHz against 36.6 MHz without the pair: 1.04
+   * - nmc_bandwidth (stretch)
+     - 2
+     - Cnm of 1 unit a side, the design (nmc bench, every corner)
+     - 1.076 to 1.096, best at ff_cold
+   * - nmc_bandwidth (stretch)
+     - 3
+     - Cnm of 1.5, 2 and 3 units a side, Cc retuned (make nmc, tt)
+     - 37.9, 36.5 and 33.5 MHz: 1.04, 1.00 and 0.92
+
+The stretch row nmc_bandwidth stays unmet. The reference without the pair
+must keep the design's common-mode margin, and in common mode Cnm adds to
+Cc, so without it Cc stays near 10 units and the bandwidth gains only 8 to
+10%. Held to the differential margin alone, the reference would need only
+8.2 units and reach 43.7 MHz at tt, faster than the design, because the
+grounded 2 Cnm at midp and at each output lowers the second pole. In this
+core the pair buys common-mode margin rather than differential bandwidth,
+and no size of Cnm brings the ratio near 1.3 (make nmc, extracted core).
 
 3 Crossings run
 ===============

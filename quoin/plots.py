@@ -99,7 +99,7 @@ def plot_noise(path, out):
         axis.set_xlabel("frequency (Hz)")
         axis.grid(True, which="both", alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle(f"Noise density, {Path(path).name}", fontsize=10)
+    figure.suptitle("Noise density, make noise, model fitted at tt", fontsize=10)
     save(figure, out)
     return comment(path) or f"noise density from {Path(path).name}"
 
@@ -112,20 +112,25 @@ def plot_thd(path, out):
     failed = len(rows) - len(good)
     if not good:
         raise MeasureError(f"{path}: every point failed")
-    figure, axis = plt.subplots(figsize=SIZE)
-    curves = sorted({(number(row, "gain", path), number(row, "frequency_hz", path)) for row in good})
-    for gain, frequency in curves:
-        chosen = sorted((row for row in good if (number(row, "gain", path), number(row, "frequency_hz", path))
-                         == (gain, frequency)), key=lambda row: number(row, "amplitude_vpd", path))
-        axis.plot([number(row, "amplitude_vpd", path) for row in chosen],
-                  [number(row, "thd_db", path) for row in chosen], marker="o", markersize=3,
-                  label=f"gain {gain:g}, {frequency / 1e3:g} kHz")
-    axis.set_xlabel("differential output amplitude (V peak)")
-    axis.set_ylabel("THD (dB)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    axis.set_title(f"THD against amplitude, {Path(path).name}"
-                   + (f", {failed} failed points left out" if failed else ""), fontsize=10)
+    gains = sorted({number(row, "gain", path) for row in good})
+    frequencies = sorted({number(row, "frequency_hz", path) for row in good})
+    figure, axes = plt.subplots(1, len(gains), figsize=(SIZE[0] * 1.3, SIZE[1]), sharey=True, squeeze=False)
+    for axis, gain in zip(axes[0], gains):
+        for frequency in frequencies:
+            chosen = sorted((row for row in good if number(row, "gain", path) == gain
+                             and number(row, "frequency_hz", path) == frequency),
+                            key=lambda row: number(row, "amplitude_vpd", path))
+            if chosen:
+                axis.plot([number(row, "amplitude_vpd", path) for row in chosen],
+                          [number(row, "thd_db", path) for row in chosen], marker="o", markersize=3,
+                          label=f"{frequency / 1e3:g} kHz")
+        axis.set_title(f"gain {gain:g}", fontsize=9)
+        axis.set_xlabel("output (V peak, diff.)")
+        axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("THD (dB)")
+    axes[0][-1].legend(fontsize=7)
+    figure.suptitle("THD against amplitude, make thd, model fitted at tt"
+                    + (f", {failed} failed points left out" if failed else ""), fontsize=10)
     save(figure, out)
     return comment(path) or f"THD from {Path(path).name}"
 
