@@ -193,10 +193,11 @@ ladder. The findings, and what covers each, are below.
      - minor
      - The flat closed-loop response droops inside the band (about 0.3 dB
        at 1 MHz by the ladder alone).
-     - Not measured as a figure; the closedloop bench prints the -3 dB
-       frequency only. The datasheet, not written yet, is to give the
-       closed-loop response at each gain.
-     - open, under the pending key datasheet.
+     - The closedloop bench prints the loss at 1 MHz for each gain, and
+       the datasheet gives it with the closed-loop response at every gain:
+       0.10, 0.14, 0.20 and 0.29 dB at gains 1, 2, 4 and 8 at tt
+       (extracted core).
+     - closedloop at every corner; datasheet, section 4.
    * - F4
      - serious until run
      - Cc at 10 units leaves 10% of UGB margin, which a high MIM corner
@@ -228,3 +229,73 @@ ladder. The findings, and what covers each, are below.
        1.8 us past the step, and the measurement fails if the record still
        moves there.
      - settling; tests/test_settle.py.
+
+3 Review of the decoder's break-before-make
+===========================================
+
+The decoder was planned as plain combinational logic. After its gate
+netlist showed overlapping enables (design notes, item 33) it gained an
+interlock: each enable is its code and none of the other three. A reviewer
+who had no part in the design read the specification and a description of
+the change, and ran the gate netlist in ngspice with the ladder as load,
+OpenSTA on the typed-out netlist and Icarus on the RTL. No lock-up, ring or
+overlap was found in any case that was run: every ordered code change at
+slow, typical and fast, both pins changing with -1 to +1 ns of skew, a
+glitch of 0.1 to 1.2 ns on gain0, and supply ramps of 100 ns with the pins
+low or at mid-supply. With static pins only one code line can be high, so
+one-hot is the only stable state. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 26 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - D1
+     - minor
+     - OpenSTA cuts the interlock's loops at arcs of its own choice. Its
+       worst path (slack 2.10 ns at the slow corner, no wire load) runs
+       through three enables releasing one after another, which no code
+       change produces, while some real paths, such as en8 rising after
+       en4 falls, pass through cut arcs and are not timed. One real path
+       timed alone arrives at 4.89 ns, 3.11 ns of slack.
+     - Not changed. Every slack that was found is positive, and the
+       flow's figure is the tool's cut, not a chosen one. Disabling the
+       twelve sensing arcs and timing each release path in a pass of its
+       own would make the figure exact.
+     - flow (slack as the tool cuts the loops); the review's OpenSTA run.
+   * - D2
+     - minor
+     - The RTL benches check only the settled code. With the interlock
+       removed from the RTL they still pass (32 and 16 checks, no
+       failure), and with zero delay no overlap can be seen.
+     - Not changed. The overlap is measured on the routed gate netlist
+       by the transistor bench, which would catch a lost interlock. A gate
+       bench with the flow's delays is not built.
+     - decoder (overlap_ns at every corner).
+   * - D3
+     - minor
+     - The change from code 11 to 00 has the thinnest dead time, 0.07 ns
+       at ff, 1.98 V, -40 C (0.13 ns at tt, 0.24 ns at ss, 125 C), because
+       gate1 senses en8 two buffers before the pin while every other gate
+       senses one buffer before it. The margin depends on where the
+       resizer puts its buffers.
+     - Not changed. No overlap occurs, and the summing node's dip at a
+       change comes from the charge of the switch that turns off, not
+       from the dead time.
+     - decoder_overlap at every corner.
+   * - D4
+     - minor, latent
+     - flow/netlist_to_spice.py skipped any instance that was not a kit
+       cell without a word: a kept interlock module in 6_final.v left en1
+       undriven and the script exited 0.
+     - Fixed. The script fails on an instance that is not a kit cell and
+       on an enable that is not driven by exactly one cell output.
+     - tests/test_netlist_to_spice.py.
+
+The kit has no Liberty at 125 C, so the flow's slow corner is ss at 100 C
+and 1.60 V. The decoder bench runs the gate netlist at 125 C in ss_hot and
+ff_hot.

@@ -29,6 +29,12 @@ PHYSICAL_ONLY = re.compile(r"sky130_fd_sc_hd__(tapvpwrvgnd|fill|decap|tap)_")
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+ |\w+)\s*\((.*?)\);", re.S | re.M)
 CONNECTION = re.compile(r"\.(\w+)\(\s*(\\\S+ |[^()\s]*)\s*\)")
 ASSIGN = re.compile(r"^\s*assign\s+(\\\S+ |\w+)\s*=\s*(\\\S+ |\w+)\s*;", re.M)
+ANY_INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+(\\\S+ |[A-Za-z_]\w*)\s*\(", re.M)
+KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1"}
+
+# output pins of the kit's combinational and buffer cells
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO"}
+ENABLES = ["en1", "en2", "en4", "en8"]
 
 
 def spice_name(name):
@@ -54,7 +60,22 @@ def read_netlist(path):
         instances.append((cell, spice_name(name), pins))
     if not instances:
         sys.exit(f"no cells in {path}")
+
+    # A kept hierarchy or any other module would be dropped without a word
+    foreign = sorted({cell for cell, _ in ANY_INSTANCE.findall(text)
+                      if cell not in KEYWORDS and not cell.startswith("sky130_fd_sc_hd__")})
+    if foreign:
+        sys.exit(f"{path}: instances of {', '.join(foreign)}, which are not kit cells")
     return instances, alias
+
+
+def check_drivers(instances):
+    """Every enable is driven by exactly one cell output."""
+    for enable in ENABLES:
+        drivers = [name for _, name, pins in instances
+                   for pin, net in pins.items() if pin in OUTPUT_PINS and net == enable]
+        if len(drivers) != 1:
+            sys.exit(f"{enable} is driven by {len(drivers)} cells")
 
 
 def read_pin_orders(path, cells):
@@ -93,6 +114,7 @@ def main():
 
     instances, alias = read_netlist(args.results / "6_final.v")
     logic = [item for item in instances if not PHYSICAL_ONLY.match(item[0])]
+    check_drivers(logic)
     cells = {cell for cell, _, _ in logic}
     orders = read_pin_orders(Path(os.environ["PDK_ROOT"]) / CELL_SPICE, cells)
     caps = {}

@@ -119,8 +119,8 @@ def table(rows, values, pending=()):
             status = "not measured"
         if row.get("stretch"):
             status += " (stretch)"
-        elif row["name"] in pending and status != "met":
-            status += ", pending"
+        elif row["name"] in pending:
+            status += ", open in signoff/pending"
         lines += [f"   * - {row['name']}", f"     - {limit_text(row)}", f"     - {worst_text}",
                   f"     - {where}", f"     - {typical_text}", f"     - {basis}", f"     - {status}"]
     return lines
