@@ -168,9 +168,71 @@ nothing.
 
 The closed-loop response from the EMF is flat at every gain. Its -3 dB
 bandwidth, its loss at 1 MHz (in-band droop) and its peaking are given in
-the table below, from the closedloop bench of the same run.
+the table below, from the closedloop bench in the run of ``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511.
 
-CLOSEDLOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Gain, figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - 1, -3 dB (MHz)
+     - 8.81
+     - 6.44
+     - 6.39
+     - 12.13
+     - 11.56
+   * - 2, -3 dB (MHz)
+     - 6.21
+     - 4.59
+     - 4.58
+     - 8.49
+     - 8.09
+   * - 4, -3 dB (MHz)
+     - 4.61
+     - 3.41
+     - 3.38
+     - 6.31
+     - 6.04
+   * - 8, -3 dB (MHz)
+     - 3.55
+     - 2.62
+     - 2.53
+     - 4.91
+     - 4.70
+   * - 1, loss at 1 MHz (dB)
+     - 0.10
+     - 0.18
+     - 0.15
+     - 0.05
+     - 0.05
+   * - 2, loss at 1 MHz (dB)
+     - 0.14
+     - 0.25
+     - 0.22
+     - 0.08
+     - 0.08
+   * - 4, loss at 1 MHz (dB)
+     - 0.20
+     - 0.35
+     - 0.34
+     - 0.11
+     - 0.10
+   * - 8, loss at 1 MHz (dB)
+     - 0.29
+     - 0.52
+     - 0.56
+     - 0.15
+     - 0.15
+   * - every gain, peaking (dB)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
 
 5 Noise and distortion
@@ -282,7 +344,39 @@ clipped for about 100 ns after the overdrive ends, because both stages
 saturate, and then slews back. The table below gives the recovery at each
 corner, from ``signoff sim signoff/quoin_pga.toml recovery --corner C``.
 
-RECOVERY_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Clipped differential output (V)
+     - 1.736
+     - 1.546
+     - 1.556
+     - 1.921
+     - 1.546
+   * - Recovery to 0.1% (ns)
+     - 418
+     - 531
+     - 551
+     - 326
+     - 339
+   * - Recovery to 1% (ns)
+     - 254
+     - 352
+     - 379
+     - 186
+     - 191
+   * - Largest output common-mode excursion (mV)
+     - 13.0
+     - 28.3
+     - 95.5
+     - 58.4
+     - 32.3
 
 While the outputs sit at the rails CMFB2 loses control, so the output
 common mode moves most at ss_cold. An ADC that samples during recovery
@@ -307,10 +401,133 @@ the swing limits, a DC transfer fits the output stage's current limit and
 a .noise run fits the noise. The fitted model then runs in the same
 closed loop as the transistors' unity-gain measurement, with the real
 ladder, decoder, load and sources, and the bench prints both unity-gain
-frequencies. The table below gives the fitted figures, from
-``signoff sim signoff/quoin_pga.toml model --corner C``.
+frequencies. The table below gives the fitted figures, from the model bench
+in the run of ``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511. The fitted Cc and Cnm include the wiring that the stage
+fit attributes to them.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Unity-gain frequency, model (MHz)
+     - 39.67
+     - 28.97
+     - 27.38
+     - 53.99
+     - 51.18
+   * - Unity-gain frequency, transistors (MHz)
+     - 39.76
+     - 29.0
+     - 27.4
+     - 54.21
+     - 51.46
+   * - Difference, row model_ugb (%)
+     - 0.23
+     - 0.1
+     - 0.07
+     - 0.41
+     - 0.53
+   * - First-stage gain (dB)
+     - 62.9
+     - 60.7
+     - 61.3
+     - 64.2
+     - 59.1
+   * - Second-stage gain (dB)
+     - 24.2
+     - 22.9
+     - 23.6
+     - 25.4
+     - 23.8
+   * - gm1 (mS)
+     - 0.53
+     - 0.44
+     - 0.41
+     - 0.63
+     - 0.62
+   * - gm2 (mS)
+     - 3.02
+     - 2.35
+     - 2.61
+     - 3.84
+     - 3.22
+   * - Cc, fitted (pF)
+     - 2.02
+     - 2.28
+     - 2.3
+     - 1.77
+     - 1.73
+   * - Cnm, fitted (pF)
+     - 0.14
+     - 0.14
+     - 0.16
+     - 0.12
+     - 0.08
+   * - Rz, fitted (kOhm)
+     - 1.03
+     - 1.21
+     - 1.11
+     - 0.89
+     - 0.99
+   * - First pole (kHz)
+     - 1.81
+     - 1.98
+     - 1.6
+     - 1.86
+     - 3.94
+   * - Second pole (MHz)
+     - 166
+     - 134
+     - 145
+     - 204
+     - 167
+   * - Zero, left half plane (MHz)
+     - 114
+     - 91
+     - 96
+     - 145
+     - 137
+   * - Fold pole (MHz)
+     - 132
+     - 104
+     - 104
+     - 157
+     - 154
+   * - Slew rate, row model_slew (V/us)
+     - 28.6
+     - 23.8
+     - 16.6
+     - 35.4
+     - 47.0
+   * - Output swing, high (V)
+     - 1.757
+     - 1.578
+     - 1.569
+     - 1.936
+     - 1.587
+   * - Output swing, low (V)
+     - 0.021
+     - 0.033
+     - 0.013
+     - 0.015
+     - 0.041
+   * - Input noise, white (nV/rtHz)
+     - 15.5
+     - 19.9
+     - 15.9
+     - 12.1
+     - 16.3
+   * - Flicker corner (kHz)
+     - 69
+     - 40
+     - 80
+     - 116
+     - 57
 
 The model leaves out the common-mode loops' dynamics (the output common
 mode is held by a static conductance), supply current and PSRR, offset and
@@ -325,10 +542,53 @@ Cnm pair, whose Miller capacitors are retuned to the smallest value that
 keeps both the differential margin at gain 1 and the worst common-mode
 margin of the design. Cnm is removed and Cc is found by a bisection of
 seven steps on a copy of the extracted netlist. The table below gives the
-result at every corner, from ``signoff sim signoff/quoin_pga.toml nmc
---corner C``.
+result at every corner, from the nmc bench in the run of ``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511.
 
-NMC_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Design, unity-gain frequency (MHz)
+     - 39.76
+     - 29.00
+     - 27.40
+     - 54.21
+     - 51.46
+   * - Design, differential margin at gain 1 (deg)
+     - 78.4
+     - 78.9
+     - 79.3
+     - 77.4
+     - 75.8
+   * - Design, worst common-mode margin (deg)
+     - 68.0
+     - 70.8
+     - 72.1
+     - 64.5
+     - 63.8
+   * - Reference, Cc retuned (pF)
+     - 2.09
+     - 2.36
+     - 2.33
+     - 1.84
+     - 1.86
+   * - Reference, unity-gain frequency (MHz)
+     - 36.56
+     - 26.88
+     - 25.48
+     - 49.48
+     - 47.19
+   * - bw_ratio (stretch, >= 1.3)
+     - 1.087
+     - 1.079
+     - 1.076
+     - 1.096
+     - 1.091
 
 The stretch row nmc_bandwidth asks for a ratio of 1.3 and is not met. In
 common mode Cnm adds to Cc, so the reference must keep nearly the same Cc
@@ -351,11 +611,52 @@ timing uses a virtual 10 ns clock with 2 ns input and output delays, a
 and fast (ff, -40 C, 1.95 V) Liberty corners. The table below gives the
 logic and flow figures from the same run as section 4.
 
-DECODER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Value
+   * - logic_bench
+     - self-checking bench failures
+     - 0
+     - 0
+   * - logic_checks
+     - comparisons made
+     - at least 16
+     - 48
+   * - logic_reset
+     - unknown outputs after power-up
+     - 0
+     - 0
+   * - flow_setup
+     - worst setup slack, slow and fast (ns)
+     - at least 0
+     - 1.212
+   * - flow_hold
+     - worst hold slack, slow and fast (ns)
+     - at least 0
+     - 4.520
+   * - flow_violations
+     - routing and DRC violations
+     - 0
+     - 0
+   * - flow_derate
+     - derate in the slack figures (%)
+     - at least 5
+     - 5.00
+   * - decoder_overlap
+     - enable overlap, worst code change, every corner (ns)
+     - 0
+     - 0
 
 The decoder bench drives the gate netlist through every code change with
 the ladder's switch gates as its load. No two enables are above 0.4 V at
-once at any corner, and the dead time between them is DEADTIME.
+once at any corner, and the dead time between them is 0.14 to 0.37 ns at tt, 0.11 to 0.27 ns at
+ff_cold and 0.33 to 0.73 ns at ss_cold. The setup slack is taken as
+OpenSTA cuts the interlock's loops, which the review discusses (design
+review, finding D1).
 
 10 Layout
 =========

@@ -17,7 +17,7 @@ was drawn. The figures come from
 core from item 23 on, or from operating points of the same netlists;
 items 24 to 26 and 32 come from
 ``signoff run signoff/pga_core.toml --only drc,lvs``. Items 33 to 35 come
-from the decoder's flow and its benches, and items 36 to 40 from the
+from the decoder's flow and its benches, and items 36 to 41 from the
 model bench and the sweeps on the model.
 
 .. list-table::
@@ -318,6 +318,17 @@ model bench and the sweeps on the model.
        and the off tap switches' junctions begin to conduct.
      - Not fixed. It lies inside the pins' range, so the datasheet gives
        it: -67 dB at 0.2 V of common mode and -105 dB at 0.4 V.
+
+   * - 41
+     - Under the planted fault beta_ratio_units, CI's ``signoff run`` saw
+       the model bench's transient stop at ff_hot with its timestep too
+       small at the 50 ns step edge, so the fault was not caught there,
+       though the row failed at ss_cold and ss_hot.
+     - Not found. The same deck, with the same header, netlist and fitted
+       parameters, ran clean three times afterwards and once under
+       valgrind's memcheck, which reported no error.
+     - The bench runs a transient that stops this way once more with Gear
+       integration and notes the retry on stderr (tests/test_decks.py).
 
 2 Attempts on missed rows
 =========================

@@ -155,8 +155,24 @@ def preamble(model):
 
 
 def run(deck_path, text):
-    """Write a deck and run it in its folder; raise on any ngspice failure."""
+    """Write a deck and run it in its folder; raise on any ngspice failure.
+
+    A transient that stops with its timestep too small is run once more
+    with Gear integration, which damps the trapezoidal rule's ringing at a
+    sharp edge; the retry is noted on stderr.
+    """
     deck_path = Path(deck_path)
+    failed, code, log_text = _run_once(deck_path, text)
+    if failed and any("timestep too small" in line.lower() for line in failed):
+        note(f"{deck_path.name}: timestep too small, run again with Gear integration")
+        text = text.replace("\n.control", "\n.options method=gear\n.control", 1)
+        failed, code, log_text = _run_once(deck_path, text)
+    if failed:
+        raise MeasureError(f"{deck_path.name}: ngspice failed: {failed[:3]} (exit {code})")
+    return log_text
+
+
+def _run_once(deck_path, text):
     deck_path.write_text(text)
     log_path = deck_path.with_suffix(".log")
     with open(log_path, "w") as log:
@@ -167,9 +183,9 @@ def run(deck_path, text):
               if line.lower().startswith(("error", "fatal"))
               or "simulation(s) aborted" in line.lower()
               or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise MeasureError(f"{deck_path.name}: ngspice failed: {failed[:3]} (exit {result.returncode})")
-    return log_text
+    if result.returncode != 0 and not failed:
+        failed = [f"exit {result.returncode}"]
+    return failed, result.returncode, log_text
 
 
 def _environment():
