@@ -16,7 +16,9 @@ such as the voltage across a low-side current shunt, from a source of
 1 kOhm per leg, and drives 2 pF in parallel with 10 kOhm on each output
 with the output common mode at mid-supply. Two static pins select a gain of
 1, 2, 4 or 8, defined from the source EMF. It runs from 1.62 to 1.98 V
-between -40 and 125 C and draws 0.79 mA at 1.8 V and 27 C.
+between -40 and 125 C and draws 0.79 mA at 1.8 V and 27 C. Its open-loop
+unity-gain frequency with 2 pF per output is 39.8 MHz at tt and at least
+27.4 MHz over the corners (section 4).
 
 The amplifier is a two-stage Miller design. A pfet_01v8_lvt input pair
 folds into an NMOS-cascode first stage, and a class-A common-source pair
@@ -168,7 +170,8 @@ nothing.
 
 The closed-loop response from the EMF is flat at every gain. Its -3 dB
 bandwidth, its loss at 1 MHz (in-band droop) and its peaking are given in
-the table below, from the closedloop bench in the run of ``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511.
+the table below, from the closedloop bench in the run of
+``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +405,8 @@ a .noise run fits the noise. The fitted model then runs in the same
 closed loop as the transistors' unity-gain measurement, with the real
 ladder, decoder, load and sources, and the bench prints both unity-gain
 frequencies. The table below gives the fitted figures, from the model bench
-in the run of ``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511. The fitted Cc and Cnm include the wiring that the stage
+in the run of ``signoff run signoff/quoin_pga.toml`` in CI on commit
+1aff511. The fitted Cc and Cnm include the wiring that the stage
 fit attributes to them.
 
 .. list-table::
@@ -542,7 +546,8 @@ Cnm pair, whose Miller capacitors are retuned to the smallest value that
 keeps both the differential margin at gain 1 and the worst common-mode
 margin of the design. Cnm is removed and Cc is found by a bisection of
 seven steps on a copy of the extracted netlist. The table below gives the
-result at every corner, from the nmc bench in the run of ``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511.
+result at every corner, from the nmc bench in the run of
+``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511.
 
 .. list-table::
    :header-rows: 1

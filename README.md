@@ -34,10 +34,11 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification with its limit, its worst and typical figure over the five
 corners and the run that made it, together with the curves, the model, the
 decoder and the open items. Its curves are in [doc/plots](doc/plots/README.md).
-Every row that `signoff run` holds is met, except the two stretch rows'
-nmc_bandwidth, which gates nothing and is printed as unmet. The one open
-item, listed in `signoff/pending`, is the drawn core's own row, held back
-because the neighbours that its bench uses are not drawn.
+Every row that `signoff run` holds is met. Of the two stretch rows, which
+gate nothing, psrr is met and nmc_bandwidth is printed as unmet (1.08 to
+1.10 against 1.3). The one open item, listed in `signoff/pending`, is the
+drawn core's own row, held back because the neighbours that its bench uses
+are not drawn.
 
 ## 3 Set-up
 
