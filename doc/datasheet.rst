@@ -673,9 +673,9 @@ dummies, the mirrors are interdigitated, and the Cc and Cnm pairs share one
 6 by 8 MIM array with a ring of dummies, both Cc centroids and the Cnm
 pair at its centre. DRC (the kit's KLayout deck and Magic's full rules)
 and LVS (Magic and netgen) are clean in ``signoff run
-signoff/pga_core.toml``. The bias, ladder and decoder are not drawn as
-part of the core, so the ladder's MIM bottom plates are marked estimates
-in its netlist.
+signoff/pga_core.toml``. The bias and the ladder are not drawn, so the
+ladder's MIM bottom plates are marked estimates in its netlist, and the
+decoder's layout comes from its flow (section 9).
 
 .. image:: pga_core_layout.png
    :width: 300
