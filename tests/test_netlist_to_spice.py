@@ -11,6 +11,36 @@ ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests/cases/decoder_netlist"
 SCRIPT = ROOT / "flow/netlist_to_spice.py"
 
+# OpenRCX-style totals for the case's six nets, in pF
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "pga_decoder"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 gain0
+*2 gain1
+*3 en1
+*4 en2
+*5 en4
+*6 en8
+
+*D_NET *1 0.002
+*END
+*D_NET *2 0.002
+*END
+*D_NET *3 0.005
+*END
+*D_NET *4 0.005
+*END
+*D_NET *5 0.005
+*END
+*D_NET *6 0.005
+*END
+"""
+
 
 def run(results, output):
     return subprocess.run([sys.executable, str(SCRIPT), "--results", str(results), "--output", str(output)],
@@ -20,6 +50,7 @@ def run(results, output):
 def copy_case(tmp_path, change=None):
     results = tmp_path / "results"
     shutil.copytree(CASE, results)
+    (results / "6_final.spef").write_text(SPEF)
     if change:
         netlist = results / "6_final.v"
         netlist.write_text(change(netlist.read_text()))
