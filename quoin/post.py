@@ -17,6 +17,7 @@ import numpy as np
 from quoin.data import MeasureError, figure, read_table
 from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, droop_db, peaking_db,
                         phase_margin, tian_loop_gain, unity_gain_frequency)
+from quoin.recovery import measure as recovery
 from quoin.settle import last_exit, settling_time
 
 
@@ -197,7 +198,7 @@ def startup(run_dir):
 
 
 BENCHES = {"openloop": openloop, "startup": startup, "stability": stability, "loops": loops,
-           "settling": settling, "closedloop": closedloop}
+           "settling": settling, "closedloop": closedloop, "recovery": recovery}
 
 
 def main(argv):

@@ -2,14 +2,8 @@
 # quoin/recovery.py     overdrive recovery from the recovery bench's tables
 # ----------------------------------------------------------------------------
 
-"""Usage: python3 -m quoin.recovery [RUN_DIR]
+"""Run by `python3 -m quoin.post recovery` after the recovery bench."""
 
-RUN_DIR defaults to $SIGNOFF_DIR. Prints `name = value` lines and exits
-non-zero when a figure cannot be measured.
-"""
-
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -74,24 +68,3 @@ def measure(run_dir):
               figure("pin_max_v", float(max(np.max(pin) for pin in pins)))]
     lines += [figure(name, value) for name, value in worst.items()]
     return lines
-
-
-def main(argv):
-    if len(argv) > 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    run_dir = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")
-    if not run_dir:
-        print("recovery: no run folder", file=sys.stderr)
-        return 2
-    try:
-        lines = measure(run_dir)
-    except MeasureError as error:
-        print(f"recovery: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

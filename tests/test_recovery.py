@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from quoin.data import MeasureError
-from quoin.recovery import main, measure
+from quoin.post import main
+from quoin.recovery import measure
 
 TIME = np.linspace(0, 2.5e-6, 5001)
 END = 1.2e-6
@@ -75,6 +76,6 @@ def test_output_that_never_clipped_fails(tmp_path):
 
 def test_missing_and_garbled_records_fail(tmp_path):
     write(tmp_path, "pos", record(1))
-    assert main(["recovery", str(tmp_path)]) == 1
+    assert main(["post", "recovery", str(tmp_path)]) == 1
     (tmp_path / "rec_neg.dat").write_text("0 1 0 1\n1e-9 x 1e-9 1\n")
-    assert main(["recovery", str(tmp_path)]) == 1
+    assert main(["post", "recovery", str(tmp_path)]) == 1
