@@ -160,7 +160,8 @@ named at the head of ``doc/datasheet_rows.rst``. The basis column says
 what was simulated: ``extracted`` is the transistor circuit with the drawn
 core from its extracted netlist (capacitance only) and the bias, ladder and
 decoder from their schematics, ``model`` is the model bench of section 7
-(its rows compare the model with the same transistor circuit), ``RTL`` is
+(model_ugb compares the model with the same transistor circuit, and
+model_slew is the transistors' slew rate to which the model is fitted), ``RTL`` is
 the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
 Rows with samples take 30 fixed mismatch seeds at tt (and at ss_cold and
 ff_cold where the row's name says cold). Stretch rows are printed and gate
@@ -171,7 +172,8 @@ nothing.
 The closed-loop response from the EMF is flat at every gain. Its -3 dB
 bandwidth, its loss at 1 MHz (in-band droop) and its peaking are given in
 the table below, from the closedloop bench in the run of
-``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511.
+``signoff run signoff/quoin_pga.toml`` in .ci/run on a clean clone of
+commit 0d36cc0.
 
 .. list-table::
    :header-rows: 1
@@ -404,9 +406,9 @@ the swing limits, a DC transfer fits the output stage's current limit and
 a .noise run fits the noise. The fitted model then runs in the same
 closed loop as the transistors' unity-gain measurement, with the real
 ladder, decoder, load and sources, and the bench prints both unity-gain
-frequencies. The table below gives the fitted figures, from the model bench
-in the run of ``signoff run signoff/quoin_pga.toml`` in CI on commit
-1aff511. The fitted Cc and Cnm include the wiring that the stage
+frequencies. The table below gives the fitted figures, from the model
+bench in the run of ``signoff run signoff/quoin_pga.toml`` in .ci/run on a
+clean clone of commit 0d36cc0. The fitted Cc and Cnm include the wiring that the stage
 fit attributes to them.
 
 .. list-table::
@@ -547,7 +549,8 @@ keeps both the differential margin at gain 1 and the worst common-mode
 margin of the design. Cnm is removed and Cc is found by a bisection of
 seven steps on a copy of the extracted netlist. The table below gives the
 result at every corner, from the nmc bench in the run of
-``signoff run signoff/quoin_pga.toml`` in CI on commit 1aff511.
+``signoff run signoff/quoin_pga.toml`` in .ci/run on a clean clone of
+commit 0d36cc0.
 
 .. list-table::
    :header-rows: 1

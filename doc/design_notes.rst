@@ -328,7 +328,9 @@ model bench and the sweeps on the model.
        parameters, ran clean three times afterwards and once under
        valgrind's memcheck, which reported no error.
      - The bench runs a transient that stops this way once more with Gear
-       integration and notes the retry on stderr (tests/test_decks.py).
+       integration and notes the retry on stderr (tests/test_decks.py). In
+       the next CI run the same transient stopped again and the retry
+       carried it: 21.0 V/us at ff_hot under the fault.
 
 2 Attempts on missed rows
 =========================
