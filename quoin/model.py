@@ -87,6 +87,18 @@ let iload = i(vsop) - i(vson)
 let iin = -i(vtp)
 """
 
+# one step for the transistors and the model, so that both see the same edge
+def step_analysis(table):
+    return f"""\
+tran 0.2n {STOP} 0 0.5n
+let out = v(outp) - v(outn)
+let outp = v(outp)
+let outn = v(outn)
+linearize out outp outn
+wrdata {table} out outp outn
+"""
+
+
 BLOCK_ANALYSES = f"""\
 ac dec 40 1 10g
 {AC_VECTORS}let mid = v(midp) - v(midn)
@@ -102,13 +114,7 @@ wrdata drive_mid.dat vin mid out iload
 destroy
 alter imp acmag=0
 alter imn acmag=0
-tran 0.2n {STOP} 0 0.5n
-let out = v(outp) - v(outn)
-let outp = v(outp)
-let outn = v(outn)
-linearize out outp outn
-wrdata step.dat out outp outn
-destroy
+{step_analysis("step.dat")}destroy
 dc vsrcp {CM - TRANSFER_SPAN / 2:.4g} {CM + TRANSFER_SPAN / 2:.4g} 0.05
 let mid = v(midp) - v(midn)
 let out = v(outp) - v(outn)
@@ -126,13 +132,7 @@ ac dec 40 1 10g
 let out = v(outp) - v(outn)
 wrdata model_ac.dat out
 destroy
-tran 0.2n {STOP} 0 0.5n
-let out = v(outp) - v(outn)
-let outp = v(outp)
-let outn = v(outn)
-linearize out outp outn
-wrdata model_step.dat out outp outn
-"""
+{step_analysis("model_step.dat")}"""
 
 # a 1 kOhm unit of the ladder against a noiseless 1 MOhm, for a 4kTR check
 POLY_DECK = """\
