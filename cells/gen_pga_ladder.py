@@ -19,6 +19,16 @@ SUM_L     = 0.18   # um, summing side, longer to cut Vgs = 0 leakage
 SHUNT_W   = 1.0    # um, holds an off midpoint within mV of vss
 SHUNT_L   = 0.15
 
+# At gain 1 a pin at -0.4 V takes taps t8 and t4 to -0.2 V, so their off
+# tap-side device sees its gate 0.2 V above its source. An lvt device of
+# W 28 um conducts 0.7 uA there at ff, 125 C, and the string turns it into
+# third harmonic. Those two taps get a narrow standard-vt device, about
+# 3 nA there and 2.6 kOhm on, which only gains 8 and 4 pass through.
+LOW_TAPS  = ("8", "4")
+LOW_MODEL = "nfet_01v8"
+LOW_W     = 1.0    # um, leakage and gate charge scale with W
+LOW_L     = 0.5    # um
+
 # met3 bottom plate to substrate, Magic's sky130A figures; the plate
 # encloses capm by 0.14 um on every side
 PLATE_AREA_AF  = 12.37   # aF/um^2
@@ -62,6 +72,10 @@ def fet_geometry(width, fingers):
         f"ad={drain_stripes * finger * DIFF:.4g} as={source_stripes * finger * DIFF:.4g} "
         f"pd={drain_stripes * 2 * (finger + DIFF):.4g} ps={source_stripes * 2 * (finger + DIFF):.4g}"
     )
+
+
+def single_geometry(width):
+    return f"ad={width * DIFF:.4g} as={width * DIFF:.4g} pd={2 * (width + DIFF):.4g} ps={2 * (width + DIFF):.4g}"
 
 
 def unit(name, a, b):
@@ -111,14 +125,21 @@ def ladder_caps(side, pin, out):
 def switches(side, amp):
     lines = []
     series = fet_geometry(SERIES_W, SERIES_NF)
-    shunt = f"ad={SHUNT_W * DIFF:.4g} as={SHUNT_W * DIFF:.4g} pd={2 * (SHUNT_W + DIFF):.4g} ps={2 * (SHUNT_W + DIFF):.4g}"
+    shunt = single_geometry(SHUNT_W)
+    narrow = single_geometry(LOW_W)
     for gain in GAINS:
         tap, mid, gate = f"t{gain}{side}", f"m{gain}{side}", f"en{gain}"
         lines.append(f"* gain {gain}, {side} side")
-        lines.append(
-            f"XMT{gain}{side} {tap:<5} {gate:<4} {mid:<5} vss sky130_fd_pr__nfet_01v8_lvt "
-            f"L={TAP_L} W={SERIES_W:g} nf={SERIES_NF} {series}  $ Ron half of the pair"
-        )
+        if gain in LOW_TAPS:
+            lines.append(
+                f"XMT{gain}{side} {tap:<5} {gate:<4} {mid:<5} vss sky130_fd_pr__{LOW_MODEL} "
+                f"L={LOW_L} W={LOW_W:g} nf=1 {narrow}  $ tap below vss at gain 1"
+            )
+        else:
+            lines.append(
+                f"XMT{gain}{side} {tap:<5} {gate:<4} {mid:<5} vss sky130_fd_pr__nfet_01v8_lvt "
+                f"L={TAP_L} W={SERIES_W:g} nf={SERIES_NF} {series}  $ Ron half of the pair"
+            )
         lines.append(
             f"XMS{gain}{side} {amp:<5} {gate:<4} {mid:<5} vss sky130_fd_pr__nfet_01v8_lvt "
             f"L={SUM_L} W={SERIES_W:g} nf={SERIES_NF} {series}  $ drain stripes at the summing node"

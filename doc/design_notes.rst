@@ -18,7 +18,9 @@ core from item 23 on, or from operating points of the same netlists;
 items 24 to 26 and 32 come from
 ``signoff run signoff/pga_core.toml --only drc,lvs``. Items 33 to 35 come
 from the decoder's flow and its benches, and items 36 to 41 from the
-model bench and the sweeps on the model.
+model bench and the sweeps on the model. Item 42 comes from the thd bench
+on the extracted core and from copies of its deck at ff_hot with the
+ladder's switches changed.
 
 .. list-table::
    :header-rows: 1
@@ -332,6 +334,26 @@ model bench and the sweeps on the model.
        the next CI run the same transient stopped again and the retry
        carried it: 21.0 V/us at ff_hot under the fault.
 
+   * - 42
+     - THD at gain 1, 100 kHz and 1 V differential output peak with the
+       source common mode at 0.1 V read -48.7 dB at ff_hot, -56.7 dB at
+       ss_hot and -82.4 dB at tt (thd bench, extracted core), against
+       -93.1 dB at ff_hot with ideal switches.
+     - The pins swing to -0.39 V, which takes taps t8 and t4 to -0.21 V
+       and -0.06 V. Their off tap-side devices (lvt, W 28 um, L 0.15 um)
+       then see the gate 0.2 V above the source and conduct 0.7 uA at
+       ff, 125 C. The string turns that current into third harmonic.
+       Junction current is a few percent of it, so the channel is the
+       cause. A longer device did not help (W 4 um at L 2 um read
+       -75.6 dB against -78.4 dB at L 1 um), because the gate charge
+       of the off device is nonlinear too.
+     - The tap-side devices of t8 and t4 are nfet_01v8, W 1 um, L 0.5 um
+       (3 nA at -0.2 V, ff, 125 C). Taps t2 and t1 never fall below vss
+       and keep the lvt device. The gain-1 THD is now -84.0 dB at
+       ff_hot and -84.5 dB at ss_hot, and settling (326 ns at ss_hot),
+       peaking (0 dB) and the loop margins at gains 4 and 8 are
+       unchanged within 1 ns and 1 degree.
+
 2 Attempts on missed rows
 =========================
 
@@ -512,6 +534,20 @@ attempt and the figure that followed, from the same bench on the schematic.
      - 3
      - Cnm of 1.5, 2 and 3 units a side, Cc retuned (make nmc, tt)
      - 37.9, 36.5 and 33.5 MHz: 1.04, 1.00 and 0.92
+   * - thd_g8
+     - 1
+     - Output NMOS W 40 to 80 um (schematic core, ss_hot)
+     - -76.4 dB against -73.1 dB
+   * - thd_g8
+     - 2
+     - Output NMOS W 160 um (schematic core, ss_hot)
+     - -77.8 dB
+   * - thd_g8
+     - 3
+     - PMOS loads and their reference doubled at the same current, with
+       NMOS W 80 um (schematic core, ss_hot); more load current alone
+       read -72.2 dB
+     - -77.0 dB
 
 The stretch row nmc_bandwidth stays unmet. The reference without the pair
 must keep the design's common-mode margin, and in common mode Cnm adds to
@@ -521,6 +557,18 @@ Cc, so without it Cc stays near 10 units and the bandwidth gains only 8 to
 grounded 2 Cnm at midp and at each output lowers the second pole. In this
 core the pair buys common-mode margin rather than differential bandwidth,
 and no size of Cnm brings the ratio near 1.3 (make nmc, extracted core).
+
+The row thd_g8 stays unmet at the corners at 1.62 V (thd bench,
+extracted core: -73.0 dB at ss_hot, -75.8 dB at ss_cold and -75.1 dB at
+ff_hot; -83.8 dB at tt and -91.5 dB at ff_cold). The distortion is the
+class-A output stage's own: at 1 V differential peak and 1.62 V each
+output comes within 0.31 V of a rail, where the output NMOS carries
+330 uA against 170 uA on the other side, its gm changes by 37% and both
+output devices' conductances rise several times. The loop gain at 100 kHz
+at gain 8 is near 30 at ss_hot, so the closed loop keeps about -73 dB.
+Wider devices buy at most 5 dB. Reaching -80 dB needs about 2.5 times the
+loop gain at 100 kHz or a class-AB output stage, which is a redesign of
+the drawn core.
 
 3 Crossings run
 ===============

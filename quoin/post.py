@@ -19,6 +19,12 @@ from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, droop_db, pea
                         phase_margin, tian_loop_gain, unity_gain_frequency)
 from quoin.recovery import measure as recovery
 from quoin.settle import last_exit, settling_time
+from quoin.spectrum import thd_db
+
+
+# the thd deck's sine and its record
+THD_FREQUENCY = 100e3
+THD_PERIODS = 2
 
 
 def worst(values):
@@ -197,8 +203,24 @@ def startup(run_dir):
     return lines
 
 
+def thd(run_dir):
+    """THD of the differential output at gains 1 and 8, and the worse of the two.
+
+    The deck records one settling period and two measured periods of a
+    100 kHz sine for each gain in thd_gN.dat.
+    """
+    lines = []
+    values = {}
+    for gain in (1, 8):
+        time, vectors = read_table(Path(run_dir) / f"thd_g{gain}.dat", ["out"])
+        values[gain] = thd_db(time, vectors["out"], THD_FREQUENCY, THD_PERIODS)
+        lines.append(figure(f"thd_g{gain}_db", values[gain]))
+    lines.append(figure("thd_db", max(values.values())))
+    return lines
+
+
 BENCHES = {"openloop": openloop, "startup": startup, "stability": stability, "loops": loops,
-           "settling": settling, "closedloop": closedloop, "recovery": recovery}
+           "settling": settling, "closedloop": closedloop, "recovery": recovery, "thd": thd}
 
 
 def main(argv):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from quoin.data import MeasureError
-from quoin.post import closedloop, openloop, settling, startup
+from quoin.post import closedloop, openloop, settling, startup, thd
 
 
 def write(path, x, *vectors):
@@ -210,3 +210,54 @@ def test_startup_fails_when_the_sweep_rests_at_zero_current(tmp_path):
     write_ramps(tmp_path, {name: 0.2e-6 for name in RAMPS}, sweep_end=20e-6)
     with pytest.raises(MeasureError, match="zero-current"):
         startup(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# THD
+# ----------------------------------------------------------------------------
+
+THD_TIME = np.linspace(0, 30e-6, 1501)
+
+
+def sine(third_db, fifth_db=-200):
+    phase = 2 * np.pi * 100e3 * THD_TIME
+    return (np.sin(phase) + 10 ** (third_db / 20) * np.sin(3 * phase)
+            + 10 ** (fifth_db / 20) * np.sin(5 * phase))
+
+
+def test_thd_reads_a_known_third_harmonic(tmp_path):
+    write(tmp_path / "thd_g1.dat", THD_TIME, sine(-84, -90))
+    write(tmp_path / "thd_g8.dat", THD_TIME, sine(-95))
+    figures = read_figures(thd(tmp_path))
+    # -84 dB and -90 dB add to -83.03 dB
+    assert figures["thd_g1_db"] == pytest.approx(-83.03, abs=0.05)
+    assert figures["thd_g8_db"] == pytest.approx(-95, abs=0.05)
+    assert figures["thd_db"] == pytest.approx(-83.03, abs=0.05)
+
+
+@pytest.mark.parametrize("one, eight", [(-70, -90), (-90, -70)])
+def test_thd_takes_the_worse_gain_in_either_order(tmp_path, one, eight):
+    write(tmp_path / "thd_g1.dat", THD_TIME, sine(one))
+    write(tmp_path / "thd_g8.dat", THD_TIME, sine(eight))
+    assert read_figures(thd(tmp_path))["thd_db"] == pytest.approx(-70, abs=0.05)
+
+
+def test_thd_with_a_gain_missing_fails(tmp_path):
+    write(tmp_path / "thd_g1.dat", THD_TIME, sine(-90))
+    with pytest.raises(MeasureError, match="missing"):
+        thd(tmp_path)
+
+
+def test_thd_with_a_garbled_table_fails(tmp_path):
+    write(tmp_path / "thd_g1.dat", THD_TIME, sine(-90))
+    (tmp_path / "thd_g8.dat").write_text("0 0.1\n1e-6 nonsense\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        thd(tmp_path)
+
+
+def test_thd_with_a_short_record_fails(tmp_path):
+    short = THD_TIME[THD_TIME < 15e-6]
+    write(tmp_path / "thd_g1.dat", short, np.sin(2 * np.pi * 100e3 * short))
+    write(tmp_path / "thd_g8.dat", THD_TIME, sine(-90))
+    with pytest.raises(MeasureError, match="shorter"):
+        thd(tmp_path)
