@@ -53,13 +53,13 @@ build/model/pga_amp.osdi: model/pga_amp.va
 	mkdir -p build/model
 	$(OPENVAF) model/pga_amp.va -o $@
 
-# closed-loop THD at every gain on the model fitted at tt, and the
-# transistor comparison at tt and ss_hot; writes doc/results/thd*.csv
+# closed-loop THD at every gain on the model fitted at every corner, and
+# the transistor comparison at tt and ss_hot; writes doc/results/thd*.csv
 thd: model
 	$(PYTHON) -m quoin.sweep thd
 
-# closed-loop noise at every gain on the model fitted at tt; writes
-# doc/results/noise*.csv
+# closed-loop noise at every gain on the model fitted at every corner;
+# writes doc/results/noise*.csv
 noise: model
 	$(PYTHON) -m quoin.sweep noise
 

@@ -81,9 +81,18 @@ def comment(path):
     return first[1:].strip() if first.startswith("#") else ""
 
 
+def at_corner(rows, path, corner="tt"):
+    """The rows of one corner of a table swept at every corner."""
+    chosen = [row for row in rows if row["corner"].strip() == corner]
+    if not chosen:
+        raise MeasureError(f"{path}: no row at {corner}")
+    return chosen
+
+
 def plot_noise(path, out):
-    """Noise density at the output and referred to the input, every gain."""
-    rows = read_csv(path, ("gain", "frequency_hz", "output_nv_rthz", "input_nv_rthz"))
+    """Noise density at the output and referred to the input, every gain, at tt."""
+    rows = at_corner(read_csv(path, ("corner", "gain", "frequency_hz", "output_nv_rthz", "input_nv_rthz")),
+                     path)
     figure, (output_axis, input_axis) = plt.subplots(1, 2, figsize=SIZE, sharex=True)
     for gain in sorted({number(row, "gain", path) for row in rows}):
         chosen = sorted((row for row in rows if number(row, "gain", path) == gain),
@@ -105,9 +114,10 @@ def plot_noise(path, out):
 
 
 def plot_thd(path, out):
-    """THD against amplitude, one curve for each gain and frequency; failed
-    points are left out and counted in the caption."""
-    rows = read_csv(path, ("gain", "frequency_hz", "amplitude_vpd", "thd_db", "status"))
+    """THD against amplitude at tt, one curve for each gain and frequency;
+    failed points are left out and counted in the caption."""
+    rows = at_corner(read_csv(path, ("corner", "gain", "frequency_hz", "amplitude_vpd", "thd_db", "status")),
+                     path)
     good = [row for row in rows if row["status"].strip() != "failed"]
     failed = len(rows) - len(good)
     if not good:

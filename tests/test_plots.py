@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from quoin.data import MeasureError
-from quoin.plots import make_all, plot_nmc, plot_noise, plot_thd, read_csv
+from quoin.plots import at_corner, make_all, plot_nmc, plot_noise, plot_thd, read_csv
 
 CASES = Path(__file__).parent / "cases"
 
@@ -23,9 +23,22 @@ def test_plot_is_drawn_from_a_small_table(tmp_path, plot, table):
 
 
 def test_comment_lines_are_skipped_and_columns_kept():
-    rows = read_csv(CASES / "plots_thd.csv", ("gain", "thd_db", "status"))
+    rows = read_csv(CASES / "plots_thd.csv", ("corner", "gain", "thd_db", "status"))
+    assert len(rows) == 7
+    assert rows[-2]["status"] == "failed"
+
+
+def test_only_the_typical_corner_is_plotted():
+    rows = at_corner(read_csv(CASES / "plots_thd.csv", ("corner", "thd_db")), "plots_thd.csv")
     assert len(rows) == 6
-    assert rows[-1]["status"] == "failed"
+    assert all(row["corner"] == "tt" for row in rows)
+
+
+def test_table_without_a_typical_row_fails(tmp_path):
+    table = tmp_path / "thd.csv"
+    table.write_text("corner,gain,frequency_hz,amplitude_vpd,thd_db,status\nss_hot,1,1e4,0.2,-90,ok\n")
+    with pytest.raises(MeasureError, match="no row at tt"):
+        plot_thd(table, tmp_path / "plot.png")
 
 
 @pytest.mark.parametrize("plot", [plot_noise, plot_thd, plot_nmc])
@@ -36,14 +49,14 @@ def test_missing_table_fails(tmp_path, plot):
 
 def test_table_without_its_columns_fails(tmp_path):
     table = tmp_path / "noise.csv"
-    table.write_text("gain,frequency_hz,output\n1,1000,60\n")
+    table.write_text("corner,gain,frequency_hz,output\ntt,1,1000,60\n")
     with pytest.raises(MeasureError, match="no column"):
         plot_noise(table, tmp_path / "plot.png")
 
 
 def test_garbled_value_fails(tmp_path):
     table = tmp_path / "thd.csv"
-    table.write_text("gain,frequency_hz,amplitude_vpd,thd_db,status\n1,1e4,0.2,-9O,ok\n")
+    table.write_text("corner,gain,frequency_hz,amplitude_vpd,thd_db,status\ntt,1,1e4,0.2,-9O,ok\n")
     with pytest.raises(MeasureError, match="thd_db"):
         plot_thd(table, tmp_path / "plot.png")
 
