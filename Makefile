@@ -43,7 +43,7 @@ test:
 # Verilog-A model and the sweeps that run on it
 # ----------------------------------------------------------------------------
 
-.PHONY: model thd noise
+.PHONY: model thd noise sweeps
 
 OPENVAF ?= openvaf
 
@@ -62,6 +62,10 @@ thd: model
 # writes doc/results/noise*.csv
 noise: model
 	$(PYTHON) -m quoin.sweep noise
+
+# both sweeps on one set of fits
+sweeps: model
+	$(PYTHON) -m quoin.sweep thd noise
 
 # ----------------------------------------------------------------------------
 # Gain decoder

@@ -2,12 +2,12 @@
 # quoin/sweep.py     closed-loop THD and noise sweeps on the model
 # ----------------------------------------------------------------------------
 
-"""Usage: python3 -m quoin.sweep thd|noise
+"""Usage: python3 -m quoin.sweep thd|noise [thd|noise]
 
-Each sweep runs at every corner. It first runs the model bench under
-signoff at that corner, which fits the model there, and copies that run's
-header, netlist and fitted parameters into its own folder under
-build/sweep. The results go to doc/results as CSV, with the corner in the
+Each sweep runs at every corner. The model bench is first run under
+signoff at every corner, which fits the model there, and that run's
+header, netlist and fitted parameters are copied into build/sweep/fit;
+sweeps named together share those fits. The results go to doc/results as CSV, with the corner in the
 first column. A point whose simulation or measurement fails is written
 with status failed.
 """
@@ -30,6 +30,7 @@ from quoin.spectrum import thd_db
 CONFIG = "signoff/quoin_pga.toml"
 RESULTS = decks.ROOT / "doc" / "results"
 BUILD = decks.ROOT / "build" / "sweep"
+FITS = BUILD / "fit"
 
 GAINS = (1, 2, 4, 8)
 CM = 0.1
@@ -81,10 +82,10 @@ def fitted_corner(corner, folder):
     return json.loads((folder / "fit.json").read_text()), figures
 
 
-def fit_every_corner(sweep):
+def fit_every_corner():
     """The model fitted at every corner, two at a time; None where it failed."""
     def fit(corner):
-        return guarded(lambda: fitted_corner(corner, BUILD / sweep / corner)[0])
+        return guarded(lambda: fitted_corner(corner, FITS / corner)[0])
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         return dict(zip(CORNERS, pool.map(fit, CORNERS)))
@@ -148,9 +149,8 @@ def guarded(function, *arguments, **keywords):
         return None
 
 
-def sweep_thd():
+def sweep_thd(fits):
     started = time.monotonic()
-    fits = fit_every_corner("thd")
 
     jobs = [(corner, gain, frequency, amplitude) for corner in CORNERS for gain in GAINS
             for frequency in THD_FREQUENCIES for amplitude in THD_AMPLITUDES]
@@ -161,7 +161,7 @@ def sweep_thd():
             return None
         folder = point_folder(BUILD / "thd" / "points",
                               f"{corner}_g{gain}_f{frequency:.0f}_a{amplitude:g}")
-        return guarded(thd_point, BUILD / "thd" / corner, folder, decks.model_view(fits[corner]),
+        return guarded(thd_point, FITS / corner, folder, decks.model_view(fits[corner]),
                        gain, frequency, amplitude)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -196,7 +196,7 @@ def sweep_thd():
         folder = point_folder(BUILD / "thd" / "compare", name)
         model = view == "model"
         amplifier = decks.model_view(fits[corner]) if model else decks.TRANSISTOR
-        return guarded(thd_point, BUILD / "thd" / corner, folder, amplifier, gain, frequency,
+        return guarded(thd_point, FITS / corner, folder, amplifier, gain, frequency,
                        amplitude, model=model)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -285,9 +285,8 @@ def noise_gain(fit_folder, folder, amplifier, gain):
     return frequency, output, referred, output_rms, output_rms / abs(ac["h"][0])
 
 
-def sweep_noise():
+def sweep_noise(fits):
     started = time.monotonic()
-    fits = fit_every_corner("noise")
     jobs = [(corner, gain) for corner in CORNERS for gain in GAINS]
 
     def run(job):
@@ -295,7 +294,7 @@ def sweep_noise():
         if fits[corner] is None:
             return None
         folder = point_folder(BUILD / "noise" / "points", f"{corner}_g{gain}")
-        return guarded(noise_gain, BUILD / "noise" / corner, folder, decks.model_view(fits[corner]), gain)
+        return guarded(noise_gain, FITS / corner, folder, decks.model_view(fits[corner]), gain)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(run, jobs))
@@ -343,14 +342,16 @@ def write_csv(path, comments, header, rows):
 
 def main(arguments):
     sweeps = {"thd": sweep_thd, "noise": sweep_noise}
-    if len(arguments) != 1 or arguments[0] not in sweeps:
+    if not arguments or len(set(arguments)) != len(arguments) or not set(arguments) <= set(sweeps):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        return sweeps[arguments[0]]()
+        fits = fit_every_corner()
+        codes = [sweeps[name](fits) for name in arguments]
     except (MeasureError, OSError) as error:
-        decks.note(f"sweep {arguments[0]}: {error}")
+        decks.note(f"sweep {' '.join(arguments)}: {error}")
         return 1
+    return max(codes)
 
 
 if __name__ == "__main__":

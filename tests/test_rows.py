@@ -5,7 +5,8 @@
 import pytest
 
 from quoin.data import MeasureError
-from quoin.rows import read_values, table, worst
+from quoin.rows import (MAIN_ROWS, README_BEGIN, README_END, read_values, readme_table,
+                        replace_block, summary, table, worst)
 
 ROW_MIN = {"name": "ugb", "figure": "openloop.ugb_mhz", "min": 25, "unit": "MHz"}
 ROW_MAX = {"name": "settling", "figure": "settling.settle_ns", "max": 400, "unit": "ns"}
@@ -54,3 +55,49 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_values(tmp_path / "values.csv")
+
+
+# ----------------------------------------------------------------------------
+# README table
+# ----------------------------------------------------------------------------
+
+def main_rows():
+    return [{"name": name, "figure": "openloop.x", "min": 1} for name in MAIN_ROWS]
+
+
+def main_values(worst_value):
+    return {name: [("tt", "tt", 5.0), ("ss_hot", "ss_hot", worst_value)] for name in MAIN_ROWS}
+
+
+def test_readme_table_gives_each_main_row_its_worst():
+    lines = summary(main_rows(), main_values(0.5), pending={"thd_g8"})
+    assert len(lines) == len(MAIN_ROWS)
+    assert lines[0] == ("dc_gain", ">= 1", "0.5", "ss_hot", "extracted", "unmet")
+    assert lines[-1][5] == "unmet, pending"
+
+
+def test_readme_block_is_replaced_between_its_markers():
+    text = f"intro\n{README_BEGIN}\nold table\n{README_END}\nafter\n"
+    block = readme_table(main_rows(), main_values(2.0), "a run")
+    new = replace_block(text, block)
+    assert new.startswith("intro\n") and new.endswith("\nafter\n")
+    assert "old table" not in new and "From a run:" in new
+    assert "| ugb | >= 1 | 2 | ss_hot | extracted | met |" in new
+
+
+def test_readme_without_markers_fails():
+    with pytest.raises(MeasureError, match="markers"):
+        replace_block("no markers here\n", ["x"])
+
+
+def test_readme_table_with_a_main_row_missing_fails():
+    rows = main_rows()[1:]
+    with pytest.raises(MeasureError, match="dc_gain"):
+        summary(rows, main_values(2.0))
+
+
+def test_readme_table_with_no_values_for_a_row_fails():
+    values = main_values(2.0)
+    del values["iq"]
+    with pytest.raises(MeasureError, match="iq"):
+        summary(main_rows(), values)

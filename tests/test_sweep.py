@@ -4,7 +4,7 @@
 
 import pytest
 
-from quoin.sweep import CORNERS, worst_rows
+from quoin.sweep import CORNERS, main, worst_rows
 
 
 def table(values):
@@ -31,3 +31,8 @@ def test_a_missing_corner_makes_the_point_failed():
     values = table([-90, -70, -85, -95, -80])
     del values[("ff_cold", 1, 1e5, 1.0)]
     assert worst_rows(values)[0][4:] == ["failed", "failed"]
+
+
+@pytest.mark.parametrize("arguments", [[], ["thd", "thd"], ["distortion"], ["noise", "bogus"]])
+def test_unknown_or_repeated_sweeps_are_refused(arguments):
+    assert main(arguments) == 2
