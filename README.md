@@ -106,6 +106,6 @@ The folders below hold the project, one kind of file each.
 | rtl/, tb/ | the decoder's SystemVerilog and its Icarus benches |
 | flow/ | the decoder's ORFS configuration, SDC, flow script and the script that types out its gate netlist |
 | tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
-| layout/ | pga_core.py, the klayout.db script that draws the core, and render.py, which writes its picture |
+| layout/ | devices.py, the device drawing that the blocks share, pga_core.py, the klayout.db script that draws the core, and render.py, which writes its picture |
 | signoff/ | the two configurations, the copy of the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, the layout picture, the plots and the sweeps' results |
