@@ -32,6 +32,7 @@ TRACK_GAP   = 300
 MARGIN      = 600                      # last track to ring
 RING        = 500
 ROW_GAP     = 500                      # holds a tap bar
+SHORT       = 270                      # shortest gate that holds its own contact
 
 # supply and output wires carry up to 0.7 mA and 240 uA
 TRACK_WIDTH  = {"vdd": 1200, "vss": 1200, "outp": 800, "outn": 800, "tail": 500, "tailc": 500}
@@ -317,9 +318,24 @@ class Group:
 
         # gates, each contacted above the diffusion
         cy = y1 + GATE_CUT[kind] + 85
+        short = l < SHORT
+        if short:
+            # fingers too short for a contact of their own share a bar with
+            # their neighbours, so they must all be on one gate
+            assert None not in island.gates and len(set(island.gates)) == 1
+            first, last = island.fingers[0], island.fingers[-1]
+            sheet.box("poly", first - 165, cy - 135, last + 165, cy + 135)
+            sheet.box("npc", first - 185, cy - 185, last + 185, cy + 185)
+            sheet.box("li", first - 165, cy - 85, last + 165, cy + 85)
         for k, (gate, fx) in enumerate(zip(island.gates, island.fingers)):
             sheet.box("poly", fx - l // 2, y0 - ENDCAP, fx + l // 2, cy + 165)
             sheet.pad("licon", fx, cy, 170, 170)
+            if short:
+                sheet.pad("mcon", fx, cy, 170, 170)
+                # metal 1 starts just below the cut, clear of the strips' metal
+                sheet.box("m1", fx - 145, cy - 115, fx + 145, top.y[gate])
+                sheet.via(1, fx, top.y[gate])
+                continue
             sheet.pad("npc", fx, cy, 370, 370)
             if gate is None:
                 # dummy tied by local interconnect to the outer strip, so that
