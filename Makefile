@@ -30,11 +30,15 @@ blocks:
 ladder:
 	$(PYTHON) cells/gen_pga_ladder.py
 
-# the drawn core; the kit's Magic generator makes its resistors and MIM units
-layout: build/gds/pga_core.gds
+# the drawn core and ladder; the kit's Magic generator makes their resistors
+# and MIM units, and the ladder takes its sizes from its netlist generator
+layout: build/gds/pga_core.gds build/gds/pga_ladder.gds
 
-build/gds/pga_core.gds: layout/pga_core.py
+build/gds/pga_core.gds: layout/pga_core.py layout/devices.py
 	$(PYTHON) layout/pga_core.py
+
+build/gds/pga_ladder.gds: layout/pga_ladder.py layout/devices.py cells/gen_pga_ladder.py
+	$(PYTHON) layout/pga_ladder.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -19,12 +19,6 @@ SUM_L     = 0.18   # um, summing side, longer to cut Vgs = 0 leakage
 SHUNT_W   = 1.0    # um, holds an off midpoint within mV of vss
 SHUNT_L   = 0.15
 
-# met3 bottom plate to substrate, Magic's sky130A figures; the plate
-# encloses capm by 0.14 um on every side
-PLATE_AREA_AF  = 12.37   # aF/um^2
-PLATE_EDGE_AF  = 40.99   # aF/um
-PLATE_ENCLOSE  = 0.14    # um
-
 DIFF = 0.29        # um, diffusion length beside a gate
 
 # String segments from the pin, in 1 kOhm units. A segment is a chain of
@@ -89,7 +83,7 @@ def segment_kohm(groups):
 
 
 def ladder_caps(side, pin, out):
-    caps, plates = [], []
+    caps = []
     node = pin
     for index, (tap, groups, note, capacitance_pf) in enumerate(SEGMENTS):
         end = f"{tap}{side}" if tap else out
@@ -99,13 +93,8 @@ def ladder_caps(side, pin, out):
             f"XCL{index}{side}  {top:<5} {bottom:<5} sky130_fd_pr__cap_mim_m3_1 W={edge:.2f} L={edge:.2f}"
             f"  $ {capacitance_pf:.2f} pF across {note}, {capacitance_pf * segment_kohm(groups):.0f} ns"
         )
-        plate = edge + 2 * PLATE_ENCLOSE
-        plate_ff = (PLATE_AREA_AF * plate * plate + PLATE_EDGE_AF * 4 * plate) / 1e3
-        plates.append(
-            f"Cb{index}{side}   {bottom:<5} vss   {plate_ff:4.1f}f  $ bottom-plate estimate, drop once drawn"
-        )
         node = end
-    return caps, plates
+    return caps
 
 
 def switches(side, amp):
@@ -169,20 +158,8 @@ def netlist():
         "* nearer the pin, where the source and the larger capacitors give the",
         "* lower impedance. The top segment's plate goes to the output.",
     ]
-    plates = []
     for side, pin, output in (("p", "inp", "outn"), ("n", "inn", "outp")):
-        caps, side_plates = ladder_caps(side, pin, output)
-        out += caps
-        plates += side_plates
-    out += [
-        "",
-        rule,
-        "* MIM bottom plates",
-        rule,
-        "",
-        "* cap_mim_m3_1 models no bottom plate.",
-    ]
-    out += plates
+        out += ladder_caps(side, pin, output)
     out += [
         "",
         rule,
@@ -198,22 +175,6 @@ def netlist():
     out += switches("p", "ampp")
     out += [""]
     out += switches("n", "ampn")
-    out += [
-        "",
-        rule,
-        "* Wire estimates",
-        rule,
-        "",
-        "Cw_ampp  ampp vss 5f  $ wire estimate, drop once drawn",
-        "Cw_ampn  ampn vss 5f  $ wire estimate, drop once drawn",
-        "Cw_outp  outp vss 4f  $ wire estimate, drop once drawn",
-        "Cw_outn  outn vss 4f  $ wire estimate, drop once drawn",
-        "Cw_inp   inp  vss 3f  $ wire estimate, drop once drawn",
-        "Cw_inn   inn  vss 3f  $ wire estimate, drop once drawn",
-    ]
-    for side in "pn":
-        for gain in GAINS:
-            out.append(f"Cw_t{gain}{side}   t{gain}{side}  vss 2f  $ wire estimate, drop once drawn")
     out += ["", ".ends pga_ladder", ""]
     return "\n".join(out)
 

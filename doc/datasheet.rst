@@ -674,11 +674,22 @@ resistors and MIM units from the kit's Magic device generator. It is
 104.9 by 356.4 um (37,401 um2). The input pair is common-centroid with
 dummies, the mirrors are interdigitated, and the Cc and Cnm pairs share one
 6 by 8 MIM array with a ring of dummies, both Cc centroids and the Cnm
-pair at its centre. DRC (the kit's KLayout deck and Magic's full rules)
-and LVS (Magic and netgen) are clean in ``signoff run
-signoff/pga_core.toml``. The bias and the ladder are not drawn, so the
-ladder's MIM bottom plates are marked estimates in its netlist, and the
-decoder's layout comes from its flow (section 9).
+pair at its centre.
+
+The ladder is drawn by ``layout/pga_ladder.py``, which takes every size
+from ``cells/gen_pga_ladder.py``. It is 201.2 by 150.9 um (30,365 um2).
+Both strings share one array of eight rows, their units interleaved along
+a snake that turns at the row ends, with a dummy tied to vss at each end
+of every row. Each string's five MIMs stand beside the array on its own
+side. The 40 switches share one guard ring below the array, with the
+summing-side devices at its centre so that ampp and ampn stay short, and
+outp and outn leave at the opposite edge. Both blocks use the device
+drawing of ``layout/devices.py``.
+
+DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and
+netgen) of both blocks are clean in ``signoff run signoff/pga_core.toml``.
+The bias is not drawn, and the decoder's layout comes from its flow
+(section 9).
 
 .. image:: pga_core_layout.png
    :width: 300
@@ -738,9 +749,8 @@ CI, on the extracted core, and every row that it holds is met. The
 sign-off does not end in SIGNOFF PASS. Its one open item,
 ``pga_core:spec:core_ugb``, is the drawn core's own row in
 ``signoff/pga_core.toml``: it reads 39.8, 29.0 and 54.2 MHz at tt, ss_hot
-and ff_cold against 25 MHz, but the sign-off holds it only once the bias,
-the ladder and the decoder beside the core are drawn as well, and they are
-not. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10 (section 8).
+and ff_cold against 25 MHz, but the sign-off holds it only once the bias
+and the decoder beside the core are drawn as well, and they are not. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10 (section 8).
 
 Four planted faults are caught in ``signoff run``: a missing segment of
 the bias resistor (iq), a beta-multiplier ratio of 2 instead of 4
