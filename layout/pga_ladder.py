@@ -13,8 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "pga_ladder.gds")
 sys.path.insert(0, os.path.join(ROOT, "cells"))
 
-from gen_pga_ladder import (SEGMENTS, SERIES_NF, SERIES_W, SHUNT_L, SHUNT_W, SUM_L, TAP_L,  # noqa: E402
-                            UNIT_L, UNIT_W, ladder_caps, string, switches)
+from gen_pga_ladder import SEGMENTS, UNIT_L, UNIT_W, ladder_caps, string, switches  # noqa: E402
 
 PORTS = "vss inp inn outp outn ampp ampn en1 en2 en4 en8".split()
 SIDES = {"p": ("inp", "outn", "ampp"), "n": ("inn", "outp", "ampn")}
@@ -171,19 +170,20 @@ def switch_group():
     that ampp and ampn meet at the centre. The n side mirrors the p side."""
     halves = {}
     for side, (_, _, amp) in SIDES.items():
-        found = {name: (nets, model) for name, nets, model, _ in instances(switches(side, amp))}
+        found = {name: (nets, model, params) for name, nets, model, params in instances(switches(side, amp))}
+
+        def device(name):
+            (drain, gate, source, _), model, params = found[name]
+            count = int(params["nf"])
+            return units({"A": (drain, gate, source)}, fingers("A", count), "n",
+                         float(params["W"]) / count, float(params["L"]), lvt=model.endswith("_lvt"))
+
         outer, inner = [], []
         for gain in "8421":
-            (drain, gate, source, _), model = found[f"XMT{gain}{side}"]
-            lvt = model.endswith("_lvt")
-            outer += units({"A": (drain, gate, source)}, fingers("A", SERIES_NF), "n",
-                           SERIES_W / SERIES_NF, TAP_L, lvt=lvt)
-            shunts = [tuple(nets[:3]) for name, (nets, _) in found.items() if name.startswith(f"XMG{gain}")]
-            for shunt in shunts:
-                outer += units({"A": shunt}, "a", "n", SHUNT_W, SHUNT_L, lvt=lvt)
-            (drain, gate, source, _), model = found[f"XMS{gain}{side}"]
-            inner += units({"A": (drain, gate, source)}, fingers("A", SERIES_NF), "n",
-                           SERIES_W / SERIES_NF, SUM_L, lvt=lvt)
+            outer += device(f"XMT{gain}{side}")
+            for name in [name for name in found if name.startswith(f"XMG{gain}")]:
+                outer += device(name)
+            inner += device(f"XMS{gain}{side}")
         halves[side] = outer + inner
     row = halves["p"] + halves["n"][::-1]
     return Group("switches", "n", [row])
