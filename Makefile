@@ -73,12 +73,14 @@ noise: model
 logic:
 	sh benches/logic.sh
 
-# ORFS flow on sky130hd, then the routed netlist for the analog benches;
-# the flow reruns only when its inputs change
+# ORFS flow on sky130hd, then the routed gate netlist (the decoder's
+# schematic) and its GDS with the ports labelled on metal; the flow reruns
+# only when its inputs change
 FLOW_STAMP := build/flow/inputs.sha256
 
 flow: $(FLOW_STAMP)
 	$(PYTHON) flow/netlist_to_spice.py
+	$(PYTHON) flow/label_pins.py
 
 $(FLOW_STAMP): $(wildcard rtl/*.sv) flow/config.mk flow/pga_decoder.sdc flow/run.sh
 	sh flow/run.sh

@@ -159,7 +159,7 @@ is typed out by ``quoin/rows.py`` (``make rows``) from the values that
 named at the head of ``doc/datasheet_rows.rst``. The basis column says
 what was simulated: ``extracted`` is the transistor circuit with the drawn
 core from its extracted netlist (capacitance only) and the bias, ladder and
-decoder from their schematics, ``model`` is the model bench of section 7
+decoder from their schematics (the decoder's with the flow's wire loads), ``model`` is the model bench of section 7
 (model_ugb compares the model with the same transistor circuit, and
 model_slew is the transistors' slew rate to which the model is fitted), ``RTL`` is
 the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
@@ -611,13 +611,18 @@ them, at 39.5 MHz against 36.6 MHz without the pair.
 The decoder, ``rtl/pga_decoder.sv``, turns the code into one-hot enables
 with break-before-make: each enable is its own code and none of the other
 three enables, so a new tap pair turns on only after the old one is off.
-It goes through the stock ORFS flow on sky130hd (``make flow``), and the
-analog benches simulate its routed gate netlist, typed out by
-``flow/netlist_to_spice.py`` with each net's extracted capacitance. Its
+It goes through the stock ORFS flow on sky130hd (``make flow``). The
+routed gate netlist, typed out by ``flow/netlist_to_spice.py``, is its
+schematic, and the routed GDS, with the ports labelled on metal by
+``flow/label_pins.py``, is its layout. The analog benches simulate the
+netlist that Magic extracts from that GDS. The kit's clkdlybuf4s15_1 and
+buf_16 are kept out of the flow, because Magic's full rules find licon.8a
+inside them in the routed layout. Its
 timing uses a virtual 10 ns clock with 2 ns input and output delays, a
 0.2 pF load on each enable and a 5% derate, at the slow (ss, 100 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) Liberty corners. The table below gives the
-logic and flow figures from the same run as section 4.
+logic and flow figures from ``signoff sim`` of the logic, flow and decoder
+benches on the routed layout, not from the run of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -641,11 +646,11 @@ logic and flow figures from the same run as section 4.
    * - flow_setup
      - worst setup slack, slow and fast (ns)
      - at least 0
-     - 1.212
+     - 1.493
    * - flow_hold
      - worst hold slack, slow and fast (ns)
      - at least 0
-     - 4.520
+     - 4.459
    * - flow_violations
      - routing and DRC violations
      - 0
@@ -659,12 +664,29 @@ logic and flow figures from the same run as section 4.
      - 0
      - 0
 
-The decoder bench drives the gate netlist through every code change with
-the ladder's switch gates as its load. No two enables are above 0.4 V at
-once at any corner, and the dead time between them is 0.14 to 0.37 ns at tt, 0.11 to 0.27 ns at
-ff_cold and 0.33 to 0.73 ns at ss_cold. The setup slack is taken as
-OpenSTA cuts the interlock's loops, which the review discusses (design
-review, finding D1).
+The decoder bench drives the extracted decoder through every code change
+with the ladder's switch gates as its load. No two enables are above 0.4 V
+at once at any corner, and the dead time between them is given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dead time (ns)
+   * - tt
+     - 0.39 to 0.50
+   * - ss_hot
+     - 0.60 to 0.73
+   * - ss_cold
+     - 0.89 to 1.04
+   * - ff_cold
+     - 0.26 to 0.35
+   * - ff_hot
+     - 0.35 to 0.43
+
+The setup slack is taken as OpenSTA cuts the interlock's loops, which the
+review discusses (design review, finding D1).
 
 10 Layout
 =========
@@ -676,9 +698,10 @@ dummies, the mirrors are interdigitated, and the Cc and Cnm pairs share one
 6 by 8 MIM array with a ring of dummies, both Cc centroids and the Cnm
 pair at its centre. DRC (the kit's KLayout deck and Magic's full rules)
 and LVS (Magic and netgen) are clean in ``signoff run
-signoff/pga_core.toml``. The bias and the ladder are not drawn, so the
-ladder's MIM bottom plates are marked estimates in its netlist, and the
-decoder's layout comes from its flow (section 9).
+signoff/pga_core.toml``. The decoder's layout is its routed GDS from the
+flow (section 9), 40 by 40 um (1,600 um2), and it is clean in the same DRC
+and LVS. The bias and the ladder are not drawn, so the ladder's MIM bottom
+plates are marked estimates in its netlist.
 
 .. image:: pga_core_layout.png
    :width: 300
@@ -738,9 +761,8 @@ CI, on the extracted core, and every row that it holds is met. The
 sign-off does not end in SIGNOFF PASS. Its one open item,
 ``pga_core:spec:core_ugb``, is the drawn core's own row in
 ``signoff/pga_core.toml``: it reads 39.8, 29.0 and 54.2 MHz at tt, ss_hot
-and ff_cold against 25 MHz, but the sign-off holds it only once the bias,
-the ladder and the decoder beside the core are drawn as well, and they are
-not. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10 (section 8).
+and ff_cold against 25 MHz, but the sign-off holds it only once the bias
+and the ladder beside the core are drawn as well, and they are not. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10 (section 8).
 
 Four planted faults are caught in ``signoff run``: a missing segment of
 the bias resistor (iq), a beta-multiplier ratio of 2 instead of 4

@@ -25,6 +25,11 @@ export SETUP_SLACK_MARGIN = 0.1
 # enables one buffer short of the switch gates at most.
 export BUFFER_PORTS_ARGS = -inputs
 
+# Magic's full-rule DRC finds licon.8a (poly overlap of a poly contact)
+# inside the kit's clkdlybuf4s15_1 and buf_16 in the routed layout. A
+# smaller output buffer still drives the 0.2 pF of an enable in the frame.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__buf_16
+
 # The floorplan is larger than the eight or so cells need, so that the
 # kit's met4 and met5 straps (27 um pitch) land inside the core.
 export DIE_AREA      = 0 0 40 40

@@ -5,9 +5,9 @@
 """Type the flow's routed gate netlist out as cells/pga_decoder.spice.
 
 The netlist is the flow's 6_final.v, which holds the cells as placed and
-routed, after the resizer's port buffers and sizing. Each net's wire load
-is its total capacitance in the flow's 6_final.spef (OpenRCX with the
-platform's rcx_patterns.rules), with coupling to other nets grounded.
+routed, after the resizer's port buffers and sizing. It carries no wire
+loads: the decoder is simulated from the extraction of its routed GDS,
+which holds the wiring, and LVS matches that GDS to this netlist.
 """
 
 import argparse
@@ -43,7 +43,7 @@ def spice_name(name):
 
 
 def read_netlist(path):
-    """Return the instances as (cell, name, {pin: net}), and the net aliases."""
+    """Return the instances as (cell, name, {pin: net})."""
     text = path.read_text()
 
     # an assign joins two nets, which keep the port's name
@@ -66,7 +66,7 @@ def read_netlist(path):
                       if cell not in KEYWORDS and not cell.startswith("sky130_fd_sc_hd__")})
     if foreign:
         sys.exit(f"{path}: instances of {', '.join(foreign)}, which are not kit cells")
-    return instances, alias
+    return instances
 
 
 def check_drivers(instances):
@@ -91,36 +91,17 @@ def read_pin_orders(path, cells):
     return orders
 
 
-def read_net_caps(path):
-    """Return each net's total capacitance in fF from a SPEF file."""
-    text = path.read_text()
-    if not re.search(r"^\*C_UNIT 1 PF$", text, re.M):
-        sys.exit(f"unexpected capacitance unit in {path}")
-    names = dict(re.findall(r"^(\*\d+) (\S+)$", text, re.M))
-    caps = {}
-    for index, total in re.findall(r"^\*D_NET (\S+) (\S+)$", text, re.M):
-        net = spice_name(names.get(index, index))
-        caps[net] = float(total) * 1e3
-    if not caps:
-        sys.exit(f"no nets in {path}")
-    return caps
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--results", type=Path, default=RESULTS)
     parser.add_argument("--output", type=Path, default=ROOT / "cells/pga_decoder.spice")
     args = parser.parse_args()
 
-    instances, alias = read_netlist(args.results / "6_final.v")
+    instances = read_netlist(args.results / "6_final.v")
     logic = [item for item in instances if not PHYSICAL_ONLY.match(item[0])]
     check_drivers(logic)
     cells = {cell for cell, _, _ in logic}
     orders = read_pin_orders(Path(os.environ["PDK_ROOT"]) / CELL_SPICE, cells)
-    caps = {}
-    for net, cap in read_net_caps(args.results / "6_final.spef").items():
-        net = alias.get(net, net)
-        caps[net] = caps.get(net, 0) + cap
 
     lines = [
         "* " + "-" * 76,
@@ -132,7 +113,6 @@ def main():
         "",
         "* cells, with tap, fill and decap cells left out",
     ]
-    nets = set()
     width = max(len(name) for _, name, _ in logic) + 1
     for cell, name, pins in sorted(logic, key=lambda item: item[1]):
         nodes = []
@@ -141,17 +121,9 @@ def main():
                 nodes.append(SUPPLIES[pin])
             elif pins.get(pin):
                 nodes.append(pins[pin])
-                nets.add(pins[pin])
             else:
                 sys.exit(f"{name}: pin {pin} of {cell} is not connected")
         lines.append(f"X{name:<{width}} {' '.join(nodes)} {cell}")
-
-    lines += ["", "* wire loads from the flow's OpenRCX extraction, coupling grounded"]
-    width = max(len(net) for net in nets) + 1
-    for net in sorted(nets):
-        if net not in caps:
-            sys.exit(f"net {net} has no capacitance in 6_final.spef")
-        lines.append(f"Cw_{net:<{width}} {net:<{width}} vss {caps[net]:.2f}f")
 
     skipped = len(instances) - len(logic)
     lines += ["", ".ends pga_decoder"]

@@ -11,36 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests/cases/decoder_netlist"
 SCRIPT = ROOT / "flow/netlist_to_spice.py"
 
-# OpenRCX-style totals for the case's six nets, in pF
-SPEF = """*SPEF "ieee 1481-1999"
-*DESIGN "pga_decoder"
-*T_UNIT 1 NS
-*C_UNIT 1 PF
-*R_UNIT 1 OHM
-*L_UNIT 1 HENRY
-
-*NAME_MAP
-*1 gain0
-*2 gain1
-*3 en1
-*4 en2
-*5 en4
-*6 en8
-
-*D_NET *1 0.002
-*END
-*D_NET *2 0.002
-*END
-*D_NET *3 0.005
-*END
-*D_NET *4 0.005
-*END
-*D_NET *5 0.005
-*END
-*D_NET *6 0.005
-*END
-"""
-
 
 def run(results, output):
     return subprocess.run([sys.executable, str(SCRIPT), "--results", str(results), "--output", str(output)],
@@ -50,21 +20,22 @@ def run(results, output):
 def copy_case(tmp_path, change=None):
     results = tmp_path / "results"
     shutil.copytree(CASE, results)
-    (results / "6_final.spef").write_text(SPEF)
     if change:
         netlist = results / "6_final.v"
         netlist.write_text(change(netlist.read_text()))
     return results
 
 
-def test_cells_and_wire_loads(tmp_path):
+# The drawn decoder's wiring comes from its extraction, and LVS refuses
+# ideal capacitors in a schematic.
+def test_cells_without_wire_loads(tmp_path):
     output = tmp_path / "pga_decoder.spice"
     result = run(copy_case(tmp_path), output)
     assert result.returncode == 0, result.stderr
     text = output.read_text()
     assert "X_0_  gain0 vss vss vdd vdd en1 sky130_fd_sc_hd__inv_1" in text
     assert "tapvpwrvgnd" not in text
-    assert "Cw_en8" in text and "vss 5.00f" in text
+    assert not [line for line in text.splitlines() if line[:1].upper() == "C"]
 
 
 def test_a_module_that_is_not_a_kit_cell_fails(tmp_path):

@@ -61,9 +61,10 @@ Magic device generator), runs the tests of the measurement code, then
 `signoff run` on each configuration in `signoff/` (quoin_pga.toml for the
 specification's rows, pga_core.toml for the drawn core's DRC, LVS and
 extraction), and prints `signoff/pending`.
-`make flow` runs the decoder through the stock ORFS flow on sky130hd
-and types its routed gate netlist out into `cells/pga_decoder.spice`;
-`make check` needs its routed design. `bash .ci/run` does all of this from
+`make flow` runs the decoder through the stock ORFS flow on sky130hd,
+types its routed gate netlist out into `cells/pga_decoder.spice` and
+writes its layout, the routed GDS with the ports labelled on metal, to
+build/gds/pga_decoder.gds; `make check` needs both. `bash .ci/run` does all of this from
 a clean clone, as CI does, and fails if either generated netlist differs
 from the committed one.
 
@@ -104,7 +105,7 @@ The folders below hold the project, one kind of file each.
 | quoin/ | Python measurement code (Tian's loop gain, margins, bandwidth, settling, start-up), the model fit and bench, the sweeps and the plots |
 | model/ | pga_amp.va, the Verilog-A model of the amplifier core |
 | rtl/, tb/ | the decoder's SystemVerilog and its Icarus benches |
-| flow/ | the decoder's ORFS configuration, SDC, flow script and the script that types out its gate netlist |
+| flow/ | the decoder's ORFS configuration, SDC, flow script, and the scripts that type out its gate netlist and label its GDS |
 | tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
 | layout/ | pga_core.py, the klayout.db script that draws the core, and render.py, which writes its picture |
 | signoff/ | the two configurations, the copy of the locked limits and the pending list |
