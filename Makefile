@@ -30,11 +30,15 @@ blocks:
 ladder:
 	$(PYTHON) cells/gen_pga_ladder.py
 
-# the drawn core; the kit's Magic generator makes its resistors and MIM units
-layout: build/gds/pga_core.gds
+# the drawn core and bias; the kit's Magic generator makes their resistors
+# and MIM units
+layout: build/gds/pga_core.gds build/gds/pga_bias.gds
 
-build/gds/pga_core.gds: layout/pga_core.py
+build/gds/pga_core.gds: layout/pga_core.py layout/devices.py
 	$(PYTHON) layout/pga_core.py
+
+build/gds/pga_bias.gds: layout/pga_bias.py layout/devices.py
+	$(PYTHON) layout/pga_bias.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -56,17 +56,4 @@ XMU1b pull    vss     vdd     vdd sky130_fd_pr__pfet_01v8     W=0.55 L=20 nf=1 a
 XMU2  startup ngate   vss     vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sense, 1 unit
 XMU3  pgate   startup vss     vss sky130_fd_pr__nfet_01v8     W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ kick, off when running
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-Cw_ngate   ngate   vss 5f  $ wire estimate, drop once drawn
-Cw_pgate   pgate   vdd 5f  $ wire estimate, drop once drawn
-Cw_nsrc    nsrc    vss 2f  $ wire estimate, drop once drawn
-Cw_startup startup vss 1f  $ wire estimate, drop once drawn
-Cw_isrc1   isrc1   vss 3f  $ wire estimate, drop once drawn
-Cw_isrc2   isrc2   vss 3f  $ wire estimate, drop once drawn
-Cw_isnk1   isnk1   vss 3f  $ wire estimate, drop once drawn
-Cw_isnk2   isnk2   vss 3f  $ wire estimate, drop once drawn
-
 .ends pga_bias

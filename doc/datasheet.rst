@@ -700,8 +700,22 @@ pair at its centre. DRC (the kit's KLayout deck and Magic's full rules)
 and LVS (Magic and netgen) are clean in ``signoff run
 signoff/pga_core.toml``. The decoder's layout is its routed GDS from the
 flow (section 9), 40 by 40 um (1,600 um2), and it is clean in the same DRC
-and LVS. The bias and the ladder are not drawn, so the ladder's MIM bottom
-plates are marked estimates in its netlist.
+and LVS.
+
+The bias is drawn by ``layout/pga_bias.py`` from the same device drawing
+(``layout/devices.py``). It is 74.6 by 99.5 um (7,424 um2). The 1 : 4 pair
+of the beta multiplier is one row with the diode at its centre and two
+units of the wide device on each side, every island ended by dummies. The
+start-up's sense and kick devices sit beside the pair in the same ring, and
+its weak pull-up in a row of the pmos ring. The pmos mirror takes its
+outputs round the diode and its mirror unit (isrc1, isrc2, diode, mirror,
+isrc2, isrc1), and the two sinks are interdigitated in one island below the
+pair. The resistor is one generated array of four res_high_po bars side by
+side, joined in series by metal links. It is clean in the same DRC and
+LVS, and its wiring adds 60 fF to pgate and 55 fF to ngate.
+
+The ladder is not drawn, so its MIM bottom plates are marked estimates in
+its netlist.
 
 .. image:: pga_core_layout.png
    :width: 300
@@ -761,8 +775,9 @@ CI, on the extracted core, and every row that it holds is met. The
 sign-off does not end in SIGNOFF PASS. Its one open item,
 ``pga_core:spec:core_ugb``, is the drawn core's own row in
 ``signoff/pga_core.toml``: it reads 39.8, 29.0 and 54.2 MHz at tt, ss_hot
-and ff_cold against 25 MHz, but the sign-off holds it only once the bias
-and the ladder beside the core are drawn as well, and they are not. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10 (section 8).
+and ff_cold against 25 MHz, but the sign-off holds it only once the ladder
+beside the core is drawn as well, and it is not. The stretch row
+nmc_bandwidth is unmet at 1.08 to 1.10 (section 8).
 
 Four planted faults are caught in ``signoff run``: a missing segment of
 the bias resistor (iq), a beta-multiplier ratio of 2 instead of 4

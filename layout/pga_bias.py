@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------------
+# pga_bias.py     bias reference layout, klayout.db
+# ----------------------------------------------------------------------------
+
+import os
+
+from devices import COLUMN_WIDTH, Band, Group, Sheet, generate, units
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "gds", "pga_bias.gds")
+
+PORTS = "vdd vss isrc1 isrc2 isnk1 isnk2".split()
+
+GROUP_GAP   = 2500
+COLUMN_GAP  = 400
+
+
+# ============================================================================
+# Beta-multiplier resistor
+# ============================================================================
+
+class Resistor:
+    """Four bars of 14.5 um side by side from one generated array, joined in
+    series by alternate top and bottom links, nsrc at the first bar and vss
+    at the last."""
+
+    TOP    = ["rmid1", "rmid1", "rmid3", "rmid3"]
+    BOTTOM = ["nsrc", "rmid2", "rmid2", "vss"]
+
+    def __init__(self, cell):
+        self.cell = cell
+        heads = [shape.bbox() for shape in cell.shapes(cell.layout().layer(68, 20)).each()]
+        self.top = sorted((box for box in heads if box.center().y > 0), key=lambda box: box.center().x)
+        self.bottom = sorted((box for box in heads if box.center().y < 0), key=lambda box: box.center().x)
+        self.box = cell.bbox()
+        self.width = self.box.width()
+        self.bands = [(Band("bottom"), Band("top"))]
+        bottom, top = self.bands[0]
+        for net, head in zip(self.TOP, self.top):
+            top.add(net, head.center().x)
+        for net, head in zip(self.BOTTOM, self.bottom):
+            bottom.add(net, head.center().x)
+
+    def arrange(self, columns, half):
+        bottom, top = self.bands[0]
+        bottom.pack(columns, half)
+        top.pack(columns, half)
+        self.height = bottom.height + self.box.height() + top.height
+
+    def place(self, y):
+        bottom, top = self.bands[0]
+        self.origin = y + bottom.height - self.box.bottom
+        bottom.place(self.origin + self.box.bottom)
+        top.place(self.origin + self.box.top)
+
+    def draw(self, sheet, columns):
+        bottom, top = self.bands[0]
+        sheet.place(self.cell, 0, self.origin)
+        for band, heads in ((bottom, self.bottom), (top, self.top)):
+            for net, xs in band.points.items():
+                for x in xs:
+                    head = next(box for box in heads if box.center().x == x)
+                    y = band.y[net]
+                    sheet.box("m1", x - 150, y, x + 150, head.center().y + self.origin)
+                    sheet.via(1, x, y)
+            band.draw(sheet, columns)
+
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+
+def floorplan():
+    """Transistor groups in stacking order; each device is (drain, gate, source)."""
+    mirror = {"A": ("pgate", "pgate", "vdd"), "B": ("ngate", "pgate", "vdd"),
+              "S": ("isrc1", "pgate", "vdd"), "T": ("isrc2", "pgate", "vdd")}
+    pullup = {"A": ("startup", "vss", "pull"), "B": ("pull", "vss", "vdd")}
+    pair = {"A": ("ngate", "ngate", "vss"), "B": ("pgate", "ngate", "nsrc")}
+    start = {"S": ("startup", "ngate", "vss"), "K": ("pgate", "startup", "vss")}
+    sinks = {"K": ("isnk1", "ngate", "vss"), "L": ("isnk2", "ngate", "vss")}
+
+    # p mirror: both outputs round the diode and its mirror, all single
+    # fingers of 20 um; the start-up's weak pull-up in a second row
+    p_mirror = Group("p_mirror", "p", [
+        units(mirror, "stabts", "p", 20, 4, dummies=True),
+        units(pullup, "ab", "p", 0.55, 20, lvt=False)])
+
+    # 1 : 4 pair with M1 at the centre, start-up sense and kick beside it;
+    # the sinks interdigitated below, centred on the row
+    n_bias = Group("n_bias", "n", [
+        units(pair, "bbabb", "n", 10, 4, dummies=True)
+        + units(start, "s", "n", 10, 4, dummies=True) + units(start, "k", "n", 1, 0.5, lvt=False),
+        units(sinks, "kllk", "n", 10, 4, dummies=True)])
+    return [p_mirror, n_bias]
+
+
+def assign_columns(nets, half):
+    """One metal-3 column a net, alternately left and right of the centre."""
+    columns, left, right = {}, COLUMN_GAP // 2, COLUMN_GAP // 2
+    for net in sorted(nets - {"vdd", "vss"}):
+        width = COLUMN_WIDTH.get(net, 400)
+        if left <= right:
+            columns[net] = [-left - width // 2]
+            left += width + COLUMN_GAP
+        else:
+            columns[net] = [right + width // 2]
+            right += width + COLUMN_GAP
+    edge = max(left, right, half - 3000)
+    columns["vdd"] = [-edge - 1000, edge + 1000]
+    columns["vss"] = [-edge - 4000, edge + 4000]
+    return columns
+
+
+def build():
+    sheet = Sheet("pga_bias")
+    unit, = generate(sheet.layout, ["sky130_fd_pr__res_high_po_1p41 rb l 14.5 nx 4 snake 0 guard 1"])
+    blocks = floorplan() + [Resistor(unit)]
+
+    # nets that leave their band get a column
+    seen = {}
+    for block in blocks:
+        for pair in block.bands:
+            for band in pair:
+                for net in band.points:
+                    seen[net] = seen.get(net, 0) + 1
+    nets = {net for net, count in seen.items() if count > 1} | set(PORTS)
+    half = max(block.width for block in blocks) // 2
+    columns = assign_columns(nets, half)
+    half = max(half, max(max(xs) for xs in columns.values()) + 2000)
+
+    # stack the blocks downwards from y = 0
+    y = 0
+    for block in blocks:
+        block.arrange(columns, half)
+        y -= block.height
+        block.place(y)
+        y -= GROUP_GAP
+    for block in blocks:
+        block.draw(sheet, columns)
+
+    # columns from their highest to their lowest via, ports labelled at the top
+    for net, xs in columns.items():
+        ys = sheet.reach[net]
+        width = COLUMN_WIDTH.get(net, 400)
+        for x in xs:
+            sheet.vwire("m3", x, min(ys) - width // 2 - 300, max(ys) + width // 2 + 300, width)
+        if net in PORTS:
+            sheet.label(net, xs[0], max(ys))
+    box = sheet.cell.bbox()
+    sheet.box("boundary", box.left, box.bottom, box.right, box.top)
+    return sheet
+
+
+if __name__ == "__main__":
+    sheet = build()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    sheet.layout.write(OUTPUT)
+    box = sheet.cell.bbox()
+    print(f"pga_bias: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")

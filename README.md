@@ -55,12 +55,13 @@ make flow
 make check
 ```
 
-`make check` builds the core's layout (`make layout`: build/gds/pga_core.gds
-from layout/pga_core.py, with the resistors and MIM units made by the kit's
+`make check` builds the layouts of the core and the bias (`make layout`:
+build/gds/pga_core.gds and build/gds/pga_bias.gds from layout/pga_core.py
+and layout/pga_bias.py, with the resistors and MIM units made by the kit's
 Magic device generator), runs the tests of the measurement code, then
 `signoff run` on each configuration in `signoff/` (quoin_pga.toml for the
-specification's rows, pga_core.toml for the drawn core's DRC, LVS and
-extraction), and prints `signoff/pending`.
+specification's rows, pga_core.toml for the DRC, LVS and extraction of the
+drawn blocks), and prints `signoff/pending`.
 `make flow` runs the decoder through the stock ORFS flow on sky130hd,
 types its routed gate netlist out into `cells/pga_decoder.spice` and
 writes its layout, the routed GDS with the ports labelled on metal, to
@@ -107,6 +108,6 @@ The folders below hold the project, one kind of file each.
 | rtl/, tb/ | the decoder's SystemVerilog and its Icarus benches |
 | flow/ | the decoder's ORFS configuration, SDC, flow script, and the scripts that type out its gate netlist and label its GDS |
 | tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
-| layout/ | devices.py, the device drawing that the blocks share, pga_core.py, the klayout.db script that draws the core, and render.py, which writes its picture |
+| layout/ | devices.py, the device drawing that the blocks share, pga_core.py and pga_bias.py, the klayout.db scripts that draw the core and the bias, and render.py, which writes the core's picture |
 | signoff/ | the two configurations, the copy of the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, the layout picture, the plots and the sweeps' results |
