@@ -770,19 +770,31 @@ plot's title names its run.
 12 Verification status
 ======================
 
-Every row in section 4 is held by ``signoff run`` at the five corners in
-CI, on the extracted core, and every row that it holds is met. The
-sign-off does not end in SIGNOFF PASS. Its one open item,
+Every row in section 4 was held by ``signoff run`` at the five corners in
+CI, on the extracted core with the bias and decoder schematic, and every
+row that it held was met. With the bias and the decoder drawn, these rows
+were rerun on their extracted netlists, each with ``signoff sim``: iq at
+tt (0.7929 mA, as before), startup at ss_cold and ss_hot (1.39 and
+1.37 us), decoder_overlap at every corner (0 ns), the logic and flow
+benches (section 9) and core_ugb at tt (39.8 MHz). The whole run was not
+repeated. The sign-off does not end in SIGNOFF PASS. One open item,
 ``pga_core:spec:core_ugb``, is the drawn core's own row in
-``signoff/pga_core.toml``: it reads 39.8, 29.0 and 54.2 MHz at tt, ss_hot
-and ff_cold against 25 MHz, but the sign-off holds it only once the ladder
-beside the core is drawn as well, and it is not. The stretch row
-nmc_bandwidth is unmet at 1.08 to 1.10 (section 8).
+``signoff/pga_core.toml``: it reads 39.8 MHz at tt, and read 29.0 and
+54.2 MHz at ss_hot and ff_cold with the bias and decoder schematic,
+against 25 MHz, but the sign-off holds it only once the ladder beside the
+core is drawn as well, and it is not. The stretch row nmc_bandwidth is
+unmet at 1.08 to 1.10 (section 8).
 
-Four planted faults are caught in ``signoff run``: a missing segment of
-the bias resistor (iq), a beta-multiplier ratio of 2 instead of 4
-(model_slew), a layout slip that moves a sense gate to the wrong net
-(LVS) and a swapped gain code in the RTL (logic_bench).
+Four planted faults are listed: a missing segment of the bias resistor
+(iq), a beta-multiplier ratio of 2 instead of 4 (model_slew), a layout
+slip that moves a sense gate to the wrong net (LVS) and a swapped gain
+code in the RTL (logic_bench). The two in the bias patch its schematic
+only, and since the bias is drawn the benches simulate its extracted
+netlist instead. With the missing segment planted, the iq row, run as
+``signoff run signoff/quoin_pga.toml --only =spec --items=iq`` on the
+patched copy, reads 0.7929 mA at tt, as without it, so ``signoff run``
+no longer catches that fault. The ratio fault takes the same path and was
+not run. Both are open.
 
 The following were not run: noise and THD on the model at corners other
 than tt (the THD comparison with the transistors also ran at ss_hot),
