@@ -4,7 +4,7 @@
 
 import os
 
-from devices import COLUMN_WIDTH, Band, Group, Sheet, generate, units
+from devices import COLUMN_WIDTH, LAYERS, Band, Group, Sheet, generate, units
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "pga_bias.gds")
@@ -29,7 +29,7 @@ class Resistor:
 
     def __init__(self, cell):
         self.cell = cell
-        heads = [shape.bbox() for shape in cell.shapes(cell.layout().layer(68, 20)).each()]
+        heads = [shape.bbox() for shape in cell.shapes(cell.layout().layer(*LAYERS["m1"])).each()]
         self.top = sorted((box for box in heads if box.center().y > 0), key=lambda box: box.center().x)
         self.bottom = sorted((box for box in heads if box.center().y < 0), key=lambda box: box.center().x)
         self.box = cell.bbox()
