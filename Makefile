@@ -30,15 +30,18 @@ blocks:
 ladder:
 	$(PYTHON) cells/gen_pga_ladder.py
 
-# the drawn core and ladder; the kit's Magic generator makes their resistors
-# and MIM units, and the ladder takes its sizes from its netlist generator
-layout: build/gds/pga_core.gds build/gds/pga_ladder.gds
+# the drawn leaves; the kit's Magic generator makes their resistors and
+# MIM units, and the ladder takes its sizes from its netlist generator
+layout: build/gds/pga_core.gds build/gds/pga_ladder.gds build/gds/pga_bias.gds
 
 build/gds/pga_core.gds: layout/pga_core.py layout/devices.py
 	$(PYTHON) layout/pga_core.py
 
 build/gds/pga_ladder.gds: layout/pga_ladder.py layout/devices.py cells/gen_pga_ladder.py
 	$(PYTHON) layout/pga_ladder.py
+
+build/gds/pga_bias.gds: layout/pga_bias.py layout/devices.py
+	$(PYTHON) layout/pga_bias.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -81,12 +84,14 @@ sweeps: model
 logic:
 	sh benches/logic.sh
 
-# ORFS flow on sky130hd, then the routed netlist for the analog benches;
-# the flow reruns only when its inputs change
+# ORFS flow on sky130hd, then the routed gate netlist (the decoder's
+# schematic) and its GDS with the ports labelled on metal; the flow reruns
+# only when its inputs change
 FLOW_STAMP := build/flow/inputs.sha256
 
 flow: $(FLOW_STAMP)
 	$(PYTHON) flow/netlist_to_spice.py
+	$(PYTHON) flow/label_pins.py
 
 $(FLOW_STAMP): $(wildcard rtl/*.sv) flow/config.mk flow/pga_decoder.sdc flow/run.sh
 	sh flow/run.sh
