@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
-# render.py     picture of the drawn core for the documents
+# render.py     picture of a drawn layout for the documents
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
-import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -12,15 +13,28 @@ SOURCE = os.path.join(ROOT, "build", "gds", "pga_core.gds")
 TARGET = os.path.join(ROOT, "doc", "pga_core_layout.png")
 
 # implants, markers, cuts and local interconnect are hidden so that the wiring reads
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44),
+         (236, 0)}
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("source", nargs="?", default=SOURCE)
+    parser.add_argument("target", nargs="?", default=TARGET)
+    parser.add_argument("--height", type=int, default=1760, help="picture height in pixels")
+    options = parser.parse_args()
+
+    # the width follows the layout's aspect ratio
+    layout = db.Layout()
+    layout.read(options.source)
+    box = layout.top_cell().dbbox()
+    width = max(200, int(options.height * box.width() / box.height()))
+
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(sys.argv[1] if len(sys.argv) > 1 else SOURCE)
+    view.load_layout(options.source)
     view.max_hier()
     layers = view.begin_layers()
     while not layers.at_end():
@@ -30,7 +44,7 @@ def main():
         view.set_layer_properties(layers, properties)
         layers.next()
     view.zoom_fit()
-    view.save_image(TARGET, 640, 1760)
+    view.save_image(options.target, width, options.height)
 
 
 if __name__ == "__main__":
