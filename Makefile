@@ -31,10 +31,27 @@ ladder:
 	$(PYTHON) cells/gen_pga_ladder.py
 
 # the drawn core; the kit's Magic generator makes its resistors and MIM units
-layout: build/gds/pga_core.gds
+layout: build/gds/pga_core.gds build/gds/pga.gds
 
-build/gds/pga_core.gds: layout/pga_core.py
+build/gds/pga_core.gds: layout/pga_core.py layout/devices.py
 	$(PYTHON) layout/pga_core.py
+
+# the top, from the leaves' GDS and its own wires
+build/gds/pga.gds: layout/pga.py build/gds/pga_core.gds
+	$(PYTHON) layout/pga.py
+
+# pictures of the drawn core and top for the documents
+.PHONY: pictures routes
+pictures: layout
+	$(PYTHON) layout/render.py build/gds/pga_core.gds doc/pga_core_layout.png
+	$(PYTHON) layout/render.py build/gds/pga.gds doc/pga_layout.png --height 1200
+
+# route capacitance between the leaves, from the extracted top and leaves,
+# into cells/pga.spice and benches/loop_wrapper.spice
+routes: layout
+	$(SIGNOFF) extract signoff/pga.toml pga
+	$(SIGNOFF) extract signoff/quoin_pga.toml pga_core pga_ladder pga_bias pga_decoder
+	$(PYTHON) layout/routes.py
 
 test:
 	$(PYTHON) -m pytest -q tests

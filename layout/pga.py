@@ -23,11 +23,11 @@ OUTLINE = (236, 0)
 PLACEHOLDERS = {
     "pga_ladder": ((-80000, 0, 80000, 100000),
                    {"ampp": (-3000, 0), "ampn": (3000, 0), "outp": (-40000, 0), "outn": (40000, 0),
-                    "inp": (-20000, 100000), "inn": (20000, 100000), "vss": (0, 100000),
-                    "en1": (80000, 10000), "en2": (80000, 14000), "en4": (80000, 18000), "en8": (80000, 22000)}),
+                    "inp": (-20000, 100000), "inn": (20000, 100000), "vss": (-80000, 90000),
+                    "en1": (-80000, 30000), "en2": (-80000, 34000), "en4": (-80000, 38000), "en8": (-80000, 42000)}),
     "pga_bias": ((-60000, -60000, 0, 0),
                  {"isrc1": (0, -10000), "isrc2": (0, -20000), "isnk1": (0, -30000), "isnk2": (0, -40000),
-                  "vdd": (-30000, 0), "vss": (-30000, -60000)}),
+                  "vdd": (-60000, -5000), "vss": (-60000, -55000)}),
 }
 
 METAL = {1: (68, 20), 2: (69, 20), 3: (70, 20), 4: (71, 20), 5: (72, 20)}
@@ -65,7 +65,6 @@ class Leaf:
         top = source.top_cell()
         # a copied tree keeps leaves apart that hold cells of the same name
         self.cell.copy_tree(top)
-        metal = {pair: level for level, pair in METAL.items()}
         for level, pair in TEXT.items():
             index = source.find_layer(*pair)
             if index is None:
@@ -74,19 +73,18 @@ class Leaf:
                 if shape.is_text():
                     text = shape.text
                     self.pins[text.string.lower()] = (level, text.x, text.y)
-        self.metal = metal
 
-    def place(self, sheet, x, y):
-        self.x, self.y = x, y
-        sheet.cell.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(x, y)))
+    def place(self, sheet, x, y, mirror=False):
+        self.trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, x, y)
+        sheet.cell.insert(db.CellInstArray(self.cell.cell_index(), self.trans))
 
     def box(self):
-        box = self.cell.bbox()
-        return box.moved(self.x, self.y)
+        return self.cell.bbox().transformed(self.trans)
 
     def pin(self, net):
         level, x, y = self.pins[net]
-        return level, x + self.x, y + self.y
+        point = self.trans * db.Point(x, y)
+        return level, point.x, point.y
 
 
 # ============================================================================
@@ -117,6 +115,11 @@ class Top(Sheet):
 def jog(sheet, start, level_y, end, end_level):
     """From a metal-4 point up to level_y, across on metal 5 and up to the end pin."""
     (x1, y1), (x2, y2) = start, end
+    if abs(x2 - x1) < 2400:
+        # too short for two via4 cuts; the jog stays on metal 4
+        sheet.path(4, [(x1, y1), (x1, level_y), (x2, level_y), (x2, y2)])
+        sheet.drop(end_level, 4, x2, y2)
+        return
     sheet.path(4, [(x1, y1), (x1, level_y)])
     sheet.via(4, x1, level_y)
     sheet.path(5, [(x1, level_y), (x2, level_y)])
@@ -135,7 +138,8 @@ def build():
     core.place(sheet, 0, 0)
     edge = core.box()
 
-    # ladder above the core, bias to its left, decoder right of the ladder
+    # ladder above the core; bias left of the core and decoder left of the
+    # ladder, both between the core and the supply rails
     gap = 16000
     own = ladder.cell.bbox()
     ladder.place(sheet, -own.center().x, edge.top + gap - own.bottom)
@@ -143,7 +147,7 @@ def build():
     own = bias.cell.bbox()
     bias.place(sheet, edge.left - 16000 - own.right, -60000 - own.top)
     own = decoder.cell.bbox()
-    decoder.place(sheet, lbox.right + 12000 - own.left, lbox.bottom - own.bottom)
+    decoder.place(sheet, lbox.left - 16000 - own.right, lbox.bottom - own.bottom, mirror=True)
 
     # summing nodes and outputs between the core and the ladder; the jogs on
     # metal 5 sit in the gap, each at its own height
@@ -166,6 +170,7 @@ def build():
         y -= 300
         sheet.via(3, x, y)
         sheet.path(4, [(x, y), (trunk, y), (trunk, edge.top)])
+        sheet.text(net, 4, trunk, edge.top - 1000)
         level, lx, ly = ladder.pin(net)
         jog(sheet, (trunk, edge.top), levels[net], (lx, ly), level)
 
@@ -192,7 +197,77 @@ def build():
         sheet.path(5, [(column, by), (bx, by)])
         sheet.drop(level, 5, bx, by)
 
+    # enables: metal 3 out of the decoder, a metal-4 column each in the
+    # channel, metal 3 again into the ladder's switch row
+    dbox = decoder.box()
+    for k, net in enumerate(sorted(("en1", "en2", "en4", "en8"), key=lambda net: decoder.pin(net)[2])):
+        _, dx, dy = decoder.pin(net)
+        level, lx, ly = ladder.pin(net)
+        column = dbox.right + 3000 + 2000 * k
+        sheet.path(3, [(dbox.right - 800, dy), (column, dy)], 300)
+        sheet.via(3, column, dy)
+        sheet.path(4, [(column, dy), (column, ly)])
+        sheet.via(3, column, ly)
+        sheet.path(3, [(column, ly), (lx, ly)], 300)
+        sheet.drop(level, 3, lx, ly)
+
+    # gain pins up on metal 2 to the top edge
+    for net in ("gain0", "gain1"):
+        _, x, y = decoder.pin(net)
+        sheet.path(2, [(x, dbox.top - 500), (x, dbox.top + 1000)], 140)
+        sheet.text(net, 2, x, dbox.top + 800)
+
+    # input pins, labelled on a pad of their own metal
+    for net in ("inp", "inn"):
+        level, x, y = ladder.pin(net)
+        level = level or 4
+        sheet.pad(f"m{level}", x, y, 600, 600)
+        sheet.text(net, level, x, y)
+
+    supplies(sheet, core, ladder, bias, decoder)
     return sheet
+
+
+def supplies(sheet, core, ladder, bias, decoder):
+    """Metal-4 rails at the left edge; metal-5 straps from each leaf to them."""
+    edge = core.box()
+    left = min(bias.box().left, decoder.box().left) - 4000
+    rails = {"vss": left - RAIL // 2, "vdd": left - RAIL - RAIL_GAP - RAIL // 2}
+    bottom = edge.bottom + 120000
+    top = ladder.box().top + 4000
+    for net, x in rails.items():
+        sheet.path(4, [(x, bottom), (x, top)], RAIL)
+        sheet.text(net, 4, x, top - 2000)
+
+    def strap(net, y, x_end):
+        x = rails[net]
+        sheet.path(5, [(x, y), (x_end, y)], STRAP)
+        sheet.vias(4, x - RAIL // 2, y - STRAP // 2, x + RAIL // 2, y + STRAP // 2)
+
+    # core: metal-4 straps over its supply columns, joined by two metal-5 straps
+    columns = {"vdd": (-47315, 47315), "vss": (-50315, 50315)}
+    for net, y in (("vdd", -56000), ("vss", -214000)):
+        strap(net, y, columns[net][1] + 1000)
+        for x in columns[net]:
+            sheet.vias(4, x - 1000, y - STRAP // 2, x + 1000, y + STRAP // 2)
+    for net, xs in columns.items():
+        for x in xs:
+            sheet.path(4, [(x, -224000), (x, -28000)], 2000)
+            for y in range(-222000, -28000, 8000):
+                sheet.vias(3, x - 1000, y, x + 1000, y + 4000)
+
+    # decoder straps carried on out of its edge
+    dbox = decoder.box()
+    for net in ("vdd", "vss"):
+        _, x, y = decoder.pin(net)
+        strap(net, y, dbox.right - 6000)
+
+    # bias and ladder pins
+    for leaf, nets in ((bias, ("vdd", "vss")), (ladder, ("vss",))):
+        for net in nets:
+            level, x, y = leaf.pin(net)
+            strap(net, y, x)
+            sheet.drop(level, 5, x, y)
 
 
 if __name__ == "__main__":
