@@ -14,25 +14,21 @@ SOURCES = {
     "pga_core": ["build/gds/pga_core.gds"],
     "pga_ladder": ["build/gds/pga_ladder.gds"],
     "pga_bias": ["build/gds/pga_bias.gds"],
-    "pga_decoder": ["build/gds/pga_decoder.gds", "build/flow/results/sky130hd/pga_decoder/base/6_final.gds"],
+    "pga_decoder": ["build/gds/pga_decoder.gds"],
 }
 
 # a leaf not drawn yet is a bare outline on this layer, with its pins where
 # the floorplan expects them
 OUTLINE = (236, 0)
 PLACEHOLDERS = {
-    "pga_ladder": ((-80000, 0, 80000, 100000),
-                   {"ampp": (-3000, 0), "ampn": (3000, 0), "outp": (-40000, 0), "outn": (40000, 0),
-                    "inp": (-20000, 100000), "inn": (20000, 100000), "vss": (-80000, 90000),
-                    "en1": (-80000, 30000), "en2": (-80000, 34000), "en4": (-80000, 38000), "en8": (-80000, 42000)}),
     "pga_bias": ((-60000, -60000, 0, 0),
-                 {"isrc1": (0, -10000), "isrc2": (0, -20000), "isnk1": (0, -30000), "isnk2": (0, -40000),
+                 {"isrc1": (0, -15000), "isrc2": (0, -25000), "isnk1": (0, -35000), "isnk2": (0, -45000),
                   "vdd": (-60000, -5000), "vss": (-60000, -55000)}),
 }
 
 METAL = {1: (68, 20), 2: (69, 20), 3: (70, 20), 4: (71, 20), 5: (72, 20)}
 TEXT = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5), 5: (72, 5)}
-WIDTH = {4: 400, 5: 1600}
+WIDTH = {2: 300, 3: 400, 4: 400, 5: 1600}
 
 # supply straps and rails
 STRAP = 5000
@@ -138,41 +134,53 @@ def build():
     core.place(sheet, 0, 0)
     edge = core.box()
 
-    # ladder above the core; bias left of the core and decoder left of the
-    # ladder, both between the core and the supply rails
-    gap = 16000
+    # ladder above the core, its switch row and summing nodes at its lower
+    # edge over the core's input pair; decoder left of the core beside the
+    # switch row, its enables facing right; bias left of the core's bias pins
+    gap = 11000
     own = ladder.cell.bbox()
-    ladder.place(sheet, -own.center().x, edge.top + gap - own.bottom)
+    ladder.place(sheet, 0, edge.top + gap - own.bottom)
     lbox = ladder.box()
-    own = bias.cell.bbox()
-    bias.place(sheet, edge.left - 16000 - own.right, -60000 - own.top)
     own = decoder.cell.bbox()
-    decoder.place(sheet, lbox.left - 16000 - own.right, lbox.bottom - own.bottom, mirror=True)
+    decoder.place(sheet, edge.left - 8000 + own.left, edge.top - 4000 - own.top, mirror=True)
+    dbox = decoder.box()
+    own = bias.cell.bbox()
+    bias.place(sheet, edge.left - 16000 - own.right, -62000 - own.top)
 
-    # summing nodes and outputs between the core and the ladder; the jogs on
-    # metal 5 sit in the gap, each at its own height
-    levels = {net: edge.top + 3000 + 3500 * k for k, net in enumerate(("outp", "ampp", "ampn", "outn"))}
-    for net, side in (("ampp", -1), ("ampn", 1)):
+    # summing nodes: straight down from the ladder's pins on metal 4 and
+    # across to the core's pads just above the input pair
+    for net in ("ampp", "ampn"):
         _, x, y = core.pin(net)
+        _, lx, ly = ladder.pin(net)
+        sheet.path(3, [(lx, ly), (lx, lbox.bottom - 1000)])
+        sheet.via(3, lx, lbox.bottom - 1000)
+        sheet.path(4, [(lx, lbox.bottom - 1000), (lx, y), (x, y)])
         sheet.via(3, x, y)
-        trunk = side * 1500
-        sheet.path(4, [(x, y), (trunk, y)])
-        level, lx, ly = ladder.pin(net)
-        jog(sheet, (trunk, y), levels[net], (lx, ly), level)
 
-    # senp and senn join the outputs on a metal-4 trunk that goes on to the ladder
-    for net, sense, side in (("outp", "senp", -1), ("outn", "senn", 1)):
-        trunk = side * 20000
+    # outputs: each sense pad joins the opposite-side metal-4 trunk on metal
+    # 5, since the ladder takes outp on its right and outn on its left
+    trunks = {"outp": 20000, "outn": -20000}
+    for net, sense, rise in (("outp", "senp", 4000), ("outn", "senn", -4000)):
+        trunk = trunks[net]
         _, x, y = core.pin(sense)
         sheet.via(3, x, y)
-        sheet.path(4, [(x, y), (trunk, y)])
+        sheet.path(4, [(x, y), (x, y + rise)])
+        sheet.via(4, x, y + rise)
+        sheet.path(5, [(x, y + rise), (trunk, y + rise)])
+        sheet.via(4, trunk, y + rise)
         _, x, y = core.pin(net)
-        y -= 300
+        y -= 300 if net == "outp" else 1100
         sheet.via(3, x, y)
-        sheet.path(4, [(x, y), (trunk, y), (trunk, edge.top)])
+        sheet.path(4, [(x, y), (trunk, y), (trunk, edge.top + 8000)])
         sheet.text(net, 4, trunk, edge.top - 1000)
-        level, lx, ly = ladder.pin(net)
-        jog(sheet, (trunk, edge.top), levels[net], (lx, ly), level)
+
+        # over the ladder on metal 5, down onto its pin above its upper edge
+        _, lx, ly = ladder.pin(net)
+        top = lbox.top + 1500
+        sheet.via(4, trunk, edge.top + 8000)
+        sheet.path(5, [(trunk, edge.top + 8000), (lx, edge.top + 8000), (lx, top)])
+        sheet.stack(3, 5, lx, top)
+        sheet.path(3, [(lx, ly), (lx, top)], 1000)
 
     # first-stage common mode across on metal 5
     _, x1, _ = core.pin("cm1o")
@@ -197,32 +205,34 @@ def build():
         sheet.path(5, [(column, by), (bx, by)])
         sheet.drop(level, 5, bx, by)
 
-    # enables: metal 3 out of the decoder, a metal-4 column each in the
-    # channel, metal 3 again into the ladder's switch row
-    dbox = decoder.box()
-    for k, net in enumerate(sorted(("en1", "en2", "en4", "en8"), key=lambda net: decoder.pin(net)[2])):
+    # enables: metal 2 out of the decoder, a metal-3 column each beside the
+    # core, metal 2 across the gap under the ladder and up its pin column
+    for k, net in enumerate(("en8", "en4", "en2", "en1")):
         _, dx, dy = decoder.pin(net)
-        level, lx, ly = ladder.pin(net)
-        column = dbox.right + 3000 + 2000 * k
-        sheet.path(3, [(dbox.right - 800, dy), (column, dy)], 300)
-        sheet.via(3, column, dy)
-        sheet.path(4, [(column, dy), (column, ly)])
-        sheet.via(3, column, ly)
-        sheet.path(3, [(column, ly), (lx, ly)], 300)
-        sheet.drop(level, 3, lx, ly)
+        _, lx, ly = ladder.pin(net)
+        column = edge.left - 2500 - 1000 * k
+        level = edge.top + 2000 + 1000 * k
+        sheet.path(3, [(dx, dy), (dbox.right + 1200, dy)], 300)
+        sheet.via(2, dbox.right + 1200, dy)
+        sheet.path(2, [(dbox.right + 1200, dy), (column, dy)], 300)
+        sheet.via(2, column, dy)
+        sheet.path(3, [(column, dy), (column, level)], 300)
+        sheet.via(2, column, level)
+        sheet.path(2, [(column, level), (lx, level)], 300)
+        sheet.via(2, lx, level)
+        sheet.path(3, [(lx, level), (lx, ly)])
 
-    # gain pins up on metal 2 to the top edge
+    # gain pins up on metal 2 past the decoder's edge
     for net in ("gain0", "gain1"):
         _, x, y = decoder.pin(net)
         sheet.path(2, [(x, dbox.top - 500), (x, dbox.top + 1000)], 140)
         sheet.text(net, 2, x, dbox.top + 800)
 
-    # input pins, labelled on a pad of their own metal
+    # input pins, carried below the ladder's edge and labelled there
     for net in ("inp", "inn"):
-        level, x, y = ladder.pin(net)
-        level = level or 4
-        sheet.pad(f"m{level}", x, y, 600, 600)
-        sheet.text(net, level, x, y)
+        _, x, y = ladder.pin(net)
+        sheet.path(3, [(x, y), (x, lbox.bottom - 2000)])
+        sheet.text(net, 3, x, lbox.bottom - 1500)
 
     supplies(sheet, core, ladder, bias, decoder)
     return sheet
@@ -231,7 +241,7 @@ def build():
 def supplies(sheet, core, ladder, bias, decoder):
     """Metal-4 rails at the left edge; metal-5 straps from each leaf to them."""
     edge = core.box()
-    left = min(bias.box().left, decoder.box().left) - 4000
+    left = min(bias.box().left, decoder.box().left, ladder.box().left) - 4000
     rails = {"vss": left - RAIL // 2, "vdd": left - RAIL - RAIL_GAP - RAIL // 2}
     bottom = edge.bottom + 120000
     top = ladder.box().top + 4000
@@ -262,12 +272,21 @@ def supplies(sheet, core, ladder, bias, decoder):
         _, x, y = decoder.pin(net)
         strap(net, y, dbox.right - 6000)
 
-    # bias and ladder pins
-    for leaf, nets in ((bias, ("vdd", "vss")), (ladder, ("vss",))):
-        for net in nets:
-            level, x, y = leaf.pin(net)
-            strap(net, y, x)
-            sheet.drop(level, 5, x, y)
+    # bias pins
+    for net in ("vdd", "vss"):
+        level, x, y = bias.pin(net)
+        strap(net, y, x)
+        sheet.drop(level, 5, x, y)
+
+    # ladder: its vss column from below its edge, under the outputs' metal-5 jog
+    _, x, y = ladder.pin("vss")
+    low = ladder.box().bottom
+    sheet.path(3, [(x, low + 1000), (x, low - 1000)], 2000)
+    sheet.via(3, x, low - 1000)
+    sheet.path(4, [(x, low - 1000), (x, edge.top + 4000)])
+    sheet.via(4, x, edge.top + 4000)
+    sheet.path(5, [(rails["vss"], edge.top + 4000), (x, edge.top + 4000)])
+    sheet.vias(4, rails["vss"] - RAIL // 2, edge.top + 3200, rails["vss"] + RAIL // 2, edge.top + 4800)
 
 
 if __name__ == "__main__":
