@@ -145,7 +145,7 @@ def build():
     decoder.place(sheet, edge.left - 8000 + own.left, edge.top - 4000 - own.top, mirror=True)
     dbox = decoder.box()
     own = bias.cell.bbox()
-    bias.place(sheet, edge.left - 16000 - own.right, -62000 - own.top)
+    bias.place(sheet, edge.left - 16000 - own.right, -60000)
 
     # summing nodes: straight down from the ladder's pins on metal 4 and
     # across to the core's pads just above the input pair
@@ -189,21 +189,18 @@ def build():
     sheet.stack(3, 5, x2, y)
     sheet.path(5, [(x1, y), (x2, y)])
 
-    # bias lines on metal 5 to the left, down a metal-4 channel column each,
-    # and across again to the bias pins
-    channel = edge.left - 3000
-    for k, net in enumerate(("isrc1", "isrc2", "isnk1", "isnk2")):
-        _, x, y = core.pin(net)
-        y -= 700
-        column = channel - 3000 * k
-        sheet.stack(3, 5, x, y)
-        sheet.path(5, [(x, y), (column, y)])
-        sheet.via(4, column, y)
-        level, bx, by = bias.pin(net)
-        sheet.path(4, [(column, y), (column, by)])
-        sheet.via(4, column, by)
-        sheet.path(5, [(column, by), (bx, by)])
-        sheet.drop(level, 5, bx, by)
+    # bias lines: from each bias pin on metal 4 to its own height, then on
+    # metal 5 straight across to the core's pin; isnk2 steps right first, to
+    # pass isnk1
+    for net, level, step in (("isrc1", -88000, 0), ("isrc2", -96000, 0),
+                             ("isnk1", -122000, 0), ("isnk2", -190000, 2600)):
+        _, bx, by = bias.pin(net)
+        _, x, _ = core.pin(net)
+        sheet.via(3, bx, by)
+        sheet.path(4, [(bx, by), (bx + step, by), (bx + step, level)])
+        sheet.via(4, bx + step, level)
+        sheet.path(5, [(bx + step, level), (x, level)])
+        sheet.stack(3, 5, x, level)
 
     # enables: metal 2 out of the decoder, a metal-3 column each beside the
     # core, metal 2 across the gap under the ladder and up its pin column
@@ -272,11 +269,12 @@ def supplies(sheet, core, ladder, bias, decoder):
         _, x, y = decoder.pin(net)
         strap(net, y, dbox.right - 6000)
 
-    # bias pins
-    for net in ("vdd", "vss"):
-        level, x, y = bias.pin(net)
+    # bias: straps onto its supply columns at its left edge
+    for net, depth in (("vdd", -10000), ("vss", -80000)):
+        _, x, y = bias.pin(net)
+        y = bias.box().top + depth
         strap(net, y, x)
-        sheet.drop(level, 5, x, y)
+        sheet.stack(3, 5, x, y)
 
     # ladder: its vss column from below its edge, under the outputs' metal-5 jog
     _, x, y = ladder.pin("vss")
