@@ -30,10 +30,10 @@ blocks:
 ladder:
 	$(PYTHON) cells/gen_pga_ladder.py
 
-# the drawn core and ladder, then the top; the kit's Magic generator makes
-# their resistors and MIM units, and the ladder takes its sizes from its
-# netlist generator
-layout: build/gds/pga_core.gds build/gds/pga_ladder.gds build/gds/pga.gds
+# the drawn core, ladder and bias, then the top; the kit's Magic generator
+# makes their resistors and MIM units, and the ladder takes its sizes from
+# its netlist generator
+layout: build/gds/pga_core.gds build/gds/pga_ladder.gds build/gds/pga_bias.gds build/gds/pga.gds
 
 build/gds/pga_core.gds: layout/pga_core.py layout/devices.py
 	$(PYTHON) layout/pga_core.py
@@ -41,8 +41,11 @@ build/gds/pga_core.gds: layout/pga_core.py layout/devices.py
 build/gds/pga_ladder.gds: layout/pga_ladder.py layout/devices.py cells/gen_pga_ladder.py
 	$(PYTHON) layout/pga_ladder.py
 
+build/gds/pga_bias.gds: layout/pga_bias.py layout/devices.py
+	$(PYTHON) layout/pga_bias.py
+
 # the top, from the leaves' GDS and its own wires
-build/gds/pga.gds: layout/pga.py build/gds/pga_core.gds build/gds/pga_ladder.gds
+build/gds/pga.gds: layout/pga.py build/gds/pga_core.gds build/gds/pga_ladder.gds build/gds/pga_bias.gds
 	$(PYTHON) layout/pga.py
 
 # pictures of the drawn core and top for the documents
