@@ -10,23 +10,8 @@ from devices import Sheet
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "pga.gds")
-SOURCES = {
-    "pga_core": ["build/gds/pga_core.gds"],
-    "pga_ladder": ["build/gds/pga_ladder.gds"],
-    "pga_bias": ["build/gds/pga_bias.gds"],
-    "pga_decoder": ["build/gds/pga_decoder.gds"],
-}
+SOURCES = {name: f"build/gds/{name}.gds" for name in ("pga_core", "pga_ladder", "pga_bias", "pga_decoder")}
 
-# a leaf not drawn yet is a bare outline on this layer, with its pins where
-# the floorplan expects them
-OUTLINE = (236, 0)
-PLACEHOLDERS = {
-    "pga_bias": ((-60000, -60000, 0, 0),
-                 {"isrc1": (0, -15000), "isrc2": (0, -25000), "isnk1": (0, -35000), "isnk2": (0, -45000),
-                  "vdd": (-60000, -5000), "vss": (-60000, -55000)}),
-}
-
-METAL = {1: (68, 20), 2: (69, 20), 3: (70, 20), 4: (71, 20), 5: (72, 20)}
 TEXT = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5), 5: (72, 5)}
 WIDTH = {2: 300, 3: 400, 4: 400, 5: 1600}
 
@@ -47,28 +32,21 @@ class Leaf:
         self.name = name
         self.cell = sheet.layout.create_cell(name)
         self.pins = {}
-        path = next((os.path.join(ROOT, source) for source in SOURCES[name]
-                     if os.path.exists(os.path.join(ROOT, source))), None)
-        if path is None:
-            outline, pins = PLACEHOLDERS[name]
-            self.cell.shapes(sheet.layout.layer(*OUTLINE)).insert(db.Box(*outline))
-            self.pins = {net: (None, x, y) for net, (x, y) in pins.items()}
-            self.drawn = False
-            return
-        self.drawn = True
+        path = os.path.join(ROOT, SOURCES[name])
+        if not os.path.exists(path):
+            raise SystemExit(f"pga: missing leaf layout {path}")
         source = db.Layout()
         source.read(path)
         top = source.top_cell()
         # a copied tree keeps leaves apart that hold cells of the same name
         self.cell.copy_tree(top)
-        for level, pair in TEXT.items():
+        for pair in TEXT.values():
             index = source.find_layer(*pair)
             if index is None:
                 continue
             for shape in top.shapes(index).each():
                 if shape.is_text():
-                    text = shape.text
-                    self.pins[text.string.lower()] = (level, text.x, text.y)
+                    self.pins[shape.text.string.lower()] = (shape.text.x, shape.text.y)
 
     def place(self, sheet, x, y, mirror=False):
         self.trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, x, y)
@@ -78,9 +56,10 @@ class Leaf:
         return self.cell.bbox().transformed(self.trans)
 
     def pin(self, net):
-        level, x, y = self.pins[net]
-        point = self.trans * db.Point(x, y)
-        return level, point.x, point.y
+        if net not in self.pins:
+            raise SystemExit(f"pga: {self.name} has no label {net}")
+        point = self.trans * db.Point(*self.pins[net])
+        return point.x, point.y
 
 
 # ============================================================================
@@ -92,11 +71,6 @@ class Top(Sheet):
     def text(self, net, level, x, y):
         self.cell.shapes(self.layout.layer(*TEXT[level])).insert(db.Text(net, db.Trans(x, y)))
 
-    def drop(self, low, high, x, y):
-        """Via stack from the pin's metal up to a routing metal."""
-        if low is not None:
-            self.stack(low, high, x, y)
-
     def path(self, level, points, width=None):
         """A Manhattan wire through its corners, squared at every corner."""
         width = width or WIDTH[level]
@@ -106,22 +80,6 @@ class Top(Sheet):
                 raise ValueError(f"diagonal wire {points}")
             half = width // 2
             self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-def jog(sheet, start, level_y, end, end_level):
-    """From a metal-4 point up to level_y, across on metal 5 and up to the end pin."""
-    (x1, y1), (x2, y2) = start, end
-    if abs(x2 - x1) < 2400:
-        # too short for two via4 cuts; the jog stays on metal 4
-        sheet.path(4, [(x1, y1), (x1, level_y), (x2, level_y), (x2, y2)])
-        sheet.drop(end_level, 4, x2, y2)
-        return
-    sheet.path(4, [(x1, y1), (x1, level_y)])
-    sheet.via(4, x1, level_y)
-    sheet.path(5, [(x1, level_y), (x2, level_y)])
-    sheet.via(4, x2, level_y)
-    sheet.path(4, [(x2, level_y), (x2, y2)])
-    sheet.drop(end_level, 4, x2, y2)
 
 
 # ============================================================================
@@ -150,8 +108,8 @@ def build():
     # summing nodes: straight down from the ladder's pins on metal 4 and
     # across to the core's pads just above the input pair
     for net in ("ampp", "ampn"):
-        _, x, y = core.pin(net)
-        _, lx, ly = ladder.pin(net)
+        x, y = core.pin(net)
+        lx, ly = ladder.pin(net)
         sheet.path(3, [(lx, ly), (lx, lbox.bottom - 1000)])
         sheet.via(3, lx, lbox.bottom - 1000)
         sheet.path(4, [(lx, lbox.bottom - 1000), (lx, y), (x, y)])
@@ -162,20 +120,20 @@ def build():
     trunks = {"outp": 20000, "outn": -20000}
     for net, sense, rise in (("outp", "senp", 4000), ("outn", "senn", -4000)):
         trunk = trunks[net]
-        _, x, y = core.pin(sense)
+        x, y = core.pin(sense)
         sheet.via(3, x, y)
         sheet.path(4, [(x, y), (x, y + rise)])
         sheet.via(4, x, y + rise)
         sheet.path(5, [(x, y + rise), (trunk, y + rise)])
         sheet.via(4, trunk, y + rise)
-        _, x, y = core.pin(net)
+        x, y = core.pin(net)
         y -= 300 if net == "outp" else 1100
         sheet.via(3, x, y)
         sheet.path(4, [(x, y), (trunk, y), (trunk, edge.top + 8000)])
         sheet.text(net, 4, trunk, edge.top - 1000)
 
         # over the ladder on metal 5, down onto its pin above its upper edge
-        _, lx, ly = ladder.pin(net)
+        lx, ly = ladder.pin(net)
         top = lbox.top + 1500
         sheet.via(4, trunk, edge.top + 8000)
         sheet.path(5, [(trunk, edge.top + 8000), (lx, edge.top + 8000), (lx, top)])
@@ -183,8 +141,8 @@ def build():
         sheet.path(3, [(lx, ly), (lx, top)], 1000)
 
     # first-stage common mode across on metal 5
-    _, x1, _ = core.pin("cm1o")
-    _, x2, y = core.pin("cm1i")
+    x1, _ = core.pin("cm1o")
+    x2, y = core.pin("cm1i")
     sheet.stack(3, 5, x1, y)
     sheet.stack(3, 5, x2, y)
     sheet.path(5, [(x1, y), (x2, y)])
@@ -194,8 +152,8 @@ def build():
     # pass isnk1
     for net, level, step in (("isrc1", -88000, 0), ("isrc2", -96000, 0),
                              ("isnk1", -122000, 0), ("isnk2", -190000, 2600)):
-        _, bx, by = bias.pin(net)
-        _, x, _ = core.pin(net)
+        bx, by = bias.pin(net)
+        x, _ = core.pin(net)
         sheet.via(3, bx, by)
         sheet.path(4, [(bx, by), (bx + step, by), (bx + step, level)])
         sheet.via(4, bx + step, level)
@@ -205,8 +163,8 @@ def build():
     # enables: metal 2 out of the decoder, a metal-3 column each beside the
     # core, metal 2 across the gap under the ladder and up its pin column
     for k, net in enumerate(("en8", "en4", "en2", "en1")):
-        _, dx, dy = decoder.pin(net)
-        _, lx, ly = ladder.pin(net)
+        dx, dy = decoder.pin(net)
+        lx, ly = ladder.pin(net)
         column = edge.left - 2500 - 1000 * k
         level = edge.top + 2000 + 1000 * k
         sheet.path(3, [(dx, dy), (dbox.right + 1200, dy)], 300)
@@ -221,13 +179,13 @@ def build():
 
     # gain pins up on metal 2 past the decoder's edge
     for net in ("gain0", "gain1"):
-        _, x, y = decoder.pin(net)
+        x, y = decoder.pin(net)
         sheet.path(2, [(x, dbox.top - 500), (x, dbox.top + 1000)], 140)
         sheet.text(net, 2, x, dbox.top + 800)
 
     # input pins, carried below the ladder's edge and labelled there
     for net in ("inp", "inn"):
-        _, x, y = ladder.pin(net)
+        x, y = ladder.pin(net)
         sheet.path(3, [(x, y), (x, lbox.bottom - 2000)])
         sheet.text(net, 3, x, lbox.bottom - 1500)
 
@@ -252,9 +210,10 @@ def supplies(sheet, core, ladder, bias, decoder):
         sheet.vias(4, x - RAIL // 2, y - STRAP // 2, x + RAIL // 2, y + STRAP // 2)
 
     # core: metal-4 straps over its supply columns, joined by two metal-5 straps
-    columns = {"vdd": (-47315, 47315), "vss": (-50315, 50315)}
+    # the core's supply columns lie mirrored about its centre line
+    columns = {net: (core.pin(net)[0], -core.pin(net)[0]) for net in ("vdd", "vss")}
     for net, y in (("vdd", -56000), ("vss", -214000)):
-        strap(net, y, columns[net][1] + 1000)
+        strap(net, y, max(columns[net]) + 1000)
         for x in columns[net]:
             sheet.vias(4, x - 1000, y - STRAP // 2, x + 1000, y + STRAP // 2)
     for net, xs in columns.items():
@@ -266,18 +225,18 @@ def supplies(sheet, core, ladder, bias, decoder):
     # decoder straps carried on out of its edge
     dbox = decoder.box()
     for net in ("vdd", "vss"):
-        _, x, y = decoder.pin(net)
-        strap(net, y, dbox.right - 6000)
+        x, y = decoder.pin(net)
+        strap(net, y, dbox.left + 8000)
 
     # bias: straps onto its supply columns at its left edge
     for net, depth in (("vdd", -10000), ("vss", -80000)):
-        _, x, y = bias.pin(net)
+        x, y = bias.pin(net)
         y = bias.box().top + depth
         strap(net, y, x)
         sheet.stack(3, 5, x, y)
 
     # ladder: its vss column from below its edge, under the outputs' metal-5 jog
-    _, x, y = ladder.pin("vss")
+    x, y = ladder.pin("vss")
     low = ladder.box().bottom
     sheet.path(3, [(x, low + 1000), (x, low - 1000)], 2000)
     sheet.via(3, x, low - 1000)
