@@ -158,7 +158,9 @@ def write(path, rows, before=None):
         text[start:stop + 1] = rows
     else:
         at = next((k for k, line in enumerate(text) if before and line.lower().startswith(before)), len(text))
-        text[at:at] = rows + [""]
+        if at == len(text) and text and text[-1].strip():
+            rows = [""] + rows
+        text[at:at] = rows + ([""] if at < len(text) else [])
     with open(path, "w") as handle:
         handle.write("\n".join(text) + "\n")
 

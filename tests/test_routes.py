@@ -115,3 +115,10 @@ def test_block_written_and_replaced(tmp_path):
     assert text.count(routes.BEGIN) == 1
     assert "Croute_a       ya     0    5.00f" in text
     assert text.index(routes.END) < text.index(".ends pga")
+
+
+def test_command_fails_without_extractions(tmp_path, capsys):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/pga.spice").write_text(SCHEMATIC)
+    assert routes.main(["--root", str(tmp_path)]) == 1
+    assert "missing netlist" in capsys.readouterr().err
