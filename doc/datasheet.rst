@@ -728,6 +728,55 @@ are clean in ``signoff run signoff/pga_core.toml``.
 .. image:: pga_core_layout.png
    :width: 300
 
+The top is assembled by ``layout/pga.py``, which places the four leaves
+from their GDS and joins them by explicit wires. It is 261.7 by 525.4 um
+(137,470 um2). The ladder sits above the core with its switch row at its
+lower edge, so that ampp and ampn drop on metal 4 straight onto the input
+pair's pads. The decoder stands left of the core beside the switch row, and
+its enables run under the ladder's edge on metal 2. The bias sits left of
+the core, and its four lines cross to the core's bias pins on metal 5. Each
+output leaves the core on a metal-4 trunk that also takes the sense pin of
+the same side, and reaches the ladder's upper corner on metal 5 over the
+array, which holds no metal 5. Supplies come from two metal-4 rails at the
+left edge, with metal-5 straps to every leaf. ``signoff/pga.toml`` runs DRC,
+LVS and extraction on the whole top and holds the function bench's gain
+error on it.
+
+The wires between the leaves are in no leaf's extraction.
+``layout/routes.py`` (``make routes``) takes each route's capacitance as
+that of its net in the extracted top, less that of the same ports in the
+leaves' own extractions, with coupling counted as grounded, and writes it
+as marked lines into ``cells/pga.spice`` and
+``benches/loop_wrapper.spice``, so that every bench sees it. CI extracts
+again and fails if either file changes. The values from the present layout
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Route
+     - From, to
+     - Capacitance (fF)
+   * - ampp, ampn
+     - switch row to the input pair
+     - 8.75, 8.54
+   * - en1, en2, en4, en8
+     - decoder to both switch groups
+     - 11.30, 13.02, 12.47, 10.57
+   * - outp, outn
+     - core outputs and sense pins to the ladder
+     - 52.18, 53.06
+   * - cm1
+     - cm1o to cm1i in the core
+     - 2.59
+   * - isrc1, isrc2, isnk1, isnk2
+     - bias to the core
+     - 14.31, 14.10, 16.15, 22.36
+
+.. image:: pga_layout.png
+   :width: 300
+
 11 Typical performance curves
 =============================
 

@@ -13,8 +13,7 @@ SOURCE = os.path.join(ROOT, "build", "gds", "pga_core.gds")
 TARGET = os.path.join(ROOT, "doc", "pga_core_layout.png")
 
 # implants, markers, cuts and local interconnect are hidden so that the wiring reads
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44),
-         (236, 0)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
 
 
 def main():

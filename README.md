@@ -67,9 +67,11 @@ top), and prints `signoff/pending`.
 `make flow` runs the decoder through the stock ORFS flow on sky130hd,
 types its routed gate netlist out into `cells/pga_decoder.spice` and
 writes its layout, the routed GDS with the ports labelled on metal, to
-build/gds/pga_decoder.gds; `make check` needs both. `bash .ci/run` does all of this from
-a clean clone, as CI does, and fails if either generated netlist differs
-from the committed one.
+build/gds/pga_decoder.gds; `make check` needs both. `make routes` extracts
+the top and the leaves and writes the capacitance of the wires between the
+leaves into `cells/pga.spice` and `benches/loop_wrapper.spice`. `bash
+.ci/run` does all of this from a clean clone, as CI does, and fails if a
+generated netlist or the routes' values differ from the committed ones.
 
 The targets below run single benches and the sweeps that are too long for
 CI. Each sweep writes its results, failed points included, to
@@ -111,5 +113,5 @@ The folders below hold the project, one kind of file each.
 | flow/ | the decoder's ORFS configuration, SDC, flow script, and the scripts that type out its gate netlist and label its GDS |
 | tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
 | layout/ | devices.py, the device drawing that the blocks share, pga_core.py, pga_ladder.py and pga_bias.py, the klayout.db scripts that draw the leaves, pga.py, which places them and draws the wires of the top, routes.py, which writes the routes' capacitance into the top-level netlists, and render.py, which writes the layout pictures |
-| signoff/ | the two configurations, the copy of the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes, the layout picture, the plots and the sweeps' results |
+| signoff/ | the three configurations, the copy of the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes, the layout pictures, the plots and the sweeps' results |
