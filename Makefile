@@ -45,7 +45,8 @@ build/gds/pga_bias.gds: layout/pga_bias.py layout/devices.py
 	$(PYTHON) layout/pga_bias.py
 
 # the top, from the leaves' GDS and its own wires
-build/gds/pga.gds: layout/pga.py build/gds/pga_core.gds build/gds/pga_ladder.gds build/gds/pga_bias.gds
+build/gds/pga.gds: layout/pga.py layout/devices.py build/gds/pga_core.gds build/gds/pga_ladder.gds build/gds/pga_bias.gds \
+                   build/gds/pga_decoder.gds
 	$(PYTHON) layout/pga.py
 
 # pictures of the drawn core and top for the documents
