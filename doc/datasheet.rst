@@ -828,13 +828,18 @@ plot's title names its run.
 ======================
 
 Every row in section 4 is held by ``signoff run`` at the five corners in
-CI, on the extracted core, and every row that it holds is met. The
-sign-off does not end in SIGNOFF PASS. Its one open item,
-``pga_core:spec:core_ugb``, is the drawn core's own row in
-``signoff/pga_core.toml``: it reads 39.8, 29.0 and 54.2 MHz at tt, ss_hot
-and ff_cold against 25 MHz, but the sign-off holds it only once every
-block beside the core is drawn as well. The stretch row nmc_bandwidth is
-unmet at 1.08 to 1.10 (section 8).
+CI, on the extracted blocks. The sign-off does not end in SIGNOFF PASS.
+With the ladder drawn, the closed loop peaks by 1.71 dB at gain 8 at tt
+against 0.1 dB (``quoin_pga:spec:closedloop_peaking``); with the ladder's
+schematic and every other block drawn it does not peak, so the ladder
+capacitors are to be retuned on the extracted ladder and the routes. The
+top's LVS (``pga:lvs:pga``) refuses the routes' capacitors in
+``cells/pga.spice``, which is the schematic of the drawn top as well as
+the netlist that the benches include; without them the top matches. The
+drawn core's own row in ``signoff/pga_core.toml`` reads 39.3, 28.7 and
+53.5 MHz at tt, ss_hot and ff_cold against 25 MHz, with every neighbour
+drawn. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10
+(section 8).
 
 Four planted faults are caught in ``signoff run``: a missing segment of
 the bias resistor (iq), a beta-multiplier ratio of 2 instead of 4

@@ -36,9 +36,9 @@ corners and the run that made it, together with the curves, the model, the
 decoder and the open items. Its curves are in [doc/plots](doc/plots/README.md).
 Every row that `signoff run` holds is met. Of the two stretch rows, which
 gate nothing, psrr is met and nmc_bandwidth is printed as unmet (1.08 to
-1.10 against 1.3). The one open item, listed in `signoff/pending`, is the
-drawn core's own row, held back because the neighbours that its bench uses
-are not drawn.
+1.10 against 1.3). The open items are listed in `signoff/pending`: the
+closed loop peaks with the drawn ladder until its capacitors are retuned,
+and the top's LVS refuses the routes' capacitors in its schematic.
 
 ## 3 Set-up
 
