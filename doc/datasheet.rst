@@ -828,7 +828,9 @@ plot's title names its run.
 ======================
 
 Every row in section 4 is held by ``signoff run`` at the five corners in
-CI, on the extracted blocks. The sign-off does not end in SIGNOFF PASS.
+CI, on the extracted blocks, and every row was met with the ladder and the
+bias schematic. With every block drawn, only the closed-loop peaking has
+been rerun so far, at tt. The sign-off does not end in SIGNOFF PASS.
 With the ladder drawn, the closed loop peaks by 1.71 dB at gain 8 at tt
 against 0.1 dB (``quoin_pga:spec:closedloop_peaking``); with the ladder's
 schematic and every other block drawn it does not peak, so the ladder

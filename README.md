@@ -34,11 +34,14 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification with its limit, its worst and typical figure over the five
 corners and the run that made it, together with the curves, the model, the
 decoder and the open items. Its curves are in [doc/plots](doc/plots/README.md).
-Every row that `signoff run` holds is met. Of the two stretch rows, which
-gate nothing, psrr is met and nmc_bandwidth is printed as unmet (1.08 to
-1.10 against 1.3). The open items are listed in `signoff/pending`: the
-closed loop peaks with the drawn ladder until its capacitors are retuned,
-and the top's LVS refuses the routes' capacitors in its schematic.
+Every row that `signoff run` holds was met with the ladder and the bias
+schematic. With every block drawn, the closed-loop peaking has been rerun
+at tt and misses its limit, and the other rows have not been rerun yet. Of
+the two stretch rows, which gate nothing, psrr is met and nmc_bandwidth is
+printed as unmet (1.08 to 1.10 against 1.3). The open items are listed in
+`signoff/pending`: the closed loop peaks with the drawn ladder until its
+capacitors are retuned, and the top's LVS refuses the routes' capacitors
+in its schematic.
 
 ## 3 Set-up
 
