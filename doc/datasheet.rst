@@ -829,12 +829,15 @@ plot's title names its run.
 
 Every row in section 4 is held by ``signoff run`` at the five corners in
 CI, on the extracted blocks, and every row was met with the ladder and the
-bias schematic. With every block drawn, only the closed-loop peaking has
-been rerun so far, at tt. The sign-off does not end in SIGNOFF PASS.
-With the ladder drawn, the closed loop peaks by 1.71 dB at gain 8 at tt
-against 0.1 dB (``quoin_pga:spec:closedloop_peaking``); with the ladder's
-schematic and every other block drawn it does not peak, so the ladder
-capacitors are to be retuned on the extracted ladder and the routes. The
+bias schematic. With every block drawn, the closedloop, settling and
+stability benches have been rerun at tt. The sign-off does not end in
+SIGNOFF PASS. With the ladder drawn, the closed loop peaks by 1.71 dB at
+gain 8 against 0.1 dB (``quoin_pga:spec:closedloop_peaking``) and settles
+in 439.8 ns against 400 ns (``quoin_pga:spec:settling``), while the
+differential phase margin is 79.2 degrees. With the ladder's schematic and
+every other block drawn it does not peak and settles in 253.5 ns, so the
+ladder capacitors are to be retuned on the extracted ladder and the
+routes. The
 top's LVS (``pga:lvs:pga``) refuses the routes' capacitors in
 ``cells/pga.spice``, which is the schematic of the drawn top as well as
 the netlist that the benches include; without them the top matches. The
