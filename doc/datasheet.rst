@@ -740,7 +740,9 @@ the same side, and reaches the ladder's upper corner on metal 5 over the
 array, which holds no metal 5. Supplies come from two metal-4 rails at the
 left edge, with metal-5 straps to every leaf. ``signoff/pga.toml`` runs DRC,
 LVS and extraction on the whole top and holds the function bench's gain
-error on it.
+error on it. DRC is clean in the kit's KLayout deck and Magic's full rules,
+and the gain error of the extracted top is 0.06, 0.68 and 0.69% at tt,
+ss_hot and ff_cold against 1%. LVS is open (section 12).
 
 The wires between the leaves are in no leaf's extraction.
 ``layout/routes.py`` (``make routes``) takes each route's capacitance as
