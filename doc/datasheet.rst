@@ -829,17 +829,23 @@ plot's title names its run.
 12 Verification status
 ======================
 
-Every row in section 4 is held by ``signoff run`` at the five corners in
-CI, on the extracted blocks, and every row was met with the ladder and the
-bias schematic. With every block drawn, the closedloop, settling and
-stability benches have been rerun at tt. The sign-off does not end in
-SIGNOFF PASS. With the ladder drawn, the closed loop peaks by 1.71 dB at
-gain 8 against 0.1 dB (``quoin_pga:spec:closedloop_peaking``) and settles
-in 439.8 ns against 400 ns (``quoin_pga:spec:settling``), while the
-differential phase margin is 79.2 degrees. With the ladder's schematic and
-every other block drawn it does not peak and settles in 253.5 ns, so the
-ladder capacitors are to be retuned on the extracted ladder and the
-routes. The
+Every row in section 4 was held by ``signoff run`` at the five corners in
+CI, on the extracted core with the bias and decoder schematic, and every
+row that it held was met. With the bias and the decoder drawn, these rows
+were rerun on their extracted netlists, each with ``signoff sim``: iq at
+tt (0.7929 mA, as before), startup at ss_cold and ss_hot (1.39 and
+1.37 us), decoder_overlap at every corner (0 ns), the logic and flow
+benches (section 9) and core_ugb at tt (39.8 MHz). With every block drawn,
+the closedloop, settling and stability benches were rerun at tt, and
+core_ugb at its three corners. The whole run was not repeated. The
+sign-off does not end in SIGNOFF PASS.
+
+With the ladder drawn, the closed loop peaks by 1.71 dB at gain 8 against
+0.1 dB (``quoin_pga:spec:closedloop_peaking``) and settles in 439.8 ns
+against 400 ns (``quoin_pga:spec:settling``), while the differential
+phase margin is 79.2 degrees. With the ladder's schematic and every other
+block drawn it does not peak and settles in 253.5 ns, so the ladder
+capacitors are to be retuned on the extracted ladder and the routes. The
 top's LVS (``pga:lvs:pga``) refuses the routes' capacitors in
 ``cells/pga.spice``, which is the schematic of the drawn top as well as
 the netlist that the benches include; without them the top matches. The
@@ -848,10 +854,16 @@ drawn core's own row in ``signoff/pga_core.toml`` reads 39.3, 28.7 and
 drawn. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10
 (section 8).
 
-Four planted faults are caught in ``signoff run``: a missing segment of
-the bias resistor (iq), a beta-multiplier ratio of 2 instead of 4
-(model_slew), a layout slip that moves a sense gate to the wrong net
-(LVS) and a swapped gain code in the RTL (logic_bench).
+Four planted faults are listed: a missing segment of the bias resistor
+(iq), a beta-multiplier ratio of 2 instead of 4 (model_slew), a layout
+slip that moves a sense gate to the wrong net (LVS) and a swapped gain
+code in the RTL (logic_bench). The two in the bias patch its schematic
+only, and since the bias is drawn the benches simulate its extracted
+netlist instead. With the missing segment planted, the iq row, run as
+``signoff run signoff/quoin_pga.toml --only =spec --items=iq`` on the
+patched copy, reads 0.7929 mA at tt, as without it, so ``signoff run``
+no longer catches that fault. The ratio fault takes the same path and was
+not run. Both are open.
 
 The following were not run: noise and THD on the model at corners other
 than tt (the THD comparison with the transistors also ran at ss_hot),
