@@ -835,9 +835,12 @@ row that it held was met. With the bias and the decoder drawn, these rows
 were rerun on their extracted netlists, each with ``signoff sim``: iq at
 tt (0.7929 mA, as before), startup at ss_cold and ss_hot (1.39 and
 1.37 us), decoder_overlap at every corner (0 ns), the logic and flow
-benches (section 9) and core_ugb at tt (39.8 MHz). With every block drawn,
-the closedloop, settling and stability benches were rerun at tt, and
-core_ugb at its three corners. The whole run was not repeated. The
+benches (section 9) and core_ugb at tt (39.8 MHz). With every block drawn
+and the routes in place, the function, openloop, loops, swing, offset,
+psrr, cnet, supply, stability, closedloop and settling benches were rerun
+at tt, and core_ugb at its three corners. Every row of those benches is
+met at tt but closedloop_peaking and settling. The whole run was not
+repeated. The
 sign-off does not end in SIGNOFF PASS.
 
 With the ladder drawn, the closed loop peaks by 1.71 dB at gain 8 against
