@@ -35,9 +35,9 @@ specification with its limit, its worst and typical figure over the five
 corners and the run that made it, together with the curves, the model, the
 decoder and the open items. Its curves are in [doc/plots](doc/plots/README.md).
 Every row that `signoff run` holds was met with the ladder and the bias
-schematic. With every block drawn, the benches have been rerun at tt
-only: every row but the closed-loop peaking and the settling time is met
-there. Of
+schematic. With every block drawn, most benches have been rerun at tt
+only (section 12 of the datasheet lists them), and every row that they
+hold there is met but the closed-loop peaking and the settling time. Of
 the two stretch rows, which gate nothing, psrr is met and nmc_bandwidth is
 printed as unmet (1.08 to 1.10 against 1.3). The open items are listed in
 `signoff/pending`: the closed loop peaks and settles slowly with the drawn
