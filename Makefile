@@ -30,9 +30,10 @@ blocks:
 ladder:
 	$(PYTHON) cells/gen_pga_ladder.py
 
-# the drawn leaves; the kit's Magic generator makes their resistors and
-# MIM units, and the ladder takes its sizes from its netlist generator
-layout: build/gds/pga_core.gds build/gds/pga_ladder.gds build/gds/pga_bias.gds
+# the drawn core, ladder and bias, then the top; the kit's Magic generator
+# makes their resistors and MIM units, and the ladder takes its sizes from
+# its netlist generator
+layout: build/gds/pga_core.gds build/gds/pga_ladder.gds build/gds/pga_bias.gds build/gds/pga.gds
 
 build/gds/pga_core.gds: layout/pga_core.py layout/devices.py
 	$(PYTHON) layout/pga_core.py
@@ -42,6 +43,24 @@ build/gds/pga_ladder.gds: layout/pga_ladder.py layout/devices.py cells/gen_pga_l
 
 build/gds/pga_bias.gds: layout/pga_bias.py layout/devices.py
 	$(PYTHON) layout/pga_bias.py
+
+# the top, from the leaves' GDS and its own wires
+build/gds/pga.gds: layout/pga.py layout/devices.py build/gds/pga_core.gds build/gds/pga_ladder.gds build/gds/pga_bias.gds \
+                   build/gds/pga_decoder.gds
+	$(PYTHON) layout/pga.py
+
+# pictures of the drawn core and top for the documents
+.PHONY: pictures routes
+pictures: layout
+	$(PYTHON) layout/render.py build/gds/pga_core.gds doc/pga_core_layout.png
+	$(PYTHON) layout/render.py build/gds/pga.gds doc/pga_layout.png --height 1200
+
+# route capacitance between the leaves, from the extracted top and leaves,
+# into cells/pga.spice and benches/loop_wrapper.spice
+routes: layout
+	$(SIGNOFF) extract signoff/pga.toml pga
+	$(SIGNOFF) extract signoff/quoin_pga.toml pga_core pga_ladder pga_bias pga_decoder
+	$(PYTHON) layout/routes.py
 
 test:
 	$(PYTHON) -m pytest -q tests

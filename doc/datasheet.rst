@@ -696,11 +696,17 @@ resistors and MIM units from the kit's Magic device generator. It is
 104.9 by 356.4 um (37,401 um2). The input pair is common-centroid with
 dummies, the mirrors are interdigitated, and the Cc and Cnm pairs share one
 6 by 8 MIM array with a ring of dummies, both Cc centroids and the Cnm
-pair at its centre. DRC (the kit's KLayout deck and Magic's full rules)
-and LVS (Magic and netgen) are clean in ``signoff run
-signoff/pga_core.toml``. The decoder's layout is its routed GDS from the
-flow (section 9), 40 by 40 um (1,600 um2), and it is clean in the same DRC
-and LVS.
+pair at its centre.
+
+The ladder is drawn by ``layout/pga_ladder.py``, which takes every size
+from ``cells/gen_pga_ladder.py``. It is 201.2 by 150.9 um (30,365 um2).
+Both strings share one array of eight rows, their units interleaved along
+a snake that turns at the row ends, with a dummy tied to vss at each end
+of every row. Each string's five MIMs stand beside the array on its own
+side. The 40 switches share one guard ring below the array, with the
+summing-side devices at its centre so that ampp and ampn stay short, and
+outp and outn leave at the opposite edge. Both blocks use the device
+drawing of ``layout/devices.py``.
 
 The bias is drawn by ``layout/pga_bias.py`` from the same device drawing
 (``layout/devices.py``). It is 74.6 by 99.5 um (7,424 um2). The 1 : 4 pair
@@ -711,13 +717,66 @@ its weak pull-up in a row of the pmos ring. The pmos mirror takes its
 outputs round the diode and its mirror unit (isrc1, isrc2, diode, mirror,
 isrc2, isrc1), and the two sinks are interdigitated in one island below the
 pair. The resistor is one generated array of four res_high_po bars side by
-side, joined in series by metal links. It is clean in the same DRC and
-LVS, and its wiring adds 60 fF to pgate and 55 fF to ngate.
+side, joined in series by metal links. Its wiring adds 60 fF to pgate and
+55 fF to ngate.
 
-The ladder is not drawn, so its MIM bottom plates are marked estimates in
-its netlist.
+The decoder's layout is its routed GDS from the flow (section 9), 40 by
+40 um (1,600 um2). DRC (the kit's KLayout deck and Magic's full rules) and
+LVS (Magic and netgen) of the core, the ladder, the bias and the decoder
+are clean in ``signoff run signoff/pga_core.toml``.
 
 .. image:: pga_core_layout.png
+   :width: 300
+
+The top is assembled by ``layout/pga.py``, which places the four leaves
+from their GDS and joins them by explicit wires. It is 261.7 by 525.4 um
+(137,470 um2). The ladder sits above the core with its switch row at its
+lower edge, so that ampp and ampn drop on metal 4 straight onto the input
+pair's pads. The decoder stands left of the core beside the switch row, and
+its enables run under the ladder's edge on metal 2. The bias sits left of
+the core, and its four lines cross to the core's bias pins on metal 5. Each
+output leaves the core on a metal-4 trunk that also takes the sense pin of
+the same side, and reaches the ladder's upper corner on metal 5 over the
+array, which holds no metal 5. Supplies come from two metal-4 rails at the
+left edge, with metal-5 straps to every leaf. ``signoff/pga.toml`` runs DRC,
+LVS and extraction on the whole top and holds the function bench's gain
+error on it. DRC is clean in the kit's KLayout deck and Magic's full rules,
+and the gain error of the extracted top is 0.06, 0.68 and 0.69% at tt,
+ss_hot and ff_cold against 1%. LVS is open (section 12).
+
+The wires between the leaves are in no leaf's extraction.
+``layout/routes.py`` (``make routes``) takes each route's capacitance as
+that of its net in the extracted top, less that of the same ports in the
+leaves' own extractions, with coupling counted as grounded, and writes it
+as marked lines into ``cells/pga.spice`` and
+``benches/loop_wrapper.spice``, so that every bench sees it. CI extracts
+again and fails if either file changes. The values from the present layout
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Route
+     - From, to
+     - Capacitance (fF)
+   * - ampp, ampn
+     - switch row to the input pair
+     - 8.75, 8.54
+   * - en1, en2, en4, en8
+     - decoder to both switch groups
+     - 11.30, 13.02, 12.47, 10.57
+   * - outp, outn
+     - core outputs and sense pins to the ladder
+     - 52.18, 53.06
+   * - cm1
+     - cm1o to cm1i in the core
+     - 2.59
+   * - isrc1, isrc2, isnk1, isnk2
+     - bias to the core
+     - 14.31, 14.10, 16.15, 22.36
+
+.. image:: pga_layout.png
    :width: 300
 
 11 Typical performance curves
@@ -776,14 +835,27 @@ row that it held was met. With the bias and the decoder drawn, these rows
 were rerun on their extracted netlists, each with ``signoff sim``: iq at
 tt (0.7929 mA, as before), startup at ss_cold and ss_hot (1.39 and
 1.37 us), decoder_overlap at every corner (0 ns), the logic and flow
-benches (section 9) and core_ugb at tt (39.8 MHz). The whole run was not
-repeated. The sign-off does not end in SIGNOFF PASS. One open item,
-``pga_core:spec:core_ugb``, is the drawn core's own row in
-``signoff/pga_core.toml``: it reads 39.8 MHz at tt, and read 29.0 and
-54.2 MHz at ss_hot and ff_cold with the bias and decoder schematic,
-against 25 MHz, but the sign-off holds it only once the ladder beside the
-core is drawn as well, and it is not. The stretch row nmc_bandwidth is
-unmet at 1.08 to 1.10 (section 8).
+benches (section 9) and core_ugb at tt (39.8 MHz). With every block drawn
+and the routes in place, the function, openloop, loops, swing, offset,
+psrr, cnet, supply, stability, closedloop and settling benches were rerun
+at tt, and core_ugb at its three corners. Every row of those benches is
+met at tt but closedloop_peaking and settling. The whole run was not
+repeated. The
+sign-off does not end in SIGNOFF PASS.
+
+With the ladder drawn, the closed loop peaks by 1.71 dB at gain 8 against
+0.1 dB (``quoin_pga:spec:closedloop_peaking``) and settles in 439.8 ns
+against 400 ns (``quoin_pga:spec:settling``), while the differential
+phase margin is 79.2 degrees. With the ladder's schematic and every other
+block drawn it does not peak and settles in 253.5 ns, so the ladder
+capacitors are to be retuned on the extracted ladder and the routes. The
+top's LVS (``pga:lvs:pga``) refuses the routes' capacitors in
+``cells/pga.spice``, which is the schematic of the drawn top as well as
+the netlist that the benches include; without them the top matches. The
+drawn core's own row in ``signoff/pga_core.toml`` reads 39.3, 28.7 and
+53.5 MHz at tt, ss_hot and ff_cold against 25 MHz, with every neighbour
+drawn. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10
+(section 8).
 
 Four planted faults are listed: a missing segment of the bias resistor
 (iq), a beta-multiplier ratio of 2 instead of 4 (model_slew), a layout

@@ -34,11 +34,15 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification with its limit, its worst and typical figure over the five
 corners and the run that made it, together with the curves, the model, the
 decoder and the open items. Its curves are in [doc/plots](doc/plots/README.md).
-Every row that `signoff run` holds is met. Of the two stretch rows, which
-gate nothing, psrr is met and nmc_bandwidth is printed as unmet (1.08 to
-1.10 against 1.3). The one open item, listed in `signoff/pending`, is the
-drawn core's own row, held back because the neighbours that its bench uses
-are not drawn.
+Every row that `signoff run` holds was met with the ladder and the bias
+schematic. With every block drawn, most benches have been rerun at tt
+only (section 12 of the datasheet lists them), and every row that they
+hold there is met but the closed-loop peaking and the settling time. Of
+the two stretch rows, which gate nothing, psrr is met and nmc_bandwidth is
+printed as unmet (1.08 to 1.10 against 1.3). The open items are listed in
+`signoff/pending`: the closed loop peaks and settles slowly with the drawn
+ladder until its capacitors are retuned, and the top's LVS refuses the routes' capacitors
+in its schematic.
 
 ## 3 Set-up
 
@@ -55,19 +59,23 @@ make flow
 make check
 ```
 
-`make check` builds the layouts of the core and the bias (`make layout`:
-build/gds/pga_core.gds and build/gds/pga_bias.gds from layout/pga_core.py
-and layout/pga_bias.py, with the resistors and MIM units made by the kit's
-Magic device generator), runs the tests of the measurement code, then
-`signoff run` on each configuration in `signoff/` (quoin_pga.toml for the
-specification's rows, pga_core.toml for the DRC, LVS and extraction of the
-drawn blocks), and prints `signoff/pending`.
+`make check` builds the layouts (`make layout`: build/gds/pga_core.gds,
+build/gds/pga_ladder.gds and build/gds/pga_bias.gds from
+layout/pga_core.py, layout/pga_ladder.py and layout/pga_bias.py, with the
+resistors and MIM units made by the kit's Magic device generator, and the
+top, build/gds/pga.gds, from layout/pga.py), runs the tests of the
+measurement code, then `signoff run` on each configuration in `signoff/`
+(quoin_pga.toml for the specification's rows, pga_core.toml for the DRC,
+LVS and extraction of the drawn blocks, pga.toml for those of the whole
+top), and prints `signoff/pending`.
 `make flow` runs the decoder through the stock ORFS flow on sky130hd,
 types its routed gate netlist out into `cells/pga_decoder.spice` and
 writes its layout, the routed GDS with the ports labelled on metal, to
-build/gds/pga_decoder.gds; `make check` needs both. `bash .ci/run` does all of this from
-a clean clone, as CI does, and fails if either generated netlist differs
-from the committed one.
+build/gds/pga_decoder.gds; `make check` needs both. `make routes` extracts
+the top and the leaves and writes the capacitance of the wires between the
+leaves into `cells/pga.spice` and `benches/loop_wrapper.spice`. `bash
+.ci/run` does all of this from a clean clone, as CI does, and fails if a
+generated netlist or the routes' values differ from the committed ones.
 
 The targets below run single benches and the sweeps that are too long for
 CI. Each sweep writes its results, failed points included, to
@@ -108,6 +116,6 @@ The folders below hold the project, one kind of file each.
 | rtl/, tb/ | the decoder's SystemVerilog and its Icarus benches |
 | flow/ | the decoder's ORFS configuration, SDC, flow script, and the scripts that type out its gate netlist and label its GDS |
 | tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
-| layout/ | devices.py, the device drawing that the blocks share, pga_core.py and pga_bias.py, the klayout.db scripts that draw the core and the bias, and render.py, which writes the core's picture |
-| signoff/ | the two configurations, the copy of the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes, the layout picture, the plots and the sweeps' results |
+| layout/ | devices.py, the device drawing that the blocks share, pga_core.py, pga_ladder.py and pga_bias.py, the klayout.db scripts that draw the leaves, pga.py, which places them and draws the wires of the top, routes.py, which writes the routes' capacitance into the top-level netlists, and render.py, which writes the layout pictures |
+| signoff/ | the three configurations, the copy of the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes, the layout pictures, the plots and the sweeps' results |
