@@ -56,7 +56,7 @@ pictures: layout
 	$(PYTHON) layout/render.py build/gds/pga.gds doc/pga_layout.png --height 1200
 
 # route capacitance between the leaves, from the extracted top and leaves,
-# into cells/pga.spice and benches/loop_wrapper.spice
+# into cells/pga_routed.spice and benches/loop_wrapper.spice
 routes: layout
 	$(SIGNOFF) extract signoff/pga.toml pga
 	$(SIGNOFF) extract signoff/quoin_pga.toml pga_core pga_ladder pga_bias pga_decoder

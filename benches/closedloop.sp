@@ -4,7 +4,7 @@ quoin-pga closedloop: differential response from the source EMF at every code
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 .param cm    = 0.1
 .param code0 = 0

@@ -4,7 +4,7 @@ quoin-pga function: gain and output common mode at every code
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 * ----------------------------------------------------------------------------
 * Supply, source and load

@@ -4,7 +4,7 @@ quoin-pga offset: input offset at every code
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 * The offset is the output offset divided by the gain measured at that
 * code, so it is referred to the source EMF. Gain 1 has the largest noise

@@ -4,7 +4,7 @@ quoin-pga psrr: supply to differential output at 100 kHz
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 vdd   vdd 0 dc {vdd} ac 1
 vmid  mid 0 {vdd/2}

@@ -4,7 +4,7 @@ quoin-pga recovery: overdrive recovery at gain 8 with the output common mode
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 .param cm    = 0.1
 .param level = 0.05

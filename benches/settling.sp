@@ -4,7 +4,7 @@ quoin-pga settling: 0.4 V differential output steps at gain 4, five places
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 .param cm    = 0.1
 .param level = 0

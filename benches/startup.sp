@@ -4,7 +4,7 @@ quoin-pga startup: supply ramps and a DC sweep from the zero state
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 .param ramp = 10n
 

@@ -4,7 +4,7 @@ quoin-pga supply: idle supply current from a transient
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 * The supply ramps from 0 V so that the bias starts the way it does in use.
 * The 10 kOhm loads return to their own mid-supply source, so their current

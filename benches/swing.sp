@@ -4,7 +4,7 @@ quoin-pga swing: output gaps to the rails at gain 8, overdriven
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 * 0.7 V differential at 0 V common mode asks for 5.6 V at the output, so both
 * outputs clip hard, and the low pin sits near -0.3 V, the end of its range,

@@ -4,7 +4,7 @@ quoin-pga thd: distortion of the whole circuit at gains 1 and 8
 * ----------------------------------------------------------------------------
 
 .include cells/pga_core.spice
-.include cells/pga.spice
+.include cells/pga_routed.spice
 
 * 1 V differential output peak at every gain, 0.1 V source common mode
 .param cm    = 0.1
