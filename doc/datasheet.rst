@@ -785,16 +785,45 @@ against 25 MHz, but the sign-off holds it only once the ladder beside the
 core is drawn as well, and it is not. The stretch row nmc_bandwidth is
 unmet at 1.08 to 1.10 (section 8).
 
-Four planted faults are listed: a missing segment of the bias resistor
+Four planted faults are listed: a bypassed segment of the bias resistor
 (iq), a beta-multiplier ratio of 2 instead of 4 (model_slew), a layout
 slip that moves a sense gate to the wrong net (LVS) and a swapped gain
-code in the RTL (logic_bench). The two in the bias patch its schematic
-only, and since the bias is drawn the benches simulate its extracted
-netlist instead. With the missing segment planted, the iq row, run as
-``signoff run signoff/quoin_pga.toml --only =spec --items=iq`` on the
-patched copy, reads 0.7929 mA at tt, as without it, so ``signoff run``
-no longer catches that fault. The ratio fault takes the same path and was
-not run. Both are open.
+code in the RTL (logic_bench). The two in the bias patch
+``layout/pga_bias.py`` and ``cells/pga_bias.spice`` alike and are built
+with ``make layout``, so the benches simulate the faulted extraction while
+LVS still matches, and only the row can catch them. LVS of the patched
+copies (``signoff run signoff/pga_core.toml --only lvs``) passes under
+both. Each row was run with ``signoff sim`` on a patched copy and on the
+project as it is, with the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 26 12 18 18
+
+   * - Fault
+     - Row, limit
+     - Corner
+     - Without
+     - With
+   * - bias_resistor_segment
+     - iq, at most 0.9 mA
+     - tt
+     - 0.7929
+     - 1.1558
+   * - beta_ratio_units
+     - model_slew, at least 12 V/us
+     - tt
+     - 28.59
+     - 13.25
+   * - beta_ratio_units
+     - model_slew, at least 12 V/us
+     - ss_cold
+     - 16.64
+     - 7.49
+
+The ratio fault leaves model_slew met at tt and fails it at ss_cold. The
+faults check of ``signoff/pga_core.toml`` catches the sense
+gate slip by LVS.
 
 The following were not run: noise and THD on the model at corners other
 than tt (the THD comparison with the transistors also ran at ss_hot),
