@@ -822,8 +822,15 @@ project as it is, with the figures in the table below.
      - 7.49
 
 The ratio fault leaves model_slew met at tt and fails it at ss_cold. The
-faults check of ``signoff/pga_core.toml`` catches the sense
-gate slip by LVS.
+faults check of ``signoff/pga_core.toml`` catches the sense gate slip by
+LVS. The faults check of ``signoff/quoin_pga.toml`` was started with
+``--only faults`` and its patched runs ended: iq read 1.1558 mA at tt
+under the resistor fault, and under the ratio fault model_slew read
+13.25, 10.68, 7.49, 17.24 and 21.03 V/us at tt, ss_hot, ss_cold,
+ff_cold and ff_hot, failing at ss_hot and ss_cold. Its run of the whole
+specification on the project as it is, which the check needs before it
+gives a verdict, was stopped at the swing bench after 35 minutes, so the
+check itself gave none.
 
 The following were not run: noise and THD on the model at corners other
 than tt (the THD comparison with the transistors also ran at ss_hot),
