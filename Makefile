@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim blocks test check ladder layout rows clean
+.PHONY: all sim blocks test check ladder layout rows release clean
 
-all: ladder
+all: sim
 
 # one bench at one corner; by default the whole circuit at typical, with
 # the gain and output common mode at every code
@@ -112,6 +112,9 @@ flow: $(FLOW_STAMP)
 	$(PYTHON) flow/netlist_to_spice.py
 	$(PYTHON) flow/label_pins.py
 
+build/gds/pga_decoder.gds: $(FLOW_STAMP) flow/label_pins.py
+	$(PYTHON) flow/label_pins.py
+
 $(FLOW_STAMP): $(wildcard rtl/*.sv) flow/config.mk flow/pga_decoder.sdc flow/run.sh
 	sh flow/run.sh
 
@@ -124,12 +127,21 @@ check: layout model flow test
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# the datasheet's table of rows from the last signoff run of both configurations
+# the datasheet's and the README's tables of rows from the last signoff run
+# of every configuration
 RUN ?= signoff run of the working tree
 rows:
-	$(PYTHON) -m quoin.rows "$(RUN)" \
+	$(PYTHON) -m quoin.rows --readme README.md "$(RUN)" \
 		build/signoff/quoin_pga/spec/values.csv signoff/quoin_pga.toml \
-		build/signoff/pga_core/spec/values.csv signoff/pga_core.toml > doc/datasheet_rows.rst
+		build/signoff/pga_core/spec/values.csv signoff/pga_core.toml \
+		build/signoff/pga/spec/values.csv signoff/pga.toml > doc/datasheet_rows.rst
+
+# the release bars on every configuration; nothing may stand in pending
+release: layout model flow test
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config --release"; \
+		$(SIGNOFF) run $$config --release || exit 1; \
+	done
 
 clean:
 	rm -rf build .pytest_cache

@@ -20,7 +20,9 @@ items 24 to 26 and 32 come from
 from the decoder's flow and its benches, and items 36 to 41 from the
 model bench and the sweeps on the model. Item 42 comes from the thd bench
 on the extracted core and from copies of its deck at ff_hot with the
-ladder's switches changed.
+ladder's switches changed. Items 43 to 46 come from the drawn ladder,
+bias, decoder and top, with ``signoff run CONFIG --only drc,lvs`` and the
+benches named.
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +356,49 @@ ladder's switches changed.
        peaking (0 dB) and the loop margins at gains 4 and 8 are
        unchanged within 1 ns and 1 degree.
 
+   * - 43
+     - With the drawn ladder extracted, the closed loop peaked by 1.71 dB
+       at gain 8 and settled in 432 ns at tt and 676 ns at ss_hot
+       (closedloop and settling, every other block drawn, routes in).
+       With the ladder's schematic the same runs read 0 dB and 267 ns.
+     - The strings are interleaved unit by unit, and the extraction
+       couples them by 0.42 pF, 0.29 pF of it between the p and n nodes
+       at the same place in the string. Those nodes move in opposite
+       directions, so each string sees twice the coupling as shunt
+       capacitance spread along it, which its segment capacitors do not
+       compensate. Wider spacing of the units cut the coupling only to
+       0.28 pF.
+     - Not fixed. The capacitor retunes of section 2 trade gain-8
+       peaking at the fast corners (low MIM against fixed wiring)
+       against gain-4 settling at ss_hot. quoin_pga.toml simulates the
+       ladder from its schematic, and the drawn ladder's sign-off stands
+       in signoff/pending.
+   * - 44
+     - Once the bias was drawn, its two planted faults were no longer
+       caught: iq read 0.7929 mA under bias_resistor_segment, the clean
+       value.
+     - Both patches changed cells/pga_bias.spice, and the benches now
+       simulate the bias's extracted layout.
+     - Each patch changes layout/pga_bias.py and the schematic alike and
+       rebuilds the layout: 1.156 mA at tt, and model_slew 7.5 and
+       10.7 V/us at ss_cold and ss_hot.
+   * - 45
+     - LVS of the top refused cells/pga.spice once it held the routes'
+       capacitors.
+     - A drawn cell's schematic may hold no ideal element.
+     - layout/routes.py types the top out again as cells/pga_routed.spice
+       with the capacitors added, and the benches include that file.
+       pga.toml, which lists pga as a drawn cell, drops the deck's copy
+       and simulates the extracted top.
+   * - 46
+     - The decoder's routed GDS failed Magic's licon.8a at 12 places and
+       LVS found its enables unconnected.
+     - The resizer chose clkdlybuf4s15_1 and buf_16, whose own layouts
+       fail that rule, and the flow put the enable labels 60 nm off their
+       pins' metal.
+     - Both cells are in DONT_USE_CELLS, and flow/label_pins.py moves each
+       label onto its pin's metal (build/gds/pga_decoder.gds).
+
 2 Attempts on missed rows
 =========================
 
@@ -534,6 +579,24 @@ attempt and the figure that followed, from the same bench on the schematic.
      - 3
      - Cnm of 1.5, 2 and 3 units a side, Cc retuned (make nmc, tt)
      - 37.9, 36.5 and 33.5 MHz: 1.04, 1.00 and 0.92
+   * - pga_ladder_extracted
+     - 1
+     - Last segment's capacitor from 0.514 to 0.92 pF (copies of the
+       extracted closedloop and settling decks at each corner)
+     - peaking 0.03 dB at tt, 0.29 dB at ff_hot (gain 8); settling
+       344 ns at tt, 392 ns at ss_hot, at most 354 ns elsewhere; 0.94 pF
+       gave 505 ns at ss_hot, 0.96 pF 0.14 dB at ff_hot
+   * - pga_ladder_extracted
+     - 2
+     - Last segment split in two halves, 1.84 pF across each
+     - peaking 0 dB at four corners, 0.16 dB at ff_cold; settling 395 ns
+       at tt, 377 ns at ss_hot
+   * - pga_ladder_extracted
+     - 3
+     - Every ladder capacitor doubled, the last one stepped from 0.9 to
+       1.84 pF
+     - peaking 0 dB at 1.84 pF, settling 773 ns or more at ss_hot at
+       every step
    * - thd_g8
      - 1
      - Output NMOS W 40 to 80 um (schematic core, ss_hot)
@@ -557,6 +620,15 @@ Cc, so without it Cc stays near 10 units and the bandwidth gains only 8 to
 grounded 2 Cnm at midp and at each output lowers the second pole. In this
 core the pair buys common-mode margin rather than differential bandwidth,
 and no size of Cnm brings the ratio near 1.3 (make nmc, extracted core).
+
+The drawn ladder stays out of quoin_pga.toml's simulations. The coupling
+between its interleaved strings is fixed wiring, while the ladder
+capacitors move with the MIM corner, so the balance that settles a
+gain-4 step at ss_hot (MIM high) leaves gain 8 peaking at ff_hot and
+ff_cold (MIM low), and settling within 400 ns holds over only about 2% of
+the last capacitor. The fix is in the drawing: the p and n series
+connections must not run beside each other, or a vss shield must take
+the coupling, before the ladder is retuned.
 
 The row thd_g8 stays unmet at the corners at 1.62 V (thd bench,
 extracted core: -73.0 dB at ss_hot, -75.8 dB at ss_cold and -75.1 dB at

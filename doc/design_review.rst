@@ -15,8 +15,8 @@ own decks at crossings of the ranges and with mismatch away from tt, added
 R10 to R14. The table below gives each failing
 case, its severity, the fix in the design as built, and the bench that
 covers it. Every bench named runs in ``signoff run`` at the five corners,
-with the drawn core simulated from its extracted netlist and the bias,
-ladder and decoder from their schematics, and the mismatch benches over
+with the drawn core, bias and decoder simulated from their extracted
+netlists and the ladder from its schematic, and the mismatch benches over
 30 seeds at tt (and at ss_cold and ff_cold where the row says so).
 
 .. list-table::
@@ -299,3 +299,130 @@ one-hot is the only stable state. The findings are below.
 The kit has no Liberty at 125 C, so the flow's slow corner is ss at 100 C
 and 1.60 V. The decoder bench runs the gate netlist at 125 C in ss_hot and
 ff_hot.
+
+4 Review of the drawn core, the model, the logic and the datasheet
+=====================================================================
+
+The landed core, model, decoder and datasheet were read as built and run
+on a copy at the locked corners, at crossings and with mismatch at four
+extremes. Every locked row held. The table below gives the findings that
+did not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 26 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - R15
+     - minor
+     - The README no longer opened with its table of results.
+     - Fixed. ``make rows`` types a short table of the main rows under
+       the block diagram from the same run as the datasheet, and names
+       that run.
+     - quoin/rows.py and tests/test_rows.py.
+   * - R16
+     - minor
+     - A plain ``make`` regenerated the ladder netlist, and the set-up took
+       three commands.
+     - Fixed. ``make`` runs the function bench at tt, as ``make sim`` does,
+       and the set-up is ``bash .ci/run`` and ``make``.
+     - the README's set-up on a fresh clone.
+   * - R17
+     - minor
+     - Noise and THD ran on the model at tt only, while the transistors'
+       THD at gain 1, 1 MHz and 1 V peak reads -63 dB at ss_hot against
+       -88 dB at tt.
+     - Fixed. ``make sweeps`` fits the model at every corner and runs both
+       sweeps there. The datasheet gives the worst corner beside tt, and
+       the transistor comparison at tt and ss_hot stays.
+     - doc/results/thd_worst.csv, noise_total.csv; tests/test_sweep.py.
+   * - R18
+     - serious
+     - THD at gain 1, 100 kHz, 1 V differential peak and 0.1 V source
+       common mode read -48.7 dB at ff_hot and -56.7 dB at ss_hot on the
+       transistors (thd bench).
+     - Fixed in the ladder. The off tap-side switches of taps t8 and t4,
+       which a pin at -0.4 V takes to -0.2 V, are narrow standard-vt
+       devices (design notes, item 42): -84.0 dB at ff_hot and -84.5 dB at
+       ss_hot. Gain 8 at the same amplitude is held by the output stage,
+       not the switches, and stays open (row thd_g8).
+     - thd bench, rows thd_g1 and thd_g8 at every corner.
+
+5 Review of the plan beyond the specification
+==============================================
+
+A reviewer with no part in the plan read its section on the whole IP
+drawn, power-down and gain changes against the whole design. N3 is
+closed by the drawn top. The others belong to power-down and gain changes,
+which are not built, and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 26 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - N1
+     - serious
+     - Power-down current set by resistor paths (mid-supply divider,
+       always-on start-up pull-up, mirror references running on their
+       charge), 1.5 to 10 uA at tt against 1 uA.
+     - Open: power-down is not built.
+     - powerdown bench, not built.
+   * - N2
+     - serious
+     - Outputs pulled to vss in power-down would draw about 0.1 mA each
+       from the load's supply, which no current bench counts.
+     - Open: power-down is not built.
+     - powerdown bench, not built.
+   * - N3
+     - serious
+     - The routes between the leaves reached no dynamic row.
+     - Fixed. layout/routes.py reads each route's capacitance from the
+       extracted top less the leaves' own, and types it into
+       cells/pga_routed.spice and benches/loop_wrapper.spice, which every
+       bench includes; CI extracts the top again and diffs both files.
+       The routes are 8.5 to 53 fF (ampp 8.8, en1 to en8 10.6 to 13.0,
+       outp and outn 52 to 53, bias lines 14 to 22).
+     - settling, closedloop_peaking, stability, loops and decoder_overlap
+       at every corner in ``signoff run signoff/quoin_pga.toml``, with the
+       ladder simulated from its schematic (signoff/pending).
+   * - N4
+     - serious
+     - A band of 0.1% of the new value cannot be measured for gain changes
+       near zero output.
+     - Open: the gain-change bench is not built.
+     - gainchange bench, not built.
+   * - N5
+     - minor
+     - Power-down devices inside the drawn core need a redraw and a re-run
+       of its rows.
+     - Open: power-down is not built.
+     - every row on the extracted core.
+   * - N6
+     - minor
+     - The wake-up can miss the start-up hazard at gain 1, 0.2 V, 1.62 V.
+     - Open: power-down is not built.
+     - powerdown bench, not built.
+   * - N7
+     - minor
+     - The leakage estimate was booked to vdd at a corner outside the
+       five.
+     - Open: power-down is not built.
+     - powerdown bench, not built.
+   * - N8
+     - minor
+     - The decoder's thinnest dead time depends on where the resizer
+       puts one buffer.
+     - Open for the pd decoder. With clkdlybuf4s15_1 and buf_16 kept
+       out of the flow, the resizer now places buf_12 on every enable and
+       all four interlock inputs sit at the same depth; the thinnest dead
+       time is 0.26 ns at ff_cold.
+     - decoder_overlap at every corner.

@@ -14,7 +14,7 @@ One side of the signal path is shown; the other is its mirror image.
 
 ```
  source -1k- inp --+ 224 kOhm res_high_po string, tuned MIM ladder    +-- outn
-                   |  taps  t8   t4   t2   t1  (2 series nfet_01v8_lvt each)
+                   |  taps  t8   t4   t2   t1  (2 series nfet switches each)
                    +---------------------------> ampp (summing node)
 
  gain1 gain0 --> pga_decoder --> en1 en2 en4 en8 --> tap switches
@@ -28,54 +28,50 @@ One side of the signal path is shown; the other is its mirror image.
  pga_bias (beta multiplier, DC start-up) -> isrc1 isrc2 isnk1 isnk2
 ```
 
-## 2 Results
+The table below gives the main rows, each at its worst corner. Basis
+"extracted" means that the drawn core, bias and decoder were simulated
+from their extractions, with the ladder from its schematic (see
+`signoff/pending`). The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives every row with its typical
+figure, the curves, the model, the decoder, the layout and the open items.
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
-specification with its limit, its worst and typical figure over the five
-corners and the run that made it, together with the curves, the model, the
-decoder and the open items. Its curves are in [doc/plots](doc/plots/README.md).
-Every row that `signoff run` holds was met with the ladder and the bias
-schematic. With every block drawn, most benches have been rerun at tt
-only (section 12 of the datasheet lists them), and every row that they
-hold there is met but the closed-loop peaking and the settling time. Of
-the two stretch rows, which gate nothing, psrr is met and nmc_bandwidth is
-printed as unmet (1.08 to 1.10 against 1.3). The open items are listed in
-`signoff/pending`: the closed loop peaks and settles slowly with the drawn
-ladder until its capacitors are retuned, and the top's LVS refuses the routes' capacitors
-in its schematic.
+<!-- rows: typed out by quoin/rows.py (make rows) -->
+<!-- end of rows -->
 
-## 3 Set-up
+## 2 Set-up
 
 The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic,
 netgen, KLayout with its Python module `klayout`, OpenVAF, Icarus Verilog,
 Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and the
 `signoff` command on the PATH. `signoff` is the project's sign-off. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
-that everything that failed is on the pending list.
+that everything that failed is on the pending list, and the run is not
+signed off.
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib
-make flow
-make check
+bash .ci/run
+make
 ```
 
-`make check` builds the layouts (`make layout`: build/gds/pga_core.gds,
-build/gds/pga_ladder.gds and build/gds/pga_bias.gds from
-layout/pga_core.py, layout/pga_ladder.py and layout/pga_bias.py, with the
-resistors and MIM units made by the kit's Magic device generator, and the
-top, build/gds/pga.gds, from layout/pga.py), runs the tests of the
-measurement code, then `signoff run` on each configuration in `signoff/`
-(quoin_pga.toml for the specification's rows, pga_core.toml for the DRC,
-LVS and extraction of the drawn blocks, pga.toml for those of the whole
-top), and prints `signoff/pending`.
-`make flow` runs the decoder through the stock ORFS flow on sky130hd,
-types its routed gate netlist out into `cells/pga_decoder.spice` and
-writes its layout, the routed GDS with the ports labelled on metal, to
-build/gds/pga_decoder.gds; `make check` needs both. `make routes` extracts
-the top and the leaves and writes the capacitance of the wires between the
-leaves into `cells/pga.spice` and `benches/loop_wrapper.spice`. `bash
-.ci/run` does all of this from a clean clone, as CI does, and fails if a
-generated netlist or the routes' values differ from the committed ones.
+`bash .ci/run` installs the Python packages, builds every view from
+source and checks the generated netlists against the committed ones, then
+runs `make check`: the tests of the measurement code and `signoff run` on
+each configuration in `signoff/` (quoin_pga.toml for the specification's
+rows, pga_core.toml for the DRC, LVS and extraction of the four drawn
+leaves, pga.toml for those of the whole top), and prints
+`signoff/pending`. `make` then runs the whole circuit at typical (the
+function bench at tt), as `make sim` does.
+
+The layouts come from one klayout.db script a block in layout/, with the
+resistors and MIM units made by the kit's Magic device generator and the
+device drawing that the blocks share in layout/devices.py. `make flow`
+runs the decoder through the stock ORFS flow on sky130hd, types its routed
+gate netlist out into `cells/pga_decoder.spice` and writes its layout, the
+routed GDS with the ports labelled on metal, to build/gds/pga_decoder.gds.
+`make routes` extracts the top and the leaves and types out
+`cells/pga_routed.spice` (the top with the capacitance of the wires
+between its leaves), which the benches include, and the same values into
+`benches/loop_wrapper.spice`.
 
 The targets below run single benches and the sweeps that are too long for
 CI. Each sweep writes its results, failed points included, to
@@ -85,8 +81,12 @@ CI. Each sweep writes its results, failed points included, to
 |--------|--------------|
 | `make sim BENCH=name CORNER=name` | one bench at one corner (default: function at tt), printing every figure |
 | `make model` | compiles model/pga_amp.va with OpenVAF into build/model |
-| `make thd` | closed-loop THD on the model against amplitude and frequency at every gain, and two transistor comparisons |
-| `make noise` | closed-loop noise density and integrated noise on the model at every gain |
+| `make thd` | closed-loop THD on the model against amplitude and frequency at every gain and corner, and the transistor comparison at tt and ss_hot |
+| `make noise` | closed-loop noise density and integrated noise on the model at every gain and corner |
+| `make sweeps` | both sweeps on one fit of the model at each corner |
+| `make routes` | the routes' capacitance from a fresh extraction of the top |
+| `make rows RUN="..."` | the datasheet's table of rows and the README's table of main rows, from the last `signoff run` of every configuration |
+| `make release` | `signoff run --release` on every configuration |
 | `make nmc` | Cnm swept with Cc retuned to equal margin, and Cc swept with and without Cnm, at tt |
 | `make recovery` | overdrive recovery at gain 8 at tt |
 | `make logic` | the decoder's Icarus benches |
@@ -109,13 +109,13 @@ The folders below hold the project, one kind of file each.
 
 | Folder | Contents |
 |--------|----------|
-| cells/ | one SPICE subcircuit a block, pga_core.spice and pga.spice; pga_ladder.spice is generated by gen_pga_ladder.py and pga_decoder.spice by flow/netlist_to_spice.py |
+| cells/ | one SPICE subcircuit a block, pga_core.spice and pga.spice; pga_ladder.spice is generated by gen_pga_ladder.py, pga_decoder.spice by flow/netlist_to_spice.py and pga_routed.spice by layout/routes.py |
 | benches/ | one ngspice deck a bench name, the Tian probe wrapper, and block benches in blocks/ |
 | quoin/ | Python measurement code (Tian's loop gain, margins, bandwidth, settling, start-up), the model fit and bench, the sweeps and the plots |
 | model/ | pga_amp.va, the Verilog-A model of the amplifier core |
 | rtl/, tb/ | the decoder's SystemVerilog and its Icarus benches |
 | flow/ | the decoder's ORFS configuration, SDC, flow script, and the scripts that type out its gate netlist and label its GDS |
 | tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
-| layout/ | devices.py, the device drawing that the blocks share, pga_core.py, pga_ladder.py and pga_bias.py, the klayout.db scripts that draw the leaves, pga.py, which places them and draws the wires of the top, routes.py, which writes the routes' capacitance into the top-level netlists, and render.py, which writes the layout pictures |
+| layout/ | devices.py, the device drawing that the blocks share, pga_core.py, pga_ladder.py and pga_bias.py, the klayout.db scripts that draw the leaves, pga.py, which places them and draws the wires of the top, routes.py, which writes the routes' capacitance into the netlists that the benches include, and render.py, which writes the layout pictures |
 | signoff/ | the three configurations, the copy of the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, the layout pictures, the plots and the sweeps' results |
