@@ -59,7 +59,7 @@ pictures: layout
 # into cells/pga_routed.spice and benches/loop_wrapper.spice
 routes: layout
 	$(SIGNOFF) extract signoff/pga.toml pga
-	$(SIGNOFF) extract signoff/quoin_pga.toml pga_core pga_ladder pga_bias pga_decoder
+	$(SIGNOFF) extract signoff/pga_core.toml pga_core pga_ladder pga_bias pga_decoder
 	$(PYTHON) layout/routes.py
 
 test:

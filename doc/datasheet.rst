@@ -37,7 +37,7 @@ is its mirror image.
 .. code-block:: text
 
     source -1k- inp --+ 224 kOhm res_high_po string, tuned MIM ladder   +-- outn
-                      |  taps  t8   t4   t2   t1  (2 series nfet_01v8_lvt each)
+                      |  taps  t8   t4   t2   t1  (2 series nfet switches each)
                       +---------------------------> ampp (summing node)
 
     gain1 gain0 --> pga_decoder --> en1 en2 en4 en8 --> tap switches
@@ -158,8 +158,10 @@ is typed out by ``quoin/rows.py`` (``make rows``) from the values that
 ``signoff run`` left in ``build/signoff/*/spec/values.csv``, in the run
 named at the head of ``doc/datasheet_rows.rst``. The basis column says
 what was simulated: ``extracted`` is the transistor circuit with the drawn
-core from its extracted netlist (capacitance only) and the bias, ladder and
-decoder from their schematics (the decoder's with the flow's wire loads), ``model`` is the model bench of section 7
+core, bias and decoder from their extracted netlists (capacitance only),
+the routes between the blocks from the extracted top, and the ladder from
+its schematic, which holds its devices only (the drawn ladder's own
+extraction misses two rows, section 12), ``model`` is the model bench of section 7
 (model_ugb compares the model with the same transistor circuit, and
 model_slew is the transistors' slew rate to which the model is fitted), ``RTL`` is
 the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
@@ -703,7 +705,8 @@ from ``cells/gen_pga_ladder.py``. It is 201.2 by 150.9 um (30,365 um2).
 Both strings share one array of eight rows, their units interleaved along
 a snake that turns at the row ends, with a dummy tied to vss at each end
 of every row. Each string's five MIMs stand beside the array on its own
-side. The 40 switches share one guard ring below the array, with the
+side. The 40 switches (the tap-side devices of taps t8 and t4 are
+nfet_01v8 of W 1 um, section 5) share one guard ring below the array, with the
 summing-side devices at its centre so that ampp and ampn stay short, and
 outp and outn leave at the opposite edge. Both blocks use the device
 drawing of ``layout/devices.py``.
@@ -741,16 +744,44 @@ array, which holds no metal 5. Supplies come from two metal-4 rails at the
 left edge, with metal-5 straps to every leaf. ``signoff/pga.toml`` runs DRC,
 LVS and extraction on the whole top and holds the function bench's gain
 error on it. DRC is clean in the kit's KLayout deck and Magic's full rules,
-and the gain error of the extracted top is 0.06, 0.68 and 0.69% at tt,
-ss_hot and ff_cold against 1%. LVS is open (section 12).
+LVS (Magic and netgen) of the whole top against ``cells/pga.spice``
+matches, and the gain error of the extracted top is 0.06, 0.68 and 0.69%
+at tt, ss_hot and ff_cold against 1%.
+
+The areas of the drawn blocks are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - pga_core
+     - 104.9 x 356.4
+     - 37,401
+   * - pga_ladder
+     - 201.2 x 150.9
+     - 30,365
+   * - pga_bias
+     - 74.6 x 99.5
+     - 7,424
+   * - pga_decoder
+     - 40.0 x 40.0
+     - 1,600
+   * - pga (top)
+     - 261.7 x 525.4
+     - 137,470
 
 The wires between the leaves are in no leaf's extraction.
 ``layout/routes.py`` (``make routes``) takes each route's capacitance as
 that of its net in the extracted top, less that of the same ports in the
 leaves' own extractions, with coupling counted as grounded, and writes it
-as marked lines into ``cells/pga.spice`` and
-``benches/loop_wrapper.spice``, so that every bench sees it. CI extracts
-again and fails if either file changes. The values from the present layout
+as marked lines into ``benches/loop_wrapper.spice`` and into
+``cells/pga_routed.spice``, the top typed out again from
+``cells/pga.spice`` with the routes added, which the benches include.
+``cells/pga.spice`` stays the top's LVS schematic, which may hold no ideal
+capacitor. CI extracts again and fails if either file changes. The values from the present layout
 are given in the table below.
 
 .. list-table::
@@ -768,7 +799,7 @@ are given in the table below.
      - 11.30, 13.02, 12.47, 10.57
    * - outp, outn
      - core outputs and sense pins to the ladder
-     - 52.18, 53.06
+     - 52.17, 53.05
    * - cm1
      - cm1o to cm1i in the core
      - 2.59
