@@ -399,6 +399,18 @@ benches named.
      - Both cells are in DONT_USE_CELLS, and flow/label_pins.py moves each
        label onto its pin's metal (build/gds/pga_decoder.gds).
 
+   * - 47
+     - With the drawn bias extracted, the offset row's sigma over its 30
+       seeds read 3.07 mV at tt against 3 mV (CI run of d59931d).
+     - The same run with the bias's schematic reads 2.66 mV, and the two
+       sets of samples are uncorrelated (r = 0.12): the extraction holds
+       39 devices where the schematic holds 23, so the seeds' draws reach
+       the core's devices in another order. The offset's true sigma lies
+       near 2.8 mV, within the 30-sample estimate's spread of the limit.
+     - Not fixed. quoin_pga.toml simulates the bias from its schematic,
+       and the drawn bias's sign-off stands in signoff/pending. A larger
+       input pair in the drawn core would restore the plan's margin.
+
 2 Attempts on missed rows
 =========================
 
