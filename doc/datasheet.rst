@@ -28,8 +28,7 @@ negative-Miller capacitor (Cnm) to the other output. In the differential
 loop Cnm subtracts from the Miller capacitance, and in the common-mode
 loops it adds to it. Two res_high_po strings, 224 kOhm each with a tuned
 MIM ladder across their segments, close the loop in an inverting
-configuration, and nfet_01v8_lvt switches at the summing nodes pick the
-tap. A beta-multiplier with a DC start-up biases the core.
+configuration, and nfet switches at the summing nodes pick the tap. A beta-multiplier with a DC start-up biases the core.
 
 The block diagram below shows one side of the signal path. The other side
 is its mirror image.
@@ -158,10 +157,10 @@ is typed out by ``quoin/rows.py`` (``make rows``) from the values that
 ``signoff run`` left in ``build/signoff/*/spec/values.csv``, in the run
 named at the head of ``doc/datasheet_rows.rst``. The basis column says
 what was simulated: ``extracted`` is the transistor circuit with the drawn
-core, bias and decoder from their extracted netlists (capacitance only),
-the routes between the blocks from the extracted top, and the ladder from
-its schematic, which holds its devices only (the drawn ladder's own
-extraction misses two rows, section 12), ``model`` is the model bench of section 7
+core and decoder from their extracted netlists (capacitance only), the
+routes between the blocks from the extracted top, and the bias and the
+ladder from their schematics, which hold their devices only (section 12
+gives why), ``model`` is the model bench of section 7
 (model_ugb compares the model with the same transistor circuit, and
 model_slew is the transistors' slew rate to which the model is fitted), ``RTL`` is
 the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
@@ -175,7 +174,7 @@ The closed-loop response from the EMF is flat at every gain. Its -3 dB
 bandwidth, its loss at 1 MHz (in-band droop) and its peaking are given in
 the table below, from the closedloop bench in the run of
 ``signoff run signoff/quoin_pga.toml`` in .ci/run on a clean clone of
-commit 0d36cc0.
+commit 6f82ffc.
 
 .. list-table::
    :header-rows: 1
@@ -187,53 +186,53 @@ commit 0d36cc0.
      - ff_cold
      - ff_hot
    * - 1, -3 dB (MHz)
-     - 8.81
-     - 6.44
-     - 6.39
-     - 12.13
-     - 11.56
+     - 9.74
+     - 7.05
+     - 6.93
+     - 13.54
+     - 12.87
    * - 2, -3 dB (MHz)
-     - 6.21
-     - 4.59
-     - 4.58
-     - 8.49
-     - 8.09
+     - 6.50
+     - 4.78
+     - 4.75
+     - 8.93
+     - 8.51
    * - 4, -3 dB (MHz)
-     - 4.61
-     - 3.41
-     - 3.38
-     - 6.31
-     - 6.04
+     - 4.75
+     - 3.57
+     - 3.45
+     - 6.44
+     - 6.46
    * - 8, -3 dB (MHz)
-     - 3.55
-     - 2.62
-     - 2.53
-     - 4.91
-     - 4.70
+     - 3.52
+     - 2.63
+     - 2.50
+     - 4.82
+     - 4.78
    * - 1, loss at 1 MHz (dB)
-     - 0.10
-     - 0.18
-     - 0.15
-     - 0.05
-     - 0.05
-   * - 2, loss at 1 MHz (dB)
+     - 0.08
      - 0.14
-     - 0.25
-     - 0.22
-     - 0.08
-     - 0.08
+     - 0.12
+     - 0.04
+     - 0.04
+   * - 2, loss at 1 MHz (dB)
+     - 0.13
+     - 0.23
+     - 0.21
+     - 0.07
+     - 0.07
    * - 4, loss at 1 MHz (dB)
-     - 0.20
-     - 0.35
-     - 0.34
+     - 0.21
+     - 0.36
+     - 0.36
+     - 0.12
      - 0.11
-     - 0.10
    * - 8, loss at 1 MHz (dB)
-     - 0.29
-     - 0.52
+     - 0.32
      - 0.56
-     - 0.15
-     - 0.15
+     - 0.62
+     - 0.18
+     - 0.17
    * - every gain, peaking (dB)
      - 0
      - 0
@@ -245,14 +244,17 @@ commit 0d36cc0.
 5 Noise and distortion
 ======================
 
-Noise and distortion are swept on the model of section 7, fitted at tt,
-in the closed loop with the schematic ladder and decoder, the rated load
-and 1 kOhm sources (``make noise`` and ``make thd``). The model's input
-noise comes from a .noise run of the transistor core at the same corner;
-its flicker noise falls as 1/f^0.85. The source and load resistors are
-noiseless in these runs, and the ladder's poly resistors make their own
-noise. The table below gives the integrated noise from 10 Hz to 10 MHz,
-at the output and referred to the differential EMF.
+Noise and distortion are swept on the model of section 7, fitted at each
+of the five corners, in the closed loop with the rated load and 1 kOhm
+sources (``make sweeps``, which runs ``make thd`` and ``make noise`` on
+one fit a corner). The fits and the closed loops used the drawn core, bias
+and decoder from their extracted netlists and the ladder from its
+schematic. The model's input noise comes from a .noise run of the
+transistor core at the same corner; its flicker noise falls as 1/f^0.85.
+The source and load resistors are noiseless in these runs, and the
+ladder's poly resistors make their own noise. The table below gives the
+integrated noise from 10 Hz to 10 MHz at the output, at tt and at the
+worst corner, which is ff_hot at every gain.
 
 .. list-table::
    :header-rows: 1
@@ -262,29 +264,74 @@ at the output and referred to the differential EMF.
      - 2
      - 4
      - 8
-   * - Output noise, 10 Hz to 10 MHz (uV rms)
-     - 218
-     - 299
-     - 408
-     - 553
-   * - Referred to the EMF (uV rms)
-     - 218
-     - 150
-     - 102
-     - 69
-   * - Output density at 100 kHz (nV/rtHz)
-     - 95
-     - 136
-     - 199
-     - 302
+   * - Output noise, tt (uV rms)
+     - 217
+     - 297
+     - 421
+     - 574
+   * - Output noise, ff_hot (uV rms)
+     - 257
+     - 355
+     - 523
+     - 717
+   * - Referred to the EMF, tt (uV rms)
+     - 217
+     - 148
+     - 105
+     - 72
+   * - Referred to the EMF, ff_hot (uV rms)
+     - 258
+     - 178
+     - 131
+     - 90
 
 THD is taken over harmonics 2 to 10 with the input common mode at 0.1 V.
-At gain 8 and 1 V differential output peak it is -102 dB at 10 kHz, -84 dB
-at 100 kHz, -68 dB at 1 MHz and -41 dB at 4 MHz. At gain 1 and 1 V it is
--83 dB up to 1 MHz. The model was compared once with a transient of the
-whole transistor circuit at the same amplitude, each fitted and run at the
-same corner, as the table below gives. The model reads up to 7 dB worse
-than the transistors at gain 8.
+The table below gives it at 1 V differential output peak at tt and at the
+worst corner of each point (``doc/results/thd_worst.csv``); every corner's
+figure is in ``doc/results/thd.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - 10 kHz, tt
+     - 10 kHz, worst
+     - 100 kHz, tt
+     - 100 kHz, worst
+     - 1 MHz, tt
+     - 1 MHz, worst
+   * - 1
+     - -112.4
+     - -85.7 (ff_hot)
+     - -95.8
+     - -84.2 (ff_hot)
+     - -77.2
+     - -61.2 (ss_cold)
+   * - 2
+     - -111.3
+     - -99.9 (ff_hot)
+     - -93.2
+     - -84.2 (ss_hot)
+     - -74.1
+     - -58.7 (ss_cold)
+   * - 4
+     - -107.1
+     - -96.3 (ff_hot)
+     - -89.0
+     - -80.1 (ss_hot)
+     - -71.3
+     - -56.6 (ss_cold)
+   * - 8
+     - -102.1
+     - -91.5 (ff_hot)
+     - -84.1
+     - -75.0 (ss_hot)
+     - -68.2
+     - -54.6 (ss_cold)
+
+The model was compared with a transient of the whole transistor circuit at
+the same amplitude, each fitted and run at the same corner, as the table
+below gives. The model reads 2 to 7 dB worse than the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -299,47 +346,79 @@ than the transistors at gain 8.
      - 1
      - 1 MHz
      - 1
-     - -83.4
-     - -88.1
+     - -77.2
+     - -84.5
    * - tt
      - 8
      - 1 MHz
      - 1
-     - -67.8
-     - -74.6
+     - -68.2
+     - -74.9
    * - tt
      - 1
      - 4 MHz
      - 0.5
-     - -49.5
-     - -51.6
+     - -49.1
+     - -51.2
    * - ss_hot
      - 1
      - 1 MHz
      - 1
-     - -64.5
-     - -63.0
+     - -68.5
+     - -71.7
    * - ss_hot
      - 8
      - 1 MHz
      - 1
-     - -61.4
-     - -67.9
+     - -61.6
+     - -68.1
    * - ss_hot
      - 1
      - 4 MHz
      - 0.5
-     - -46.0
-     - -48.0
+     - -45.5
+     - -47.6
 
-At gain 1 a large signal with a low input common mode drives the input
-pins about 0.25 V below ground, where the off tap switches' junctions begin
-to conduct. At 1.4 V differential output peak and 10 kHz the THD is then
--47 dB with a 0.1 V common mode, -67 dB with 0.2 V and -105 dB with 0.4 V
-(model with the real ladder, tt; the transistors agree within 1.5 dB at
-ss_hot). The pins stay inside their -0.3 V limit, so this is a property of
-the part and not a fault of the bench. Keep the gain-1 signal below about
-1 V differential peak where the common mode is near ground.
+The thd bench holds the distortion of the whole transistor circuit at
+100 kHz and 1 V differential output peak, with the source common mode at
+0.1 V, at gains 1 and 8 against -80 dB (rows thd_g1 and thd_g8). The
+table below gives it from ``signoff sim signoff/quoin_pga.toml thd`` at
+each corner, with the core extracted and the other blocks from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - THD at 100 kHz, 1 V peak (dB)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - gain 1
+     - -95.9
+     - -84.5
+     - -88.1
+     - -103.1
+     - -84.0
+   * - gain 8
+     - -83.8
+     - -73.0
+     - -75.8
+     - -91.5
+     - -75.1
+
+At gain 1 such a signal takes the pins to -0.39 V and taps t8 and t4 to
+-0.21 V and -0.06 V. Their off tap-side switches are narrow standard-vt
+devices, because an lvt device there conducts 0.7 uA at ff and 125 C and
+the gain-1 THD was -48.7 dB at ff_hot. At gain 8 the class-A output
+stage, 0.31 V from a rail at 1.62 V, sets the distortion, and the row is
+unmet at the three corners at 1.62 V.
+
+At 1.4 V differential output peak and gain 1 the pins reach -0.6 V with a
+0.1 V common mode, beyond their -0.3 V limit, and the THD at 10 kHz falls to -82.7 dB at tt and -60.0 dB at ff_hot (model).
+Keep the gain-1 signal within 1 V differential peak where the common mode
+is near ground.
 
 6 Overdrive recovery
 ====================
@@ -860,84 +939,36 @@ plot's title names its run.
 12 Verification status
 ======================
 
-Every row in section 4 was held by ``signoff run`` at the five corners in
-CI, on the extracted core with the bias and decoder schematic, and every
-row that it held was met. With the bias and the decoder drawn, these rows
-were rerun on their extracted netlists, each with ``signoff sim``: iq at
-tt (0.7929 mA, as before), startup at ss_cold and ss_hot (1.39 and
-1.37 us), decoder_overlap at every corner (0 ns), the logic and flow
-benches (section 9) and core_ugb at tt (39.8 MHz). With every block drawn
-and the routes in place, the function, openloop, loops, swing, offset,
-psrr, cnet, supply, stability, closedloop and settling benches were rerun
-at tt, and core_ugb at its three corners. Every row of those benches is
-met at tt but closedloop_peaking and settling. The whole run was not
-repeated. The
-sign-off does not end in SIGNOFF PASS.
+``bash .ci/run`` builds every view from source and runs ``signoff run``
+on the three configurations. In its run on a clean clone of commit
+6f82ffc with HOME empty, ``signoff/pga.toml`` (DRC, LVS and extraction of
+the whole top, and the gain error of the extracted top at tt, ss_hot and
+ff_cold) and ``signoff/pga_core.toml`` (DRC, LVS and extraction of the
+four leaves, core_ugb with every neighbour drawn, and the planted faults
+sense_gate_net and ladder_tap_offset, both caught by LVS) ended SIGNOFF
+PASS. In ``signoff/quoin_pga.toml`` every row was met but thd_g8, which
+stands in ``signoff/pending`` with its best figure (spec check OPEN, 32 of
+33 items).
 
-With the ladder drawn, the closed loop peaks by 1.71 dB at gain 8 against
-0.1 dB (``quoin_pga:spec:closedloop_peaking``) and settles in 439.8 ns
-against 400 ns (``quoin_pga:spec:settling``), while the differential
-phase margin is 79.2 degrees. With the ladder's schematic and every other
-block drawn it does not peak and settles in 253.5 ns, so the ladder
-capacitors are to be retuned on the extracted ladder and the routes. The
-top's LVS (``pga:lvs:pga``) refuses the routes' capacitors in
-``cells/pga.spice``, which is the schematic of the drawn top as well as
-the netlist that the benches include; without them the top matches. The
-drawn core's own row in ``signoff/pga_core.toml`` reads 39.3, 28.7 and
-53.5 MHz at tt, ss_hot and ff_cold against 25 MHz, with every neighbour
-drawn. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10
-(section 8).
+Two drawn blocks are not yet simulated from their extractions in
+``signoff/quoin_pga.toml``, and each stands in ``signoff/pending``:
 
-Four planted faults are listed: a bypassed segment of the bias resistor
-(iq), a beta-multiplier ratio of 2 instead of 4 (model_slew), a layout
-slip that moves a sense gate to the wrong net (LVS) and a swapped gain
-code in the RTL (logic_bench). The two in the bias patch
-``layout/pga_bias.py`` and ``cells/pga_bias.spice`` alike and are built
-with ``make layout``, so the benches simulate the faulted extraction while
-LVS still matches, and only the row can catch them. LVS of the patched
-copies (``signoff run signoff/pga_core.toml --only lvs``) passes under
-both. Each row was run with ``signoff sim`` on a patched copy and on the
-project as it is, with the figures in the table below.
+- The ladder. Its extraction couples the interleaved p and n strings by
+  0.42 pF, and with it the closed loop peaks by 1.71 dB at gain 8 and a
+  step settles in 432 ns at tt (676 ns at ss_hot). Three retunes of its
+  capacitors met one row or the other at every corner, not both (design
+  notes, items 43 and section 2). The drawing must keep the p and n
+  series connections apart before the ladder is retuned.
+- The bias. Its extraction reorders the mismatch draws of the offset row,
+  whose 30-seed sigma then reads 3.07 mV against 3 mV (2.66 mV with the
+  bias schematic, the samples uncorrelated). The offset margin is thin,
+  and a larger input pair is the fix (design notes, item 47).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 26 12 18 18
+thd_g8 is unmet at the corners at 1.62 V (-73.0 dB at ss_hot), because
+the class-A output stage comes within 0.31 V of a rail at 1 V
+differential peak. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10
+(section 8). ``make release`` was not run to completion: it requires an
+empty pending list, which these three items prevent.
 
-   * - Fault
-     - Row, limit
-     - Corner
-     - Without
-     - With
-   * - bias_resistor_segment
-     - iq, at most 0.9 mA
-     - tt
-     - 0.7929
-     - 1.1558
-   * - beta_ratio_units
-     - model_slew, at least 12 V/us
-     - tt
-     - 28.59
-     - 13.25
-   * - beta_ratio_units
-     - model_slew, at least 12 V/us
-     - ss_cold
-     - 16.64
-     - 7.49
-
-The ratio fault leaves model_slew met at tt and fails it at ss_cold. The
-faults check of ``signoff/pga_core.toml`` catches the sense gate slip by
-LVS. The faults check of ``signoff/quoin_pga.toml`` was started with
-``--only faults`` and its patched runs ended: iq read 1.1558 mA at tt
-under the resistor fault, and under the ratio fault model_slew read
-13.25, 10.68, 7.49, 17.24 and 21.03 V/us at tt, ss_hot, ss_cold,
-ff_cold and ff_hot, failing at ss_hot and ss_cold. Its run of the whole
-specification on the project as it is, which the check needs before it
-gives a verdict, was stopped at the swing bench after 35 minutes, so the
-check itself gave none.
-
-The following were not run: noise and THD on the model at corners other
-than tt (the THD comparison with the transistors also ran at ss_hot),
-a common-mode step (the review's finding F6 gives the expected tail), the
-decoder's gate netlist in Icarus (it is simulated in ngspice by the
-decoder bench), and a power-down, which the specification leaves to later
-work.
+Power-down and gain changes while running are not built, so the plan
+review's findings N1, N2 and N4 to N8 stay open (``doc/design_review.rst``).
