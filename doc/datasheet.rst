@@ -948,7 +948,12 @@ four leaves, core_ugb with every neighbour drawn, and the planted faults
 sense_gate_net and ladder_tap_offset, both caught by LVS) ended SIGNOFF
 PASS. In ``signoff/quoin_pga.toml`` every row was met but thd_g8, which
 stands in ``signoff/pending`` with its best figure (spec check OPEN, 32 of
-33 items).
+33 items). Its faults check failed there: under beta_ratio_units the model
+bench's DC sweep at ss_cold stopped with its timestep too small, so that
+corner gave no value, although model_slew fell to 10.7 V/us at ss_hot. The
+retry of such a run now adds longer iteration limits and gmin stepping to
+Gear integration (commit 7c713ad), which carried that deck when it was run
+by hand; no whole CI run has been made since.
 
 Two drawn blocks are not yet simulated from their extractions in
 ``signoff/quoin_pga.toml``, and each stands in ``signoff/pending``:

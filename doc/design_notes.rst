@@ -411,6 +411,17 @@ benches named.
        and the drawn bias's sign-off stands in signoff/pending. A larger
        input pair in the drawn core would restore the plan's margin.
 
+   * - 48
+     - In CI (commit 6f82ffc), the faults check of quoin_pga.toml failed:
+       under beta_ratio_units the model bench's DC sweep at ss_cold
+       stopped ("timestep too small" at vsrcp = -0.15 V) and gave no
+       value.
+     - With the bias's schematic and K = 2 the bias is starved at
+       ss_cold, and the sweep's operating point did not converge; the
+       retry added only Gear integration, which does not help a DC sweep.
+     - The retry also sets itl1 and itl2 to 1000 and gminsteps to 50,
+       which ran the same deck through.
+
 2 Attempts on missed rows
 =========================
 
