@@ -483,8 +483,8 @@ continuous-time constructs only.
 The model bench fits it at each corner from the drawn core itself. Two AC
 runs, one driving the summing nodes and one injecting a known current at
 midp and midn, fit each stage apart. A large step fits the slew rate and
-the swing limits, a DC transfer fits the output stage's current limit and
-a .noise run fits the noise. The fitted model then runs in the same
+the swing limits, a slow ramp through the closed loop fits the output
+stage's current limit, and a .noise run fits the noise. The fitted model then runs in the same
 closed loop as the transistors' unity-gain measurement, with the real
 ladder, decoder, load and sources, and the bench prints both unity-gain
 frequencies. The table below gives the fitted figures, from the model
@@ -950,10 +950,11 @@ PASS. In ``signoff/quoin_pga.toml`` every row was met but thd_g8, which
 stands in ``signoff/pending`` with its best figure (spec check OPEN, 32 of
 33 items). Its faults check failed there: under beta_ratio_units the model
 bench's DC sweep at ss_cold stopped with its timestep too small, so that
-corner gave no value, although model_slew fell to 10.7 V/us at ss_hot. The
-retry of such a run now adds longer iteration limits and gmin stepping to
-Gear integration (commit 7c713ad), which carried that deck when it was run
-by hand; no whole CI run has been made since.
+corner gave no value, although model_slew fell to 10.7 V/us at ss_hot. A
+longer retry carried the sweep through in the CI run of bffe870, where it
+jumped between solutions and the fit stopped again. The bench now takes
+the output stage's transfer from a slow ramp in a transient (design notes,
+item 48), and under the fault model_slew reads 7.5 V/us at ss_cold.
 
 Two drawn blocks are not yet simulated from their extractions in
 ``signoff/quoin_pga.toml``, and each stands in ``signoff/pending``:

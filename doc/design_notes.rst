@@ -311,9 +311,10 @@ benches named.
    * - 39
      - The model's THD at gain 8 was 15 dB better than the transistors'.
      - The output stage's current limit was a guess (gm2 times 0.1 V).
-     - It is fitted from a closed-loop DC transfer of the mid nodes to the
-       outputs, kept to 1.2 V differential where gmin stepping converges.
-       The model now reads 2 to 7 dB worse than the transistors (section 4).
+     - It is fitted from the closed loop's transfer of the mid nodes to
+       the outputs over 1.2 V differential, now a slow ramp of the source
+       (item 48). The model now reads 2 to 7 dB worse than the transistors
+       (section 4).
    * - 40
      - At gain 1 the closed-loop THD falls to -47 dB at 1.4 V differential
        peak with the input common mode at 0.1 V (model with the real
@@ -416,11 +417,19 @@ benches named.
        under beta_ratio_units the model bench's DC sweep at ss_cold
        stopped ("timestep too small" at vsrcp = -0.15 V) and gave no
        value.
-     - With the bias's schematic and K = 2 the bias is starved at
-       ss_cold, and the sweep's operating point did not converge; the
-       retry added only Gear integration, which does not help a DC sweep.
-     - The retry also sets itl1 and itl2 to 1000 and gminsteps to 50,
-       which ran the same deck through.
+     - With K = 2 the bias is starved at ss_cold. Every point of the DC
+       sweep needed gmin stepping even in the clean circuit (3.5 min of
+       the bench at ss_cold), and here the sweep lost its branch. Longer
+       iteration limits on the retry (CI of bffe870) carried the sweep
+       through, but it jumped between solutions (mid near 1.57 V from
+       vsrcp = 0.1 V), and the fit stopped because the sweep did not
+       cover the output span.
+     - The transfer is now taken from a 10 us ramp of the source through
+       the closed loop at gain 1 (transient, 15 s a corner). At ss_cold
+       it gives io2 within 1.1% of the DC sweep in the clean circuit, and
+       under the fault model_slew reads 7.5 V/us (model bench, ss_cold,
+       bias schematic). The longer iteration limits were taken out of
+       the retry again.
 
 2 Attempts on missed rows
 =========================

@@ -86,10 +86,8 @@ set num_threads=1
 .end
 """
 
-# source of the inn leg: a fixed level, or the mirror of srcp about cm for
-# a differential DC sweep of vsrcp
+# source of the inn leg, a fixed level
 SOURCE_FIXED = "vsrcn srcn 0 {cm}"
-SOURCE_MIRROR = "bsrcn srcn 0 v = {double} - v(srcp)"
 
 # ----------------------------------------------------------------------------
 # Whole circuit from the source EMF, as in benches/closedloop.sp
@@ -154,24 +152,18 @@ def preamble(model):
     return f"pre_osdi {OSDI}"
 
 
-# Gear integration damps the trapezoidal rule's ringing at a sharp edge;
-# the longer iteration limits and gmin stepping carry a DC sweep whose
-# operating point fails with the bias starved (a planted bias fault at
-# ss_cold).
-RETRY_OPTIONS = ".options method=gear itl1=1000 itl2=1000 gminsteps=50"
-
-
 def run(deck_path, text):
     """Write a deck and run it in its folder; raise on any ngspice failure.
 
-    A run that stops with its timestep too small is run once more with
-    RETRY_OPTIONS; the retry is noted on stderr.
+    A transient that stops with its timestep too small is run once more
+    with Gear integration, which damps the trapezoidal rule's ringing at a
+    sharp edge; the retry is noted on stderr.
     """
     deck_path = Path(deck_path)
     failed, code, log_text = _run_once(deck_path, text)
     if failed and any("timestep too small" in line.lower() for line in failed):
-        note(f"{deck_path.name}: timestep too small, run again with Gear integration and longer iteration limits")
-        text = text.replace("\n.control", f"\n{RETRY_OPTIONS}\n.control", 1)
+        note(f"{deck_path.name}: timestep too small, run again with Gear integration")
+        text = text.replace("\n.control", "\n.options method=gear\n.control", 1)
         failed, code, log_text = _run_once(deck_path, text)
     if failed:
         raise MeasureError(f"{deck_path.name}: ngspice failed: {failed[:3]} (exit {code})")

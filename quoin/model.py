@@ -39,11 +39,17 @@ QUIET = "noisy=0"
 # source common mode, the summing nodes at their highest
 CM = 0.2
 
-# Differential DC sweep of the closed loop for the output stage's transfer,
-# kept off the rails, where each point needs gmin stepping. The tanh is
-# fitted up to 1 V differential, where the THD comparison is made; the
-# transistors compress faster than a tanh nearer the rails.
+# The output stage's transfer, from a slow differential ramp of the source
+# through the closed loop at gain 1, kept off the rails. A DC sweep needs
+# gmin stepping at every point and, with the bias starved, jumps between
+# solutions; the ramp follows the circuit's own path in a tenth of the time.
+# 2.4 V differential in 10 us keeps the load and Miller currents near 1% of
+# the output stage's (a 20 us ramp gives io2 within 0.1% at ss_cold). The
+# tanh is fitted up to 1 V differential, where the THD comparison is made;
+# the transistors compress faster than a tanh nearer the rails.
 TRANSFER_SPAN = 1.2
+TRANSFER_HOLD = 0.5e-6
+TRANSFER_RAMP = 10e-6
 OUTPUT_SPAN = 1.0
 
 # passes of the large-signal correction
@@ -64,11 +70,8 @@ def step_wave(sign):
 
 
 def openloop_deck(header, netlist, amplifier, analyses, model, acp=0.5, acn=-0.5, quiet="",
-                  options=decks.KLU, mirror=False):
-    if mirror:
-        srcn = decks.SOURCE_MIRROR.format(double=2 * CM)
-    else:
-        srcn = decks.SOURCE_FIXED.format(cm=CM)
+                  options=decks.KLU):
+    srcn = decks.SOURCE_FIXED.format(cm=CM)
     return decks.OPENLOOP.format(
         title="quoin-pga model bench", header=header, netlist=netlist, options=options,
         cm=CM, srcn=srcn, code0=0, code1=0, amplifier=amplifier, acp=acp, acn=acn,
@@ -114,8 +117,10 @@ wrdata drive_mid.dat vin mid out iload
 destroy
 alter imp acmag=0
 alter imn acmag=0
-{step_analysis("step.dat")}destroy
-dc vsrcp {CM - TRANSFER_SPAN / 2:.4g} {CM + TRANSFER_SPAN / 2:.4g} 0.05
+{step_analysis("step.dat")}"""
+
+TRANSFER_ANALYSES = f"""\
+tran 5n {TRANSFER_HOLD + TRANSFER_RAMP:.4g} 0 20n
 let mid = v(midp) - v(midn)
 let out = v(outp) - v(outn)
 wrdata transfer.dat mid out
@@ -172,7 +177,7 @@ def _run_ac(run_dir, name, injected):
 def measure_blocks(run_dir, header, netlist):
     """AC from the input and from the mid nodes, and the large steps."""
     amplifier = decks.TRANSISTOR + decks.INJECTION
-    deck = openloop_deck(header, netlist, amplifier, BLOCK_ANALYSES, model=False, mirror=True)
+    deck = openloop_deck(header, netlist, amplifier, BLOCK_ANALYSES, model=False)
     decks.run(Path(run_dir) / "blocks.sp", deck)
     return read_blocks(run_dir)
 
@@ -183,8 +188,30 @@ def read_blocks(run_dir):
     if not np.array_equal(frequency, mid_frequency):
         raise MeasureError("blocks: the two AC runs have different sweeps")
     time, step = read_table(Path(run_dir) / "step.dat", ["out", "outp", "outn"])
+    return frequency, input_run, mid_run, time, step
+
+
+def ramp_wave(start, end):
+    """Source level held at start, then ramped to end."""
+    points = [(0.0, start), (TRANSFER_HOLD, start), (TRANSFER_HOLD + TRANSFER_RAMP, end)]
+    return "pwl(" + " ".join(f"{time:.4g} {value:.4g}" for time, value in points) + ")"
+
+
+def measure_transfer(run_dir, header, netlist):
+    """Stage-1 output against the output along the closed loop's ramp."""
+    low, high = CM - TRANSFER_SPAN / 2, CM + TRANSFER_SPAN / 2
+    deck = decks.CLOSEDLOOP.format(
+        title="quoin-pga model bench: output stage transfer", header=header, netlist=netlist,
+        options=decks.KLU, cm=CM, sinep=ramp_wave(low, high), sinen=ramp_wave(high, low),
+        quiet="", code0=0, code1=0, amplifier=decks.TRANSISTOR, preamble="",
+        analyses=TRANSFER_ANALYSES)
+    decks.run(Path(run_dir) / "transfer.sp", deck)
+    return read_transfer(run_dir)
+
+
+def read_transfer(run_dir):
     _, transfer = read_table(Path(run_dir) / "transfer.dat", ["mid", "out"])
-    return frequency, input_run, mid_run, time, step, transfer
+    return transfer
 
 
 def measure_noise(run_dir, header, netlist):
@@ -238,7 +265,8 @@ def step_figures(time, step):
 
 def fit_corner(run_dir, header, netlist, vdd, temperature):
     """Fitted model parameters and the figures behind them."""
-    frequency, input_run, mid_run, time, step, transfer = measure_blocks(run_dir, header, netlist)
+    frequency, input_run, mid_run, time, step = measure_blocks(run_dir, header, netlist)
+    transfer = measure_transfer(run_dir, header, netlist)
     band = (frequency >= FIT_LOW) & (frequency <= FIT_HIGH)
     runs = [{key: (value[band] if np.ndim(value) else value) for key, value in run.items()}
             for run in (half_run(input_run, False), half_run(mid_run, True))]

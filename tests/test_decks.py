@@ -38,7 +38,7 @@ def fake_ngspice(tmp_path, monkeypatch):
 def test_a_too_small_timestep_is_run_again_with_gear(fake_ngspice, capsys):
     log = decks.run(fake_ngspice / "step.sp", DECK)
     assert "ok" in log
-    assert ".options method=gear itl1=1000 itl2=1000 gminsteps=50\n.control" in (fake_ngspice / "step.sp").read_text()
+    assert ".options method=gear\n.control" in (fake_ngspice / "step.sp").read_text()
     assert "Gear" in capsys.readouterr().err
 
 

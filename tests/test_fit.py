@@ -8,7 +8,7 @@ import pytest
 from quoin.data import MeasureError
 from quoin.fit import (NAMES, dc_gains, fit_noise, fit_output_limit, fit_stages, poles_and_zeros,
                        slew_rate, stage_voltages)
-from quoin.model import read_blocks
+from quoin.model import ramp_wave, read_blocks, read_transfer
 
 TRUE = {"gm1": 0.53e-3, "r1": 2.6e6, "c1": 0.6e-12, "tfold": 1.2e-9,
         "gm2": 3.0e-3, "r2": 12e3, "c2": 1.1e-12,
@@ -145,10 +145,23 @@ def test_block_tables_read(tmp_path):
     write_table(tmp_path / "drive_input.dat", good_rows(5))
     write_table(tmp_path / "drive_mid.dat", good_rows(4))
     write_table(tmp_path / "step.dat", [[t, 0.1, t, 1.0, t, 0.9] for t in (0.0, 1e-9, 2e-9)])
-    write_table(tmp_path / "transfer.dat", [[v, -v / 16, v, v] for v in (0.1, 0.2, 0.3)])
-    frequency, input_run, mid_run, time, step, transfer = read_blocks(tmp_path)
+    frequency, input_run, mid_run, time, step = read_blocks(tmp_path)
     assert frequency.tolist() == [1.0, 10.0, 100.0]
     assert input_run["iin"][0] == 5.0 + 0.5j
+
+
+def test_transfer_table_read(tmp_path):
+    write_table(tmp_path / "transfer.dat", [[t, -v / 16, t, v] for t, v in ((0.0, 0.1), (1e-9, 0.3))])
+    transfer = read_transfer(tmp_path)
+    assert transfer["mid"].tolist() == pytest.approx([-0.1 / 16, -0.3 / 16])
+    assert transfer["out"].tolist() == pytest.approx([0.1, 0.3])
+    with pytest.raises(MeasureError):
+        read_transfer(tmp_path / "missing")
+
+
+def test_ramp_wave_holds_then_ramps():
+    wave = ramp_wave(-0.4, 0.8)
+    assert wave == "pwl(0 -0.4 5e-07 -0.4 1.05e-05 0.8)"
 
 
 def test_missing_block_table_fails(tmp_path):
