@@ -33,6 +33,7 @@ MARGIN      = 600                      # last track to ring
 RING        = 500
 ROW_GAP     = 500                      # holds a tap bar
 SHORT       = 270                      # shortest gate that holds its own contact
+COLUMN_GAP  = 400
 
 # supply and output wires carry up to 0.7 mA and 240 uA
 TRACK_WIDTH  = {"vdd": 1200, "vss": 1200, "outp": 800, "outn": 800, "tail": 500, "tailc": 500}
@@ -116,6 +117,53 @@ class Sheet:
     def place(self, cell, x, y, mirror=False):
         self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M90 if mirror else db.Trans.R0, x, y)))
 
+    def columns(self, columns, ports):
+        """Metal-3 columns from their highest to their lowest via, ports
+        labelled at the top."""
+        for net, xs in columns.items():
+            ys = self.reach[net]
+            width = COLUMN_WIDTH.get(net, 400)
+            for x in xs:
+                self.vwire("m3", x, min(ys) - width // 2 - 300, max(ys) + width // 2 + 300, width)
+            if net in ports:
+                self.label(net, xs[0], max(ys))
+
+    def close(self):
+        box = self.cell.bbox()
+        self.box("boundary", box.left, box.bottom, box.right, box.top)
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+        box = self.cell.bbox()
+        print(f"{self.cell.name}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+
+
+
+def assign_columns(nets, half, pairs=()):
+    """One metal-3 column a net, alternately left and right of the centre;
+    the nets of each pair mirror each other about the centre line."""
+    columns, left, right = {}, COLUMN_GAP // 2, COLUMN_GAP // 2
+    paired = {net for pair in pairs for net in pair}
+    for first, second in pairs:
+        if first in nets or second in nets:
+            width = max(COLUMN_WIDTH.get(first, 400), COLUMN_WIDTH.get(second, 400))
+            left = right = max(left, right)
+            columns[first], columns[second] = [-left - width // 2], [right + width // 2]
+            left += width + COLUMN_GAP
+            right += width + COLUMN_GAP
+    for net in sorted(nets - paired - {"vdd", "vss"}):
+        width = COLUMN_WIDTH.get(net, 400)
+        if left <= right:
+            columns[net] = [-left - width // 2]
+            left += width + COLUMN_GAP
+        else:
+            columns[net] = [right + width // 2]
+            right += width + COLUMN_GAP
+    edge = max(left, right, half - 3000)
+    columns["vdd"] = [-edge - 1000, edge + 1000]
+    columns["vss"] = [-edge - 4000, edge + 4000]
+    return columns
 
 
 def generate(layout, devices):
@@ -250,6 +298,43 @@ class Band:
                         half = COLUMN_WIDTH.get(net, 400) // 2
                         sheet.vias(2, x - half, y - width // 2, x + half, y + width // 2)
                         sheet.reach.setdefault(net, []).append(y)
+
+
+def banded_nets(blocks):
+    """Nets that reach the bands more than once, each of which needs a column."""
+    seen = {}
+    for block in blocks:
+        for pair in block.bands:
+            for band in pair:
+                for net in band.points:
+                    seen[net] = seen.get(net, 0) + 1
+    return {net for net, count in seen.items() if count > 1}
+
+
+def stack(blocks, columns, half, gap):
+    """Blocks arranged and placed downwards from y = 0; the next free y."""
+    y = 0
+    for block in blocks:
+        block.arrange(columns, half)
+        y -= block.height
+        block.place(y)
+        y -= gap
+    return y
+
+
+def wire_heads(sheet, columns, bands, origin, skip=()):
+    """Each metal-1 head of a placed resistor cell to its net's track in the
+    band above or below it; (net, x) points in skip are wired elsewhere."""
+    for band, heads in bands:
+        for net, xs in band.points.items():
+            for x in xs:
+                if (net, x) in skip:
+                    continue
+                head = next(box for box in heads if box.center().x == x)
+                y = band.y[net]
+                sheet.box("m1", x - 150, y, x + 150, head.center().y + origin)
+                sheet.via(1, x, y)
+        band.draw(sheet, columns)
 
 
 class Group:

@@ -247,8 +247,4 @@ def supplies(sheet, core, ladder, bias, decoder):
 
 
 if __name__ == "__main__":
-    sheet = build()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    sheet.layout.write(OUTPUT)
-    box = sheet.cell.bbox()
-    print(f"pga: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    build().write(OUTPUT)

@@ -4,7 +4,7 @@
 
 import os
 
-from devices import COLUMN_WIDTH, LAYERS, Band, Group, Sheet, generate, units
+from devices import LAYERS, Band, Group, Sheet, assign_columns, banded_nets, generate, stack, units, wire_heads
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "pga_bias.gds")
@@ -12,7 +12,6 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "pga_bias.gds")
 PORTS = "vdd vss isrc1 isrc2 isnk1 isnk2".split()
 
 GROUP_GAP   = 2500
-COLUMN_GAP  = 400
 
 
 # ============================================================================
@@ -56,14 +55,7 @@ class Resistor:
     def draw(self, sheet, columns):
         bottom, top = self.bands[0]
         sheet.place(self.cell, 0, self.origin)
-        for band, heads in ((bottom, self.bottom), (top, self.top)):
-            for net, xs in band.points.items():
-                for x in xs:
-                    head = next(box for box in heads if box.center().x == x)
-                    y = band.y[net]
-                    sheet.box("m1", x - 150, y, x + 150, head.center().y + self.origin)
-                    sheet.via(1, x, y)
-            band.draw(sheet, columns)
+        wire_heads(sheet, columns, ((bottom, self.bottom), (top, self.top)), self.origin)
 
 
 # ============================================================================
@@ -94,66 +86,26 @@ def floorplan():
     return [p_mirror, n_bias]
 
 
-def assign_columns(nets, half):
-    """One metal-3 column a net, alternately left and right of the centre."""
-    columns, left, right = {}, COLUMN_GAP // 2, COLUMN_GAP // 2
-    for net in sorted(nets - {"vdd", "vss"}):
-        width = COLUMN_WIDTH.get(net, 400)
-        if left <= right:
-            columns[net] = [-left - width // 2]
-            left += width + COLUMN_GAP
-        else:
-            columns[net] = [right + width // 2]
-            right += width + COLUMN_GAP
-    edge = max(left, right, half - 3000)
-    columns["vdd"] = [-edge - 1000, edge + 1000]
-    columns["vss"] = [-edge - 4000, edge + 4000]
-    return columns
-
-
 def build():
     sheet = Sheet("pga_bias")
     unit, = generate(sheet.layout, ["sky130_fd_pr__res_high_po_1p41 rb l 14.5 nx 4 snake 0 guard 1"])
     blocks = floorplan() + [Resistor(unit)]
 
     # nets that leave their band get a column
-    seen = {}
-    for block in blocks:
-        for pair in block.bands:
-            for band in pair:
-                for net in band.points:
-                    seen[net] = seen.get(net, 0) + 1
-    nets = {net for net, count in seen.items() if count > 1} | set(PORTS)
+    nets = banded_nets(blocks) | set(PORTS)
     half = max(block.width for block in blocks) // 2
     columns = assign_columns(nets, half)
     half = max(half, max(max(xs) for xs in columns.values()) + 2000)
 
     # stack the blocks downwards from y = 0
-    y = 0
-    for block in blocks:
-        block.arrange(columns, half)
-        y -= block.height
-        block.place(y)
-        y -= GROUP_GAP
+    y = stack(blocks, columns, half, GROUP_GAP)
     for block in blocks:
         block.draw(sheet, columns)
 
-    # columns from their highest to their lowest via, ports labelled at the top
-    for net, xs in columns.items():
-        ys = sheet.reach[net]
-        width = COLUMN_WIDTH.get(net, 400)
-        for x in xs:
-            sheet.vwire("m3", x, min(ys) - width // 2 - 300, max(ys) + width // 2 + 300, width)
-        if net in PORTS:
-            sheet.label(net, xs[0], max(ys))
-    box = sheet.cell.bbox()
-    sheet.box("boundary", box.left, box.bottom, box.right, box.top)
+    sheet.columns(columns, PORTS)
+    sheet.close()
     return sheet
 
 
 if __name__ == "__main__":
-    sheet = build()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    sheet.layout.write(OUTPUT)
-    box = sheet.cell.bbox()
-    print(f"pga_bias: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    build().write(OUTPUT)

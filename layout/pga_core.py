@@ -6,7 +6,7 @@ import os
 
 import klayout.db as db
 
-from devices import COLUMN_WIDTH, LAYERS, Band, Group, Sheet, generate, units
+from devices import COLUMN_WIDTH, LAYERS, Band, Group, Sheet, assign_columns, banded_nets, generate, stack, units, wire_heads
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "pga_core.gds")
@@ -14,7 +14,6 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "pga_core.gds")
 PORTS = "vdd vss ampp ampn outp outn senp senn cm1o cm1i isrc1 isrc2 isnk1 isnk2 midp midn".split()
 
 GROUP_GAP   = 2500
-COLUMN_GAP  = 400
 
 
 # ============================================================================
@@ -93,16 +92,7 @@ class Resistors:
     def draw(self, sheet, columns):
         bottom, top = self.bands[0]
         sheet.place(self.cell, 0, self.origin)
-        for band, heads in ((bottom, self.bottom), (top, self.top)):
-            for net, xs in band.points.items():
-                for x in xs:
-                    if (net, x) in self.taps:
-                        continue
-                    head = next(box for box in heads if box.center().x == x)
-                    y = band.y[net]
-                    sheet.box("m1", x - 150, y, x + 150, head.center().y + self.origin)
-                    sheet.via(1, x, y)
-            band.draw(sheet, columns)
+        wire_heads(sheet, columns, ((bottom, self.bottom), (top, self.top)), self.origin, self.taps)
 
         # bridge units, two a side, those on the right mirrored
         plate = self.unit.bbox()
@@ -326,31 +316,9 @@ def floorplan():
     return [input_pair, n_bias, p_bias, n_output, p_output]
 
 
-def assign_columns(nets, half):
-    """One metal-3 column a net; pairs mirror each other about the centre line."""
-    pairs = [("ampp", "ampn"), ("midp", "midn"), ("fold1", "fold2"), ("outp", "outn"), ("ptop1", "ptop2"),
-             ("senp", "senn"), ("ct1", "ct2")]
-    columns, left, right = {}, COLUMN_GAP // 2, COLUMN_GAP // 2
-    paired = {net for pair in pairs for net in pair}
-    for first, second in pairs:
-        if first in nets or second in nets:
-            width = max(COLUMN_WIDTH.get(first, 400), COLUMN_WIDTH.get(second, 400))
-            left = right = max(left, right)
-            columns[first], columns[second] = [-left - width // 2], [right + width // 2]
-            left += width + COLUMN_GAP
-            right += width + COLUMN_GAP
-    for net in sorted(nets - paired - {"vdd", "vss"}):
-        width = COLUMN_WIDTH.get(net, 400)
-        if left <= right:
-            columns[net] = [-left - width // 2]
-            left += width + COLUMN_GAP
-        else:
-            columns[net] = [right + width // 2]
-            right += width + COLUMN_GAP
-    edge = max(left, right, half - 3000)
-    columns["vdd"] = [-edge - 1000, edge + 1000]
-    columns["vss"] = [-edge - 4000, edge + 4000]
-    return columns
+# nets whose columns mirror each other about the centre line
+PAIRS = [("ampp", "ampn"), ("midp", "midn"), ("fold1", "fold2"), ("outp", "outn"), ("ptop1", "ptop2"),
+         ("senp", "senn"), ("ct1", "ct2")]
 
 
 def build():
@@ -363,24 +331,13 @@ def build():
     blocks = [resistors] + floorplan()
 
     # nets that leave their band get a column
-    seen = {}
-    for block in blocks:
-        for pair in block.bands:
-            for band in pair:
-                for net in band.points:
-                    seen[net] = seen.get(net, 0) + 1
-    nets = {net for net, count in seen.items() if count > 1} | set(PORTS) | set(capacitors.header)
+    nets = banded_nets(blocks) | set(PORTS) | set(capacitors.header)
     half = max(block.width for block in blocks) // 2
-    columns = assign_columns(nets, half)
+    columns = assign_columns(nets, half, PAIRS)
     half = max(half, max(max(xs) for xs in columns.values()) + 2000)
 
     # stack the blocks downwards from y = 0, the header and the array below
-    y = 0
-    for block in blocks:
-        block.arrange(columns, half)
-        y -= block.height
-        block.place(y)
-        y -= GROUP_GAP
+    y = stack(blocks, columns, half, GROUP_GAP)
     header = Band("bottom")
     header_columns = {net: columns[net] + [capacitors.collector[net]] for net in capacitors.header}
     header_columns["vss"].append(capacitors.collector["vss_right"])
@@ -393,22 +350,10 @@ def build():
     header.draw(sheet, header_columns)
     capacitors.draw(sheet, y + GROUP_GAP - header.height - 2000, header.y)
 
-    # columns from their highest to their lowest via, ports labelled at the top
-    for net, xs in columns.items():
-        ys = sheet.reach[net]
-        width = COLUMN_WIDTH.get(net, 400)
-        for x in xs:
-            sheet.vwire("m3", x, min(ys) - width // 2 - 300, max(ys) + width // 2 + 300, width)
-        if net in PORTS:
-            sheet.label(net, xs[0], max(ys))
-    box = sheet.cell.bbox()
-    sheet.box("boundary", box.left, box.bottom, box.right, box.top)
+    sheet.columns(columns, PORTS)
+    sheet.close()
     return sheet
 
 
 if __name__ == "__main__":
-    sheet = build()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    sheet.layout.write(OUTPUT)
-    box = sheet.cell.bbox()
-    print(f"pga_core: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    build().write(OUTPUT)

@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from devices import COLUMN_WIDTH, LAYERS, Band, Group, Sheet, generate, units
+from devices import COLUMN_GAP, COLUMN_WIDTH, LAYERS, Band, Group, Sheet, generate, units
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "pga_ladder.gds")
@@ -21,7 +21,6 @@ SIDES = {"p": ("inp", "outn", "ampp"), "n": ("inn", "outp", "ampn")}
 ROWS        = 8
 RING_GAP    = 1000                     # row ends to the substrate ring
 RING        = 500
-COLUMN_GAP  = 400
 PLATE_GAP   = 1500                     # outer column to the MIM plates
 MIM_GAP     = 3000                     # between MIMs, holds the top-plate wire
 GROUP_GAP   = 2000
@@ -302,14 +301,9 @@ def build():
             sheet.vwire("m3", x, low, high, width)
         if net in PORTS:
             sheet.label(net, xs[0], high - 200 if net in ("outp", "outn", "vss") else low + 200)
-    box = sheet.cell.bbox()
-    sheet.box("boundary", box.left, box.bottom, box.right, box.top)
+    sheet.close()
     return sheet
 
 
 if __name__ == "__main__":
-    sheet = build()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    sheet.layout.write(OUTPUT)
-    box = sheet.cell.bbox()
-    print(f"pga_ladder: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    build().write(OUTPUT)
