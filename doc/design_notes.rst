@@ -674,6 +674,14 @@ Wider devices buy at most 5 dB. Reaching -80 dB needs about 2.5 times the
 loop gain at 100 kHz or a class-AB output stage, which is a redesign of
 the drawn core.
 
+The ladder plays no part in it. With its 454 poly units replaced by ideal
+1 kOhm resistors the thd bench at ss_hot (extracted core) reads -73.3 dB
+at gain 8, against -73.0 dB with the poly. The distortion is odd-order
+(third harmonic -73.6 dB, fifth -84.4 dB, even harmonics below -136 dB),
+the compression of both sides alike. The row carries its three attempts as
+out_of_reach in quoin_pga.toml, so that it is printed as unmet at a
+release.
+
 3 Crossings run
 ===============
 
