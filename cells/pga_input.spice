@@ -35,16 +35,16 @@ XMTAIL tailc  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=192   nf=1
 * nodes through the string, closes a positive common-mode loop around the
 * weakly held first-stage outputs.
 XMTC   tail   vcp    tailc  vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=48    nf=4   ad=10.4 as=10.4 pd=73.7 ps=73.7     $ tail cascode
-XMP1   fold1  ampp   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=400   nf=16  ad=65.2 as=65.2 pd=455 ps=455       $ 200 um2 for offset, weak inversion
-XMP2   fold2  ampn   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=400   nf=16  ad=65.2 as=65.2 pd=455 ps=455       $ 200 um2 for offset, weak inversion
+XMP1   fold1  ampp   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=700   nf=32  ad=108 as=108 pd=754 ps=754         $ 350 um2, about half the offset variance
+XMP2   fold2  ampn   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=700   nf=32  ad=108 as=108 pd=754 ps=754         $ 350 um2, about half the offset variance
 
 * ----------------------------------------------------------------------------
 * Folded cascode
 * ----------------------------------------------------------------------------
 
 * sinks carry 70 uA, more than the whole tail, so no leg cuts off in a step
-XMNS1  fold1  isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=112   nf=8   ad=20.3 as=20.3 pd=143 ps=143       $ 70 uA, 448 um2, the largest offset share
-XMNS2  fold2  isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=112   nf=8   ad=20.3 as=20.3 pd=143 ps=143       $ 70 uA, 448 um2, the largest offset share
+XMNS1  fold1  isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=5    W=140   nf=8   ad=25.4 as=25.4 pd=178 ps=178       $ 70 uA, 700 um2; gm near 1.4 gm1
+XMNS2  fold2  isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=5    W=140   nf=8   ad=25.4 as=25.4 pd=178 ps=178       $ 70 uA, 700 um2; gm near 1.4 gm1
 XMNC1  midp   vcn    fold1  vss  sky130_fd_pr__nfet_01v8     L=1    W=32    nf=4   ad=6.96 as=6.96 pd=49.7 ps=49.7     $ 40 uA cascode
 XMNC2  midn   vcn    fold2  vss  sky130_fd_pr__nfet_01v8     L=1    W=32    nf=4   ad=6.96 as=6.96 pd=49.7 ps=49.7     $ 40 uA cascode
 XMPC1  midp   vcp    ptop1  vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=64    nf=8   ad=11.6 as=11.6 pd=82.9 ps=82.9     $ 40 uA cascode
@@ -56,8 +56,8 @@ XMPC2  midn   vcp    ptop2  vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=64    nf=8
 * and their Miller capacitors, as the differential path does.
 XMPS1  ptop1  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=74    nf=6   ad=14.3 as=14.3 pd=101 ps=101       $ 23.5 uA fixed; the sinks run 5% light at their low Vds
 XMPS2  ptop2  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=74    nf=6   ad=14.3 as=14.3 pd=101 ps=101       $ 23.5 uA fixed; the sinks run 5% light at their low Vds
-XMPX1  ptop1  cm1i   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ 12 uA set by the cm1 line; small gate keeps cm1 fast
-XMPX2  ptop2  cm1i   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ 12 uA set by the cm1 line; small gate keeps cm1 fast
+XMPX1  ptop1  cm1i   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=3    W=12    nf=1   ad=3.48 as=3.48 pd=24.6 ps=24.6     $ 12 uA set by the cm1 line; 36 um2, more slows cm1
+XMPX2  ptop2  cm1i   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=3    W=12    nf=1   ad=3.48 as=3.48 pd=24.6 ps=24.6     $ 12 uA set by the cm1 line; 36 um2, more slows cm1
 XMPK1  ptop1  ck     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=2     nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 1 uA keeper share
 XMPK2  ptop2  ck     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=2     nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 1 uA keeper share
 

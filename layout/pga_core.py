@@ -294,13 +294,13 @@ def floorplan():
 
     # input pair: cross-coupled halves, 2 x 16 fingers a device, dummies at the ends
     input_pair = Group("input", "p", [
-        units(pair, "ABBAABBAABBAABBA", "p", 12.5, 0.5, dummies=True)
-        + units(pair, "BAABBAABBAABBAAB", "p", 12.5, 0.5, dummies=True)])
+        units(pair, "ABBAABBAABBAABBA", "p", 21.875, 0.5, dummies=True)
+        + units(pair, "BAABBAABBAABBAAB", "p", 21.875, 0.5, dummies=True)])
 
     # p mirrors from isnk1, cascodes, CMFB1 keeper and the cm1 line; the
     # top sources take single fingers in the order s t t s, common-centroid
     p_bias = Group("p_bias", "p", [
-        units(steer, "ab", "p", 8, 2) + units(diodes, "de", "p", 8, 2)
+        units(steer, "ab", "p", 12, 3) + units(diodes, "de", "p", 8, 2)
         + units(isnk1, "sttssttsstts", "p", 74 / 6, 4) + units(cascode, "ABBAABBA", "p", 8, 1)
         + units(cascode, "TT", "p", 12, 0.5) + units(cascode, "d", "p", 1, 1),
         units(keeper, "ab", "p", 2, 4) + units(keeper, "d", "p", 4, 4)
@@ -319,8 +319,9 @@ def floorplan():
         units(isrc1, "ac", "n", 3.2, 4, lvt=False) + units(small, "c", "n", 1.8, 2, lvt=False)
         + units(small, "r", "n", 2.5, 0.5, lvt=False) + units(small, "b", "n", 4, 1, lvt=False)
         + units(small, "e", "n", 10, 1, lvt=False) + units(fold, "ABBA", "n", 8, 1, lvt=False)
-        + units(sense, "ab", "n", 8, 0.5) + units(sense, "dc", "n", 8, 0.5) + units(error, "ABBA", "n", 8, 1),
-        units(isrc1, "STTSSTTS", "n", 14, 4, lvt=False) + units(isrc1, "LB", "n", 8, 4, lvt=False)])
+        + units(sense, "ab", "n", 8, 0.5) + units(sense, "dc", "n", 8, 0.5) + units(error, "ABBA", "n", 8, 1)
+        + units(isrc1, "LB", "n", 8, 4, lvt=False),
+        units(isrc1, "STTSSTTS", "n", 17.5, 5, lvt=False)])
     # the output stage sits next to the capacitor array, to keep outp, outn,
     # midp and midn short, and the folding sinks next to the input pair
     return [input_pair, n_bias, p_bias, n_output, p_output]
