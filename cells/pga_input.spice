@@ -35,8 +35,8 @@ XMTAIL tailc  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=192   nf=1
 * nodes through the string, closes a positive common-mode loop around the
 * weakly held first-stage outputs.
 XMTC   tail   vcp    tailc  vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=48    nf=4   ad=10.4 as=10.4 pd=73.7 ps=73.7     $ tail cascode
-XMP1   fold1  ampp   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=700   nf=32  ad=108 as=108 pd=754 ps=754         $ 350 um2, about half the offset variance
-XMP2   fold2  ampn   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=700   nf=32  ad=108 as=108 pd=754 ps=754         $ 350 um2, about half the offset variance
+XMP1   fold1  ampp   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=600   nf=32  ad=92.4 as=92.4 pd=647 ps=647       $ 300 um2, near 60% of the offset variance
+XMP2   fold2  ampn   tail   vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=600   nf=32  ad=92.4 as=92.4 pd=647 ps=647       $ 300 um2, near 60% of the offset variance
 
 * ----------------------------------------------------------------------------
 * Folded cascode

@@ -150,8 +150,8 @@ def build():
     # bias lines: from each bias pin on metal 4 to its own height, then on
     # metal 5 straight across to the core's pin; isnk2 steps right first, to
     # pass isnk1
-    for net, level, step in (("isrc1", -101000, 0), ("isrc2", -109000, 0),
-                             ("isnk1", -135000, 0), ("isnk2", -203000, 2600)):
+    for net, level, step in (("isrc1", -98000, 0), ("isrc2", -106000, 0),
+                             ("isnk1", -132000, 0), ("isnk2", -200000, 2600)):
         bx, by = bias.pin(net)
         x, _ = core.pin(net)
         sheet.via(3, bx, by)

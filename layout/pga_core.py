@@ -294,8 +294,8 @@ def floorplan():
 
     # input pair: cross-coupled halves, 2 x 16 fingers a device, dummies at the ends
     input_pair = Group("input", "p", [
-        units(pair, "ABBAABBAABBAABBA", "p", 21.875, 0.5, dummies=True)
-        + units(pair, "BAABBAABBAABBAAB", "p", 21.875, 0.5, dummies=True)])
+        units(pair, "ABBAABBAABBAABBA", "p", 18.75, 0.5, dummies=True)
+        + units(pair, "BAABBAABBAABBAAB", "p", 18.75, 0.5, dummies=True)])
 
     # p mirrors from isnk1, cascodes, CMFB1 keeper and the cm1 line; the
     # top sources take single fingers in the order s t t s, common-centroid
