@@ -196,6 +196,8 @@ def units(devices, order, kind, w, l, lvt=True, dummies=False):
 class Band:
     """Metal-2 tracks beside one row of a group; nets that do not overlap share a track."""
 
+    widths = TRACK_WIDTH
+
     def __init__(self, side):
         self.side = side
         self.points = {}
@@ -223,7 +225,7 @@ class Band:
                 self.tracks.append({"nets": [(lo, hi, net)]})
         offset = FIRST[self.side] - TRACK_GAP
         for track in self.tracks:
-            width = max(TRACK_WIDTH.get(net, 300) for _, _, net in track["nets"])
+            width = max(self.widths.get(net, 300) for _, _, net in track["nets"])
             track["offset"] = offset + TRACK_GAP + width // 2
             offset = track["offset"] + width // 2
         self.height = offset + MARGIN
@@ -239,7 +241,7 @@ class Band:
     def draw(self, sheet, columns):
         for track in self.tracks:
             for lo, hi, net in track["nets"]:
-                width = TRACK_WIDTH.get(net, 300)
+                width = self.widths.get(net, 300)
                 y = self.y[net]
                 sheet.hwire("m2", lo + 150, hi - 150, y, width)
                 done = []

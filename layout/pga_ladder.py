@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from devices import COLUMN_WIDTH, LAYERS, Band, Group, Sheet, generate, units
+from devices import COLUMN_WIDTH, FIRST, LAYERS, MARGIN, TRACK_GAP, TRACK_WIDTH, Band, Group, Sheet, generate, units
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "pga_ladder.gds")
@@ -25,6 +25,8 @@ COLUMN_GAP  = 400
 PLATE_GAP   = 1500                     # outer column to the MIM plates
 MIM_GAP     = 3000                     # between MIMs, holds the top-plate wire
 GROUP_GAP   = 2000
+RUN         = 8                        # units of one string between the other's
+SHIELD      = 400                      # vss track between inner and outer jumpers
 
 
 def instances(lines):
@@ -41,6 +43,43 @@ def instances(lines):
 # Resistor array
 # ============================================================================
 
+
+
+class StringBand(Band):
+    """Tracks of one band of the array, outwards: the jumpers inside a run,
+    a vss shield over the whole row, then the jumpers between runs, taps,
+    pins and turns."""
+
+    widths = dict(TRACK_WIDTH, vss=SHIELD)
+    pitch = 0
+
+    def pack(self, columns, half):
+        inner, outer = [], []
+        for net, xs in self.points.items():
+            if net == "vss":
+                continue
+            lo, hi = min(xs), max(xs)
+            if net in columns:
+                lo, hi = min(lo, *columns[net]), max(hi, *columns[net])
+            span = (lo - 300, hi + 300, net)
+            (inner if net not in columns and hi - lo <= 2 * self.pitch else outer).append(span)
+        shield = [(-half - 300, half + 300, "vss")]
+        for spans in (inner, shield, outer):
+            first = len(self.tracks)
+            for lo, hi, net in sorted(spans):
+                for track in self.tracks[first:]:
+                    if all(lo > other_hi + 300 or hi < other_lo - 300 for other_lo, other_hi, _ in track["nets"]):
+                        track["nets"].append((lo, hi, net))
+                        break
+                else:
+                    self.tracks.append({"nets": [(lo, hi, net)]})
+        offset = FIRST[self.side] - TRACK_GAP
+        for track in self.tracks:
+            width = max(self.widths.get(net, 300) for _, _, net in track["nets"])
+            track["offset"] = offset + TRACK_GAP + width // 2
+            offset = track["offset"] + width // 2
+        self.height = offset + MARGIN
+
 class Array:
     """Both strings in one array of rows, units interleaved p, n, p, n along a
     snake that turns at the row ends, a dummy at each end of every row and
@@ -55,16 +94,18 @@ class Array:
         self.head_y = max(box.center().y for box in heads)
         self.box = row.bbox()
         active = len(self.xs) - 2
-        self.bands = [(Band("bottom"), Band("top")) for _ in range(ROWS)]
+        StringBand.pitch = self.xs[1] - self.xs[0]
+        self.bands = [(StringBand("bottom"), StringBand("top")) for _ in range(ROWS)]
         self.used = set()
         self.nodes = {}
+        slots = snake(len(list(instances(string("p", "inp", "outn")))))
         for side, (pin, out, _) in SIDES.items():
             chain = [nets[:2] for _, nets, _, _ in instances(string(side, pin, out))]
             group = -1
             for unit, (first, second) in enumerate(chain):
                 if unit == 0 or chain[unit - 1] != chain[unit]:
                     group += 1
-                position = 2 * unit + (side == "n")
+                position = slots.index((side, unit))
                 r, k = divmod(position, active)
                 column = 1 + (k if r % 2 == 0 else active - 1 - k)
                 self.used.add((r, column))
@@ -74,6 +115,15 @@ class Array:
                     band.add(net, x)
                     self.nodes.setdefault(net, set()).add((r, band.side))
         self.width = self.box.width() + 2 * (RING_GAP + RING)
+
+        # dummies between runs to the shields
+        for r, (bottom, top) in enumerate(self.bands):
+            spare = [column for column in range(len(self.xs)) if (r, column) not in self.used]
+            for run in runs(spare):
+                if run[0] > 0 and run[-1] < len(self.xs) - 1:
+                    for column in run:
+                        bottom.add("vss", self.xs[column])
+                        top.add("vss", self.xs[column])
 
     def turns(self):
         """Nodes whose heads lie in two bands, with the row end that joins them."""
@@ -123,6 +173,17 @@ class Array:
                 for sign in (-1, 1):
                     sheet.hwire("m1", left, right, centre + sign * self.head_y, 600)
         ring(sheet, -self.width // 2, self.y, self.width // 2, self.y + self.height, columns)
+
+
+
+
+def snake(count):
+    """Places along the snake: runs of RUN units of one string, then the other."""
+    slots = []
+    for start in range(0, count, RUN):
+        for side in "pn":
+            slots += [(side, unit) for unit in range(start, min(start + RUN, count))]
+    return slots
 
 
 def runs(columns):
@@ -249,7 +310,7 @@ def build():
     sheet = Sheet("pga_ladder")
     caps = {side: list(instances(ladder_caps(side, pin, out))) for side, (pin, out, _) in SIDES.items()}
     count = len(list(instances(string("p", "inp", "outn"))))
-    active = -(-2 * count // ROWS)
+    active = -(-len(snake(count)) // ROWS)
     active += active % 2
     bar = f"{UNIT_W:.2f}".replace(".", "p")
     requests = [f"sky130_fd_pr__res_high_po_{bar} row l {UNIT_L} nx {active + 2} guard 0"]
