@@ -47,12 +47,16 @@ DIFF = 0.29        # um, diffusion length beside a gate
 # it left a doublet at 2 to 3.5 MHz, which peaked and gave a slow tail.
 # The last step of the tune was made with the drawn core extracted: the
 # 0.9 to 1.3 V step at ss_hot overshot the 0.1% band below these values.
+# The last segment's MIM was then raised on the drawn ladder's extraction,
+# whose head and wiring capacitance along the string delays the feedback
+# side. At 0.6 pF and below the loop peaked at the fast corners and the
+# steps overshot at ss_hot, and at 0.8 pF they crept into the band.
 SEGMENTS = [
     ("t8", [1] * 24,            "24 kOhm",    1.489),   # 36 ns, input side at every gain
     ("t4", [1] * 20,            "20 kOhm",    1.743),   # 35 ns, feedback side at gain 8 only
     ("t2", [1] * 30,            "30 kOhm",    1.640),   # 49 ns, feedback side at gains 8 and 4
     ("t1", [1] * 37 + [2],      "37.5 kOhm",  1.577),   # 59 ns, input side at gain 1 only
-    (None, [1] * 112 + [2],     "112.5 kOhm", 0.514),   # 58 ns, feedback side at every gain
+    (None, [1] * 112 + [2],     "112.5 kOhm", 0.740),   # 83 ns, feedback side at every gain
 ]
 
 GAINS = ["8", "4", "2", "1"]
@@ -170,7 +174,7 @@ def netlist():
         rule,
         "",
         "* Each segment has a MIM across it. The RC is near 36 ns on the pin side",
-        "* and 49 to 59 ns toward the output, which cancels the pole of the summing",
+        "* and 49 to 83 ns toward the output, which cancels the pole of the summing",
         "* node (input pair and switches), the strings' poly capacitance and the",
         "* bottom plates. The response from the source EMF then neither peaks nor",
         "* settles with a slow tail at any gain.",

@@ -28,6 +28,13 @@ GROUP_GAP   = 2000
 RUN         = 8                        # units of one string between the other's
 SHIELD      = 400                      # vss track between inner and outer jumpers
 
+# The p and n nodes at one place in the strings move in opposite directions,
+# so each string sees twice their coupling as shunt capacitance that its
+# segment MIMs do not cancel. Interleaved unit by unit, every head faced two
+# heads of the other string and the extraction coupled the strings by
+# 0.42 pF. Runs of eight units keep the strings interleaved along every
+# segment and cut it to 0.10 pF.
+
 
 def instances(lines):
     """Instance name, nets and W and L of the generator's device lines."""
@@ -81,11 +88,11 @@ class StringBand(Band):
         self.height = offset + MARGIN
 
 class Array:
-    """Both strings in one array of rows, units interleaved p, n, p, n along a
-    snake that turns at the row ends, a dummy at each end of every row and
+    """Both strings in one array of rows, in alternate runs of RUN units along
+    a snake that turns at the row ends, a dummy at each end of every row and
     in the places left over. Each unit's heads alternate between the bands
-    above and below its row, so a series node is one short track; parallel
-    units share both bands."""
+    above and below its row, so a series node inside a run is one short
+    track; parallel units share both bands."""
 
     def __init__(self, row):
         self.row = row
