@@ -629,6 +629,32 @@ attempt and the figure that followed, from the same bench on the schematic.
        1.84 pF
      - peaking 0 dB at 1.84 pF, settling 773 ns or more at ss_hot at
        every step
+   * - pga_ladder_extracted
+     - 4
+     - Strings in alternate runs of 1, 2, 4 and 8 units, a vss shield
+       track between the jumpers inside a run and those between runs
+       (extraction alone); a vss dummy unit between runs as well
+     - p to n coupling 0.385, 0.249, 0.146 and 0.097 pF; with the dummy
+       0.088 pF at runs of 4 and 0.062 pF at runs of 8, but the array
+       wider and 0.05 to 0.1 pF more to vss on each string
+   * - pga_ladder_extracted
+     - 5
+     - Runs of 8 with the shield track, capacitors unchanged
+     - peaking 0.363 dB at tt, 0.749 dB at ff_hot, 0.557 dB at ff_cold
+       (gain 8); settling 309 ns at tt, 459 ns at ss_hot, where every
+       step overshot by up to 5% with a 70 ns tail
+   * - pga_ladder_extracted
+     - 6
+     - Runs of 8, last segment's capacitor 0.6, 0.7 and 0.8 pF
+     - at 0.7 pF peaking at most 0.054 dB (ff_hot), settling 346 ns at
+       tt and 492 ns at ss_hot (0.3% overshoot tail on the top step);
+       at 0.6 and 0.8 pF 509 and 540 ns at ss_hot, the latter creeping
+       into the band from below
+   * - pga_ladder_extracted
+     - 7
+     - Runs of 8, last segment split in two halves of 1.03 pF
+     - peaking 0.807 dB at ff_hot and 0.415 dB at tt, worse than one
+       segment; not kept
    * - thd_g8
      - 1
      - Output NMOS W 40 to 80 um (schematic core, ss_hot)
