@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 * n reference, 10 uA from pga_bias
-XMNB   isrc1  isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=16    nf=2   ad=4.64 as=4.64 pd=33.2 ps=33.2     $ unit n mirror, 10 uA
+XMNB   isrc1  isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=5    W=20    nf=2   ad=5.8 as=5.8 pd=41.2 ps=41.2       $ unit n mirror, 10 uA; L=5 as the fold sinks, or they run 3% off
 * p reference, 10 uA into pga_bias
 XMPB   isnk1  isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=32    nf=4   ad=6.96 as=6.96 pd=49.7 ps=49.7     $ unit p mirror, 10 uA
 
@@ -18,7 +18,7 @@ XMPL1  vcn    isnk1  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=32    nf=4
 XMNCB  vcn    vcn    vss    vss  sky130_fd_pr__nfet_01v8     L=2    W=1.8   nf=1   ad=0.522 as=0.522 pd=4.18 ps=4.18   $ 9 x the cascode density, folds at 2 Vov
 
 * p cascode gate
-XMNL1  vcp    isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=16    nf=2   ad=4.64 as=4.64 pd=33.2 ps=33.2     $ 10 uA leg
+XMNL1  vcp    isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=5    W=20    nf=2   ad=5.8 as=5.8 pd=41.2 ps=41.2       $ 10 uA leg
 XMPCB  vcp    vcp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=1     nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58     $ weak diode, 2 Vdsat for the sources
 
 * output-stage replica, the keeper's common-mode reference
@@ -62,7 +62,7 @@ XMPK1  ptop1  ck     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=2     nf=1
 XMPK2  ptop2  ck     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=2     nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 1 uA keeper share
 
 * cm1 line diode; CMFB2 sinks its current through port cm1o
-XMPD   cm1o   cm1o   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ 12 uA, 1:1 to each steered source
+XMPD   cm1o   cm1o   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=3    W=12    nf=1   ad=3.48 as=3.48 pd=24.6 ps=24.6     $ 12 uA, 1:1 to each steered source, same L
 
 * ----------------------------------------------------------------------------
 * CMFB1
@@ -72,8 +72,8 @@ XMPD   cm1o   cm1o   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1
 * The keeper is kept weak on purpose: it holds the first stage's common mode
 * near the replica whenever the cm1 line is open or CMFB2 is out of range,
 * and it leaves the output loop in charge otherwise.
-XMT1   ct1    isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=3.2   nf=1   ad=0.928 as=0.928 pd=6.98 ps=6.98   $ 2 uA tail
-XMT2   ct2    isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=4    W=3.2   nf=1   ad=0.928 as=0.928 pd=6.98 ps=6.98   $ 2 uA tail
+XMT1   ct1    isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=5    W=4     nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 2 uA tail
+XMT2   ct2    isrc1  vss    vss  sky130_fd_pr__nfet_01v8     L=5    W=4     nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 2 uA tail
 XMC1A  vdd    midp   ct1    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ lvt for headroom under midp
 XMC1B  ck     vref1  ct1    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMC2A  vdd    midn   ct2    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6

@@ -62,6 +62,6 @@ XCVN   vmid vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XMET   et     isrc2  vss    vss  sky130_fd_pr__nfet_01v8     L=1    W=10    nf=1   ad=2.9 as=2.9 pd=20.6 ps=20.6       $ 25 uA tail
 XME1   cm1    vcms   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=32    nf=4   ad=4.64 as=6.96 pd=33.2 ps=49.7     $ weak inversion for gm
 XME2   ea2    vmid   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=32    nf=4   ad=4.64 as=6.96 pd=33.2 ps=49.7     $ weak inversion for gm
-XMD2   ea2    ea2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=2    W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6     $ matches the cm1 diode
+XMD2   ea2    ea2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=3    W=12    nf=1   ad=3.48 as=3.48 pd=24.6 ps=24.6     $ matches the cm1 diode
 
 .ends pga_output

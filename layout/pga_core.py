@@ -290,11 +290,11 @@ def floorplan():
     # p mirrors from isnk1, cascodes, CMFB1 keeper and the cm1 line; the
     # top sources take single fingers in the order s t t s, common-centroid
     p_bias = Group("p_bias", "p", [
-        units(steer, "ab", "p", 12, 3) + units(diodes, "de", "p", 8, 2)
+        units(steer, "ab", "p", 12, 3) + units(diodes, "de", "p", 12, 3)
         + units(isnk1, "sttssttsstts", "p", 74 / 6, 4) + units(cascode, "ABBAABBA", "p", 8, 1)
-        + units(cascode, "TT", "p", 12, 0.5) + units(cascode, "d", "p", 1, 1),
+        + units(cascode, "TT", "p", 12, 0.5),
         units(keeper, "ab", "p", 2, 4) + units(keeper, "d", "p", 4, 4)
-        + units(isnk1, "LBR", "p", 16, 4) + units(isnk1, "XXXXXX", "p", 16, 4)])
+        + units(isnk1, "LBR", "p", 16, 4) + units(isnk1, "XXXXXX", "p", 16, 4) + units(cascode, "d", "p", 1, 1)])
 
     # output loads, 24 x the isnk2 reference at the centre of the second row
     p_output = Group("p_output", "p", [
@@ -306,11 +306,11 @@ def floorplan():
 
     # n mirrors from isrc1 and isrc2, cascodes, CMFB sense pairs and error amplifier
     n_bias = Group("n_bias", "n", [
-        units(isrc1, "ac", "n", 3.2, 4, lvt=False) + units(small, "c", "n", 1.8, 2, lvt=False)
+        units(isrc1, "ac", "n", 4, 5, lvt=False) + units(small, "c", "n", 1.8, 2, lvt=False)
         + units(small, "r", "n", 2.5, 0.5, lvt=False) + units(small, "b", "n", 4, 1, lvt=False)
         + units(small, "e", "n", 10, 1, lvt=False) + units(fold, "ABBA", "n", 8, 1, lvt=False)
         + units(sense, "ab", "n", 8, 0.5) + units(sense, "dc", "n", 8, 0.5) + units(error, "ABBA", "n", 8, 1)
-        + units(isrc1, "LB", "n", 8, 4, lvt=False),
+        + units(isrc1, "LB", "n", 10, 5, lvt=False),
         units(isrc1, "STTSSTTS", "n", 17.5, 5, lvt=False)])
     # the output stage sits next to the capacitor array, to keep outp, outn,
     # midp and midn short, and the folding sinks next to the input pair
