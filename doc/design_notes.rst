@@ -22,7 +22,9 @@ model bench and the sweeps on the model. Item 42 comes from the thd bench
 on the extracted core and from copies of its deck at ff_hot with the
 ladder's switches changed. Items 43 to 46 come from the drawn ladder,
 bias, decoder and top, with ``signoff run CONFIG --only drc,lvs`` and the
-benches named.
+benches named. Item 49 comes from the function bench run by ``signoff sim``
+on copies of quoin_pga.toml that list the named leaves' layouts, and from
+copies of its deck with single devices changed.
 
 .. list-table::
    :header-rows: 1
@@ -408,9 +410,10 @@ benches named.
        39 devices where the schematic holds 23, so the seeds' draws reach
        the core's devices in another order. The offset's true sigma lies
        near 2.8 mV, within the 30-sample estimate's spread of the limit.
-     - Not fixed. quoin_pga.toml simulates the bias from its schematic,
-       and the drawn bias's sign-off stands in signoff/pending. A larger
-       input pair in the drawn core would restore the plan's margin.
+     - The drawn core's input pair grew to 300 um2 a device and its fold
+       sinks to 700 um2. With every leaf extracted the offset row reads
+       1.91 mV at tt (offset bench, 30 seeds), and quoin_pga.toml
+       simulates the bias from its extraction.
 
    * - 48
      - In CI (commit 6f82ffc), the faults check of quoin_pga.toml failed:
@@ -430,6 +433,24 @@ benches named.
        under the fault model_slew reads 7.5 V/us (model bench, ss_cold,
        bias schematic). The longer iteration limits were taken out of
        the retry again.
+
+   * - 49
+     - After the input pair and the fold sinks grew for offset, the output
+       common mode read 37.8 mV off mid-supply at tt against 20 mV
+       (function bench, every leaf extracted; 35.9 mV with every leaf
+       from its schematic).
+     - The fold sinks went from L 4 to 5 um at the same W/L, but their
+       mirror reference stayed at L 4 um, so they ran about 3% off, and
+       the cm1 steering sources went to L 3 um while the cm1 diode stayed
+       at L 2 um. CMFB2 had to steer the difference and ran out of range.
+       With the sinks' old length alone the error read 3.3 mV.
+     - Every isrc1 mirror device (reference, vcp leg, CMFB1 tails) takes
+       L 5 um and both cm1 diodes L 3 um, each at its old W/L: 0.96 mV at
+       tt on the schematic, 6.2 mV at ss_hot and 11.6 mV at ss_cold with
+       the drawn core extracted. The p mirror row of the drawn core moves
+       the vcp diode to its second row to keep the core's width, since a
+       wider core moved the vmid bypass units onto a sense-bridge wire
+       (DRC met3.2 and LVS senn shorted to vcms).
 
 2 Attempts on missed rows
 =========================
@@ -655,6 +676,19 @@ attempt and the figure that followed, from the same bench on the schematic.
      - Runs of 8, last segment split in two halves of 1.03 pF
      - peaking 0.807 dB at ff_hot and 0.415 dB at tt, worse than one
        segment; not kept
+   * - pga_ladder_extracted
+     - 8
+     - Runs of 8 with the drawn core's 300 um2 input pair and its mirror
+       lengths matched (item 49); last segment's capacitor 0.72 to
+       0.80 pF on copies of the extracted settling deck at ss_hot, steps
+       to 1.3 V and through zero, then 0.750 pF drawn, extracted and
+       run at every corner
+     - at 0.740 pF the step to 1.3 V overshot the band up to 421 ns;
+       0.745, 0.750 and 0.755 pF gave 295/337, 307/363 and 322/391 ns
+       (step to 1.3 V / step through zero), 0.76 pF 336/411 ns. At
+       0.750 pF drawn: settling at most 362.8 ns (ss_hot), 195.2 ns at
+       tt; peaking at most 0.03 dB (ff_hot, gain 8). Met; the row left
+       pending
    * - thd_g8
      - 1
      - Output NMOS W 40 to 80 um (schematic core, ss_hot)
