@@ -22,8 +22,13 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Outputs get no port buffer, so that the interlock of the RTL senses the
-# enables one buffer short of the switch gates at most.
+# enables on the nets that leave the block.
 export BUFFER_PORTS_ARGS = -inputs
+
+# Timing-driven placement rebuffers the driver pins and stops on the 0.5 pF
+# power-down drivers (RSZ-2008, wire step options empty). Every path has
+# nanoseconds of slack, so placement is driven by wire length alone.
+export GPL_TIMING_DRIVEN = 0
 
 # Magic's full-rule DRC finds licon.8a (poly overlap of a poly contact)
 # inside the kit's clkdlybuf4s15_1 and buf_16 in the routed layout. A

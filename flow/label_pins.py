@@ -20,7 +20,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build/flow/results/sky130hd/pga_decoder/base"
-PORTS = ["vdd", "vss", "gain0", "gain1", "en1", "en2", "en4", "en8"]
+PORTS = ["vdd", "vss", "gain0", "gain1", "pd", "en1", "en2", "en4", "en8", "pwdn", "pwdnb"]
 
 # sky130 metal layers: drawing, pin and label datatypes
 METALS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
@@ -60,7 +60,7 @@ def main():
                 sys.exit(f"port {name} has no drawn {metal} under its pin")
             centre = max(metal_under.each(), key=lambda polygon: polygon.area()).bbox().center()
             moved.append(db.Text(name, db.Trans(centre)))
-            labelled.setdefault(name, []).append(metal)
+            labelled.setdefault(name, []).append(f"{metal} ({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f})")
         top.shapes(label_layer).clear()
         for text in moved:
             top.shapes(label_layer).insert(text)
@@ -72,7 +72,7 @@ def main():
 
     args.output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.output))
-    print(f"{args.output}: " + ", ".join(f"{port} on {'/'.join(labelled[port])}" for port in PORTS),
+    print(f"{args.output}: " + ", ".join(f"{port} on {' and '.join(labelled[port])}" for port in PORTS),
           file=sys.stderr)
 
 

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build/flow/results/sky130hd/pga_decoder/base"
 CELL_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-PORTS = ["vdd", "vss", "gain0", "gain1", "en1", "en2", "en4", "en8"]
+PORTS = ["vdd", "vss", "gain0", "gain1", "pd", "en1", "en2", "en4", "en8", "pwdn", "pwdnb"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 # tap, fill and decap cells have no logic function
@@ -35,6 +35,7 @@ KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "reg", "supp
 # output pins of the kit's combinational and buffer cells
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO"}
 ENABLES = ["en1", "en2", "en4", "en8"]
+OUTPUTS = ENABLES + ["pwdn", "pwdnb"]
 
 
 def spice_name(name):
@@ -69,13 +70,42 @@ def read_netlist(path):
     return instances
 
 
+def drivers_of(instances, net):
+    """Return the instances with an output pin on a net."""
+    return [(cell, name, pins) for cell, name, pins in instances
+            if any(pin in OUTPUT_PINS and node == net for pin, node in pins.items())]
+
+
 def check_drivers(instances):
-    """Every enable is driven by exactly one cell output."""
-    for enable in ENABLES:
-        drivers = [name for _, name, pins in instances
-                   for pin, net in pins.items() if pin in OUTPUT_PINS and net == enable]
+    """Every output is driven by exactly one cell output."""
+    for port in OUTPUTS:
+        drivers = drivers_of(instances, port)
         if len(drivers) != 1:
-            sys.exit(f"{enable} is driven by {len(drivers)} cells")
+            sys.exit(f"{port} is driven by {len(drivers)} cells")
+
+
+def check_interlock(instances):
+    """Each enable's interlock gate reads the other enables on their port nets.
+
+    The gate is the cell that drives the enable's final driver. Its inputs
+    must be the three other enables, as they leave the block, and one more
+    net, the decoded code; a copy of an enable taken ahead of its final
+    driver would shorten the dead time by that driver's delay.
+    """
+    for enable in ENABLES:
+        _, driver, driver_pins = drivers_of(instances, enable)[0]
+        inputs = [net for pin, net in driver_pins.items() if pin not in OUTPUT_PINS]
+        if len(inputs) != 1:
+            sys.exit(f"{enable}: final driver {driver} has {len(inputs)} inputs")
+        gates = drivers_of(instances, inputs[0])
+        if len(gates) != 1:
+            sys.exit(f"{enable}: {inputs[0]} is driven by {len(gates)} cells")
+        _, gate, gate_pins = gates[0]
+        sensed = {net for pin, net in gate_pins.items() if pin not in OUTPUT_PINS}
+        others = set(ENABLES) - {enable}
+        if not others <= sensed or len(sensed - others) != 1:
+            sys.exit(f"{enable}: interlock gate {gate} reads {', '.join(sorted(sensed))}, "
+                     f"not {', '.join(sorted(others))} and the decoded code")
 
 
 def read_pin_orders(path, cells):
@@ -100,6 +130,7 @@ def main():
     instances = read_netlist(args.results / "6_final.v")
     logic = [item for item in instances if not PHYSICAL_ONLY.match(item[0])]
     check_drivers(logic)
+    check_interlock(logic)
     cells = {cell for cell, _, _ in logic}
     orders = read_pin_orders(Path(os.environ["PDK_ROOT"]) / CELL_SPICE, cells)
 

@@ -10,7 +10,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow/label_pins.py"
-PORTS = ["VDD", "VSS", "gain0", "gain1", "en1", "en2", "en4", "en8"]
+PORTS = ["VDD", "VSS", "gain0", "gain1", "pd", "en1", "en2", "en4", "en8", "pwdn", "pwdnb"]
 
 
 def write_case(path, drawn_from=460, ports=PORTS):
@@ -35,6 +35,7 @@ def test_labels_move_onto_drawn_metal(tmp_path):
     write_case(tmp_path / "routed.gds")
     result = run(tmp_path / "routed.gds", tmp_path / "out.gds")
     assert result.returncode == 0, result.stderr
+    assert "pd on met3 (0.630, 8.150)" in result.stderr
 
     layout = db.Layout()
     layout.read(str(tmp_path / "out.gds"))
@@ -58,4 +59,4 @@ def test_a_missing_port_fails(tmp_path):
     write_case(tmp_path / "routed.gds", ports=PORTS[:-1])
     result = run(tmp_path / "routed.gds", tmp_path / "out.gds")
     assert result.returncode != 0
-    assert "missing ['en8']" in result.stderr
+    assert "missing ['pwdnb']" in result.stderr
