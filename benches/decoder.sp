@@ -5,7 +5,8 @@ quoin-pga decoder: enable overlap at every code change
 
 * The gate netlist drives the ladder's switch gates. The code walks through
 * every ordered change, 0 1 2 3 0 2 1 3 1 0 3 2 0, one each 20 ns, both bits
-* with 1 ns edges through 100 Ohm.
+* with 1 ns edges through 100 Ohm. pd is high from 90 ns to 210 ns, so that
+* changes 5 to 10 are made in power-down.
 .param step    = 20n
 .param edge    = 1n
 
@@ -30,10 +31,18 @@ vg1 g1 0 pwl(0 0
 + {8*step} {vdd} {8*step+edge} 0
 + {10*step} 0 {10*step+edge} {vdd}
 + {12*step} {vdd} {12*step+edge} 0)
+vpd p0 0 pwl(0 0 {4.5*step} 0 {4.5*step+edge} {vdd} {10.5*step} {vdd} {10.5*step+edge} 0)
 rg0 g0 gain0 100
 rg1 g1 gain1 100
+rpd p0 pd 100
 
-xdecoder vdd 0 gain0 gain1 en1 en2 en4 en8 pga_decoder
+xdecoder vdd 0 gain0 gain1 pd en1 en2 en4 en8 pwdn pwdnb pga_decoder
+
+* power-down lines at their full budget of gates
+cpwdn  pwdn  0 0.5p
+cpwdnb pwdnb 0 0.5p
+
+.csparam supply = {vdd}
 
 * Ladder at its closed-loop levels: inputs at the 0.1 V common mode,
 * outputs at mid-supply, summing nodes at 0.3 V, between the levels at
@@ -48,12 +57,12 @@ xladder 0 inp inn outp outn ampp ampn en1 en2 en4 en8 pga_ladder
 
 .control
 set num_threads=1
-save en1 en2 en4 en8
+save en1 en2 en4 en8 pwdn pwdnb
 tran 1p 260n 0 10p
 
 * Two enables overlap while both are above 0.4 V, about the lvt switch's
 * threshold with its source at vss, where an off pair's midpoint sits.
-linearize en1 en2 en4 en8
+linearize en1 en2 en4 en8 pwdn pwdnb
 let vsw = 0.4
 let above = (v(en1) gt vsw) + (v(en2) gt vsw) + (v(en4) gt vsw) + (v(en8) gt vsw)
 let overlap = above gt 1
@@ -86,6 +95,21 @@ foreach change 1 2 3 4 5 6 7 8 9 10 11 12
   let longest_dead = max(longest_dead, dead_time)
 end
 
+* 10 to 90 % edges of the power-down lines, both ways
+let low = 0.1*supply
+let high = 0.9*supply
+let pwdn_rise = -1
+let pwdn_fall = -1
+let pwdnb_rise = -1
+let pwdnb_fall = -1
+meas tran pwdn_rise trig v(pwdn) val=$&low rise=1 targ v(pwdn) val=$&high rise=1
+meas tran pwdn_fall trig v(pwdn) val=$&high fall=1 targ v(pwdn) val=$&low fall=1
+meas tran pwdnb_rise trig v(pwdnb) val=$&low rise=1 targ v(pwdnb) val=$&high rise=1
+meas tran pwdnb_fall trig v(pwdnb) val=$&high fall=1 targ v(pwdnb) val=$&low fall=1
+if pwdn_rise le 0 or pwdn_fall le 0 or pwdnb_rise le 0 or pwdnb_fall le 0
+  let failed = failed + 1
+end
+
 * a failed measure or a wrong code prints no figure
 if failed eq 0
   let overlap_ns = 1e9*worst_overlap
@@ -94,6 +118,8 @@ if failed eq 0
   echo "overlap_ns = $&overlap_ns"
   echo "dead_min_ns = $&dead_min_ns"
   echo "dead_max_ns = $&dead_max_ns"
+  let pwdn_edge_ns = 1e9*max(max(pwdn_rise, pwdn_fall), max(pwdnb_rise, pwdnb_fall))
+  echo "pwdn_edge_ns = $&pwdn_edge_ns"
 end
 .endc
 .end
