@@ -22,7 +22,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # top nets, and the node and ground that each target netlist gives them
-ROUTES = ["ampp", "ampn", "en1", "en2", "en4", "en8", "outp", "outn", "cm1", "isrc1", "isrc2", "isnk1", "isnk2"]
+ROUTES = ["ampp", "ampn", "en1", "en2", "en4", "en8", "outp", "outn", "cm1", "isrc1", "isrc2", "isnk1", "isnk2",
+          "pwdn", "pwdnb"]
 SCHEMATIC = "cells/pga.spice"
 ROUTED = "cells/pga_routed.spice"
 WRAPPER = ("benches/loop_wrapper.spice", {"outp": "yop", "outn": "yon", "cm1": "cm1o"}, "0")
@@ -143,6 +144,27 @@ def routes(top_path, leaf_paths, schematic, nets=ROUTES):
     return result
 
 
+def kept(path):
+    """Route capacitances in F from the marked block of a netlist that this
+    script wrote, by net."""
+    if not os.path.exists(path):
+        raise NetlistError(f"missing netlist: {path}")
+    with open(path) as handle:
+        text = handle.read().splitlines()
+    if BEGIN not in text:
+        raise NetlistError(f"{path}: no routes block")
+    start = text.index(BEGIN)
+    if END not in text[start:]:
+        raise NetlistError(f"{path}: routes block has no end marker")
+    result = {}
+    for line in text[start + 1:text.index(END, start)]:
+        words = line.split()
+        if len(words) != 4 or not words[0].startswith("Croute_"):
+            raise NetlistError(f"{path}: line not understood: {line}")
+        result[words[0][len("Croute_"):]] = value(words[3])
+    return result
+
+
 def block(values, names, ground):
     rows = [BEGIN]
     for net, farads in values.items():
@@ -199,17 +221,29 @@ def main(argv=None):
     parser.add_argument("--top", default="build/extracted/pga.spice")
     parser.add_argument("--leaves", default="build/extracted")
     parser.add_argument("--root", default=ROOT)
+    parser.add_argument("--keep", action="store_true",
+                        help=f"retype {ROUTED} from {SCHEMATIC} with the routes already in it")
     options = parser.parse_args(argv)
     root = options.root
     schematic = os.path.join(root, SCHEMATIC)
     try:
-        cells = {cell for cell, _ in instances(schematic)}
-        leaf_paths = {cell: os.path.join(root, options.leaves, f"{cell}.spice") for cell in cells}
-        values = routes(os.path.join(root, options.top), leaf_paths, schematic)
-        with open(os.path.join(root, ROUTED), "w") as handle:
-            handle.write(routed(subcircuit(schematic), block(values, {}, "vss")))
-        path, names, ground = WRAPPER
-        write(os.path.join(root, path), block(values, names, ground))
+        if options.keep:
+            # A change of the schematic's ports reaches the benches before
+            # the top is drawn and extracted again.
+            values = kept(os.path.join(root, ROUTED))
+            missing = [net for net in ROUTES if net not in values]
+            if missing:
+                print(f"routes: not extracted yet: {' '.join(missing)}", file=sys.stderr)
+            with open(os.path.join(root, ROUTED), "w") as handle:
+                handle.write(routed(subcircuit(schematic), block(values, {}, "vss")))
+        else:
+            cells = {cell for cell, _ in instances(schematic)}
+            leaf_paths = {cell: os.path.join(root, options.leaves, f"{cell}.spice") for cell in cells}
+            values = routes(os.path.join(root, options.top), leaf_paths, schematic)
+            with open(os.path.join(root, ROUTED), "w") as handle:
+                handle.write(routed(subcircuit(schematic), block(values, {}, "vss")))
+            path, names, ground = WRAPPER
+            write(os.path.join(root, path), block(values, names, ground))
     except NetlistError as error:
         print(f"routes: {error}", file=sys.stderr)
         return 1

@@ -144,3 +144,39 @@ def test_routed_top_needs_exactly_one_definition(tmp_path):
     schematic.write_text(".subckt pga a\nx1 a leaf\n")
     with pytest.raises(routes.NetlistError, match="no .ends"):
         routes.subcircuit(str(schematic))
+
+
+def test_kept_reads_the_block_back(tmp_path):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt pga vdd vss a b\nx1 vss a b leaf\n.ends pga\n")
+    routes.write(str(netlist), routes.block({"a": 1.25e-15, "b": 30e-15}, {}, "vss"), before=".ends")
+    assert routes.kept(str(netlist)) == {"a": pytest.approx(1.25e-15), "b": pytest.approx(30e-15)}
+
+
+def test_kept_refuses_a_missing_or_garbled_block(tmp_path):
+    netlist = tmp_path / "top.spice"
+    with pytest.raises(routes.NetlistError, match="missing netlist"):
+        routes.kept(str(netlist))
+    netlist.write_text(".subckt pga a\n.ends pga\n")
+    with pytest.raises(routes.NetlistError, match="no routes block"):
+        routes.kept(str(netlist))
+    netlist.write_text("\n".join([routes.BEGIN, "Croute_a a vss 1f", "Rroute_b b vss 1k", routes.END]) + "\n")
+    with pytest.raises(routes.NetlistError, match="not understood"):
+        routes.kept(str(netlist))
+    netlist.write_text("\n".join([routes.BEGIN, "Croute_a a vss 1f"]) + "\n")
+    with pytest.raises(routes.NetlistError, match="no end marker"):
+        routes.kept(str(netlist))
+
+
+def test_keep_retypes_the_routed_top_from_a_new_schematic(tmp_path, capsys):
+    (tmp_path / "cells").mkdir()
+    schematic = tmp_path / "cells/pga.spice"
+    schematic.write_text(".subckt pga vdd vss a\nx1 vss a leaf\n.ends pga\n")
+    routed = tmp_path / "cells/pga_routed.spice"
+    routed.write_text(routes.routed(routes.subcircuit(str(schematic)), routes.block({"ampp": 9.08e-15}, {}, "vss")))
+    schematic.write_text(".subckt pga vdd vss a pd\nx1 vss a pd leaf\n.ends pga\n")
+    assert routes.main(["--root", str(tmp_path), "--keep"]) == 0
+    text = routed.read_text().splitlines()
+    assert ".subckt pga vdd vss a pd" in text and "x1 vss a pd leaf" in text
+    assert "Croute_ampp    ampp   vss  9.08f" in text
+    assert "not extracted yet: ampn" in capsys.readouterr().err
