@@ -33,8 +33,9 @@ vg0 g0 0 pwl(0 0 {period} 0 {period+1n} {vdd} {2*period} {vdd} {2*period+1n} 0 {
 vg1 g1 0 pwl(0 0 {2*period} 0 {2*period+1n} {vdd})
 rg0 g0 gain0 100
 rg1 g1 gain1 100
+vpd   pd 0 0
 
-xdut vdd 0 inp inn outp outn gain0 gain1 pga
+xdut vdd 0 inp inn outp outn gain0 gain1 pd pga
 
 rlp outp mid 10k
 rln outn mid 10k

@@ -22,11 +22,12 @@ rsn   srcn inn 1k
 
 vg0 gain0 0 {code0*vdd}
 vg1 gain1 0 {code1*vdd}
+vpd pd 0 0
 
-xbias    vdd 0 isrc1 isrc2 isnk1 isnk2                                       pga_bias
-xcore    vdd 0 corep coren outp outn outp outn cm1 cm1 isrc1 isrc2 isnk1 isnk2 midp midn pga_core
+xbias    vdd 0 isrc1 isrc2 isnk1 isnk2 pwdn pwdnb                            pga_bias
+xcore    vdd 0 corep coren outp outn outp outn cm1 cm1 isrc1 isrc2 isnk1 isnk2 midp midn pwdn pwdnb pga_core
 xladder  0 inp inn outp outn ampp ampn en1 en2 en4 en8                       pga_ladder
-xdecoder vdd 0 gain0 gain1 en1 en2 en4 en8                                   pga_decoder
+xdecoder vdd 0 gain0 gain1 pd en1 en2 en4 en8 pwdn pwdnb                     pga_decoder
 
 lbp ampp corep 1k
 lbn ampn coren 1k

@@ -19,8 +19,9 @@ rsp   srcp inp 1k
 rsn   srcn inn 1k
 vg0   gain0 0 {vdd}
 vg1   gain1 0 {vdd}
+vpd   pd 0 0
 
-xdut vdd 0 inp inn outp outn gain0 gain1 pga
+xdut vdd 0 inp inn outp outn gain0 gain1 pd pga
 
 rlp outp mid 10k
 rln outn mid 10k

@@ -2,7 +2,7 @@
 * pga_bias.spice     constant-gm bias reference with start-up
 * ----------------------------------------------------------------------------
 
-.subckt pga_bias vdd vss isrc1 isrc2 isnk1 isnk2
+.subckt pga_bias vdd vss isrc1 isrc2 isnk1 isnk2 pwdn pwdnb
 
 * ----------------------------------------------------------------------------
 * Beta multiplier, 5 uA per branch
@@ -48,12 +48,24 @@ XMK2b isnk2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=2.9 as=2.
 * Start-up
 * ----------------------------------------------------------------------------
 
-* The pull-up pair is always on and sets the standing start-up current of
-* a few hundred nA. The sense device, one nmos unit, then holds startup near
-* vss, so the kick device stays off.
+* The pull-up pair is on while running and sets the standing start-up
+* current of a few hundred nA. The sense device, one nmos unit, then holds
+* startup near vss, so the kick device stays off.
 XMU1a startup vss     pull    vdd sky130_fd_pr__pfet_01v8     W=0.55 L=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ weak pull-up, 2 x L=20, W=0.42 fails the ss model check
-XMU1b pull    vss     vdd     vdd sky130_fd_pr__pfet_01v8     W=0.55 L=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMU1b pull    vss     pullen  vdd sky130_fd_pr__pfet_01v8     W=0.55 L=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMU2  startup ngate   vss     vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sense, 1 unit
 XMU3  pgate   startup vss     vss sky130_fd_pr__nfet_01v8     W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ kick, off when running
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+
+* With both gates at their rails the multiplier rests in its zero-current
+* state. When pwdn falls, only the start-up's pull-up lifts startup, so the
+* kick device, not a supply ramp, takes it out of that state.
+XMZ1  pullen  pwdn    vdd     vdd sky130_fd_pr__pfet_01v8     W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the pull-up; L=0.15 leaks 16 nA hot
+XMZ2  startup pwdn    vss     vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the kick off
+XMZ3  pgate   pwdnb   vdd     vdd sky130_fd_pr__pfet_01v8     W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ p gates to vdd
+XMZ4  ngate   pwdn    vss     vss sky130_fd_pr__nfet_01v8     W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ n gates to vss
 
 .ends pga_bias

@@ -2,7 +2,7 @@
 * pga_input.spice     input pair, folded cascode and CMFB1
 * ----------------------------------------------------------------------------
 
-.subckt pga_input vdd vss ampp ampn midp midn cm1o cm1i isrc1 isnk1
+.subckt pga_input vdd vss ampp ampn midp midn cm1o cm1i isrc1 isnk1 pwdn pwdnb
 
 * ----------------------------------------------------------------------------
 * Bias references
@@ -79,5 +79,15 @@ XMC1B  ck     vref1  ct1    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1
 XMC2A  vdd    midn   ct2    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMC2B  ck     vref1  ct2    vss  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=8     nf=1   ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMPKD  ck     ck     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=4     nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 2 uA keeper diode
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+
+* Both references are clamped, so that no mirror runs on the charge left on
+* its gate. Every other gate here then rests on its own diode (vcn, vcp,
+* vref1, ck, cm1) or on midp and midn, which pga_output holds.
+XMZ1   isnk1  pwdnb  vdd    vdd  sky130_fd_pr__pfet_01v8     L=0.5  W=1     nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58     $ p reference to vdd
+XMZ2   isrc1  pwdn   vss    vss  sky130_fd_pr__nfet_01v8     L=0.5  W=1     nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58     $ n reference to vss
 
 .ends pga_input

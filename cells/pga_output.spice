@@ -2,7 +2,7 @@
 * pga_output.spice     class-A output pair and CMFB2
 * ----------------------------------------------------------------------------
 
-.subckt pga_output vdd vss midp midn outp outn senp senn cm1 isrc2 isnk2
+.subckt pga_output vdd vss midp midn outp outn senp senn cm1 isrc2 isnk2 pwdn pwdnb
 
 * ----------------------------------------------------------------------------
 * Bias references
@@ -40,9 +40,13 @@ XCS1B  vcms senp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCS2A  vcms senn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCS2B  vcms senn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* mid-supply reference, two equal units
-XRM1   vdd vmid vss sky130_fd_pr__res_high_po W=0.69 L=200
-XRM2   vmid vss vss sky130_fd_pr__res_high_po W=0.69 L=200
+* mid-supply reference, two equal units, switched at both ends so that
+* power-down opens it. vmid moves by half the difference of the two
+* switches' drops, under 0.2 mV at every corner at these sizes.
+XMZ5   rtop   pwdn   vdd    vdd  sky130_fd_pr__pfet_01v8     L=0.25 W=64    nf=4   ad=13.9 as=13.9 pd=97.7 ps=97.7     $ top switch; at L=0.15 it leaked 4 uA at ff_hot
+XRM1   rtop vmid vss sky130_fd_pr__res_high_po W=0.69 L=200
+XRM2   vmid rbot vss sky130_fd_pr__res_high_po W=0.69 L=200
+XMZ6   rbot   pwdnb  vss    vss  sky130_fd_pr__nfet_01v8     L=0.25 W=16    nf=4   ad=3.48 as=3.48 pd=25.7 ps=25.7     $ bottom switch
 
 * vmid is a 0.29 MOhm node beside the error pair's gate; with ideal 0.2 pF
 * from it to each rail the extracted core's CM margin at ff_hot rose by 6
@@ -63,5 +67,18 @@ XMET   et     isrc2  vss    vss  sky130_fd_pr__nfet_01v8     L=1    W=10    nf=1
 XME1   cm1    vcms   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=32    nf=4   ad=4.64 as=6.96 pd=33.2 ps=49.7     $ weak inversion for gm
 XME2   ea2    vmid   et     vss  sky130_fd_pr__nfet_01v8_lvt L=1    W=32    nf=4   ad=4.64 as=6.96 pd=33.2 ps=49.7     $ weak inversion for gm
 XMD2   ea2    ea2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt L=3    W=12    nf=1   ad=3.48 as=3.48 pd=24.6 ps=24.6     $ matches the cm1 diode
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+
+* Both output devices are held off, so each output is left to its load and
+* strings and is never pulled to a rail. vmid, cut off by the divider's
+* switches, is held at vss.
+XMZ1   isnk2  pwdnb  vdd    vdd  sky130_fd_pr__pfet_01v8     L=0.5  W=1     nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58     $ loads' gates to vdd
+XMZ2   isrc2  pwdn   vss    vss  sky130_fd_pr__nfet_01v8     L=0.5  W=1     nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58     $ error amplifier's tail off
+XMZ3   midp   pwdn   vss    vss  sky130_fd_pr__nfet_01v8     L=0.15 W=0.42  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output device off; minimum size on midp
+XMZ4   midn   pwdn   vss    vss  sky130_fd_pr__nfet_01v8     L=0.15 W=0.42  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output device off; minimum size on midn
+XMZ7   vmid   pwdn   vss    vss  sky130_fd_pr__nfet_01v8     L=0.15 W=0.42  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vmid would float
 
 .ends pga_output

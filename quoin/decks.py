@@ -23,8 +23,8 @@ CODES = {1: (0, 0), 2: (1, 0), 4: (0, 1), 8: (1, 1)}
 # vsop and vson carry them to the outputs, so that the load current of the
 # string and the rated load can be read.
 TRANSISTOR = """\
-xbias vdd 0 isrc1 isrc2 isnk1 isnk2 pga_bias
-xcore vdd 0 corep coren outcp outcn outcp outcn cm1 cm1 isrc1 isrc2 isnk1 isnk2 midp midn pga_core
+xbias vdd 0 isrc1 isrc2 isnk1 isnk2 pwdn pwdnb pga_bias
+xcore vdd 0 corep coren outcp outcn outcp outcn cm1 cm1 isrc1 isrc2 isnk1 isnk2 midp midn pwdn pwdnb pga_core
 """
 
 # test currents into the mid nodes, off until an analysis turns them on
@@ -58,10 +58,11 @@ rsn   srcn inn 1k {quiet}
 
 vg0 gain0 0 {{{code0}*vdd}}
 vg1 gain1 0 {{{code1}*vdd}}
+vpd pd 0 0
 
 {amplifier}
 xladder  0 inp inn outp outn ampp ampn en1 en2 en4 en8 pga_ladder
-xdecoder vdd 0 gain0 gain1 en1 en2 en4 en8 pga_decoder
+xdecoder vdd 0 gain0 gain1 pd en1 en2 en4 en8 pwdn pwdnb pga_decoder
 
 vsop outcp outp 0
 vson outcn outn 0
@@ -109,10 +110,11 @@ rsn   srcn inn 1k {quiet}
 
 vg0 gain0 0 {{{code0}*vdd}}
 vg1 gain1 0 {{{code1}*vdd}}
+vpd pd 0 0
 
 {amplifier}
 xladder  0 inp inn outp outn corep coren en1 en2 en4 en8 pga_ladder
-xdecoder vdd 0 gain0 gain1 en1 en2 en4 en8 pga_decoder
+xdecoder vdd 0 gain0 gain1 pd en1 en2 en4 en8 pwdn pwdnb pga_decoder
 
 vsop outcp outp 0
 vson outcn outn 0

@@ -24,7 +24,7 @@ Vdd     vdd   0     dc {vsup} pwl(0 0 10n {vsup})
 Vmvdd   vdd   vddb  0
 Vmvss   vssb  0     0
 
-X1 vddb vssb isrc1 isrc2 isnk1 isnk2 pga_bias
+X1 vddb vssb isrc1 isrc2 isnk1 isnk2 vssb vddb pga_bias
 
 * ----------------------------------------------------------------------------
 * Core loads
@@ -46,7 +46,7 @@ XLsnk2  lsnk2 lsnk2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16
 
 * Second instance with its outputs forced to the ends of the core node range
 Vdd2    vdd2  0     {vsup}
-X2 vdd2 0 fsrc1 fsrc2 fsnk1 fsnk2 pga_bias
+X2 vdd2 0 fsrc1 fsrc2 fsnk1 fsnk2 0 vdd2 pga_bias
 Vfsrc1  fsrc1 0     0.4
 Vfsrc2  fsrc2 0     0.4
 Vfsnk1  fsnk1 0     {vsup-0.9}
