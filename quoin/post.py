@@ -20,6 +20,7 @@ from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, droop_db, pea
 from quoin.recovery import measure as recovery
 from quoin.settle import last_exit, settling_time
 from quoin.spectrum import thd_db
+from quoin.wake import measure as wake
 
 
 # the thd deck's sine and its record
@@ -219,8 +220,37 @@ def thd(run_dir):
     return lines
 
 
+# the powerdown deck's cases and the differential output that each wakes to
+WAKE_CASES = ("g1", "g8")
+WAKE_OUTPUT = 0.8
+
+
+def powerdown(run_dir):
+    """Wake-up time of each case, from pd falling until the differential
+    output is within 0.5 mV and the common mode within 2 mV of their final
+    values, and the worst.
+
+    wake_us is printed once for each case, so that a row on it holds both.
+    """
+    lines = []
+    times = {}
+    for case in WAKE_CASES:
+        figures = wake(Path(run_dir) / f"wake_{case}.dat", WAKE_OUTPUT)
+        times[case] = figures["wake"]
+        lines.append(figure(f"wake_{case}_us", figures["wake"] * 1e6))
+        lines.append(figure(f"vod_{case}_v", figures["final"]))
+        lines.append(figure(f"vocm_{case}_v", figures["common"]))
+        lines.append(figure(f"kick_{case}_mv", figures["kick"] * 1e3))
+        print(f"post powerdown: {case} settled last in its {figures['set_by']} band", file=sys.stderr)
+    for case in WAKE_CASES:
+        lines.append(figure("wake_us", times[case] * 1e6))
+    lines.append(figure("wake_worst_us", max(times.values()) * 1e6))
+    return lines
+
+
 BENCHES = {"openloop": openloop, "startup": startup, "stability": stability, "loops": loops,
-           "settling": settling, "closedloop": closedloop, "recovery": recovery, "thd": thd}
+           "settling": settling, "closedloop": closedloop, "recovery": recovery, "thd": thd,
+           "powerdown": powerdown}
 
 
 def main(argv):
