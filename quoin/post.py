@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from quoin.data import MeasureError, figure, read_table
+from quoin.gainchange import measure as gainchange
 from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, droop_db, peaking_db,
                         phase_margin, tian_loop_gain, unity_gain_frequency)
 from quoin.recovery import measure as recovery
@@ -220,7 +221,8 @@ def thd(run_dir):
 
 
 BENCHES = {"openloop": openloop, "startup": startup, "stability": stability, "loops": loops,
-           "settling": settling, "closedloop": closedloop, "recovery": recovery, "thd": thd}
+           "settling": settling, "closedloop": closedloop, "recovery": recovery, "thd": thd,
+           "gainchange": gainchange}
 
 
 def main(argv):

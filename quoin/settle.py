@@ -21,15 +21,17 @@ def _check_record(time, signal, start_time, band):
     return time, signal
 
 
-def final_value(time, signal, start_time, band):
-    """Mean over the last 5% of the record after start_time.
+def final_value(time, signal, start_time, band, flat=1.0, tail=0.05):
+    """Mean over the last tail share of the record after start_time.
 
-    Raises when the record still moves by more than band there.
+    Raises when the record still moves by more than flat * band there.
     """
     time, signal = _check_record(time, signal, start_time, band)
-    tail = time >= time[-1] - 0.05 * (time[-1] - start_time)
-    final = float(np.mean(signal[tail]))
-    if np.max(np.abs(signal[tail] - final)) > band:
+    if not (0 < flat <= 1 and 0 < tail < 1):
+        raise MeasureError("settling: flat and tail must be shares")
+    last = time >= time[-1] - tail * (time[-1] - start_time)
+    final = float(np.mean(signal[last]))
+    if np.max(np.abs(signal[last] - final)) > flat * band:
         raise MeasureError("settling: not settled at the end of the record")
     return final
 
@@ -68,3 +70,21 @@ def settling_time(time, signal, step_time, band):
     if abs(final - before) <= band:
         raise MeasureError("settling: the output did not step")
     return _exit_after(time, signal, step_time, band, final)
+
+
+def band_settling(time, signal, start_time, band, flat=0.2, tail=0.2):
+    """Time from start_time until signal last leaves final +- band, with
+    band fixed in volts.
+
+    The record must rest within band of its first value up to start_time,
+    so that a start given after the signal moved raises, and must end flat
+    within flat * band over its last tail share after start_time.
+    """
+    final = final_value(time, signal, start_time, band, flat, tail)
+    time, signal = _check_record(time, signal, start_time, band)
+    before = signal[time <= start_time]
+    if np.max(np.abs(before - before[0])) > band:
+        raise MeasureError("settling: the signal moved before the start")
+    if abs(final - before[0]) <= band:
+        raise MeasureError("settling: the signal did not step")
+    return _exit_after(time, signal, start_time, band, final)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from quoin.data import MeasureError
-from quoin.settle import last_exit, settling_time
+from quoin.settle import band_settling, last_exit, settling_time
 
 TIME = np.linspace(0, 2e-6, 20001)
 STEP = 100e-9
@@ -62,3 +62,44 @@ def test_last_exit_times_a_rise_from_its_start():
     # 0.9 V rising with tau reaches 5 mV of its end after tau ln(180)
     rise = np.where(TIME < STEP, 0.0, 0.9 * (1 - np.exp(-(TIME - STEP) / TAU)))
     assert last_exit(TIME, rise, STEP, 5e-3) == pytest.approx(TAU * np.log(180), rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Fixed band with an explicit start
+# ----------------------------------------------------------------------------
+
+def gain_step(tau=TAU, before=0.15, after=1.2):
+    return np.where(TIME < STEP, before, after + (before - after) * np.exp(-(TIME - STEP) / tau))
+
+
+def test_band_settling_of_an_exponential():
+    # 1.05 V into 0.5 mV takes tau ln(2100), 382 ns at 50 ns
+    assert band_settling(TIME, gain_step(), STEP, 0.5e-3) == pytest.approx(TAU * np.log(2100), rel=0.005)
+    assert band_settling(TIME, gain_step(2 * TAU), STEP, 0.5e-3) == pytest.approx(2 * TAU * np.log(2100), rel=0.005)
+    assert band_settling(TIME, gain_step(after=-0.9), STEP, 0.5e-3) == pytest.approx(TAU * np.log(2100), rel=0.005)
+
+
+def test_band_settling_takes_the_last_exit_of_an_overshoot():
+    # a 2 mV bump centred 500 ns after the step leaves the 0.5 mV band
+    # at 500 ns + 60 ns sqrt(ln 4)
+    bump = 2e-3 * np.exp(-((TIME - STEP - 500e-9) / 60e-9) ** 2)
+    expected = 500e-9 + 60e-9 * np.sqrt(np.log(4))
+    assert band_settling(TIME, gain_step() + bump, STEP, 0.5e-3) == pytest.approx(expected, rel=0.005)
+
+
+def test_band_settling_refuses_a_start_after_the_signal_moved():
+    with pytest.raises(MeasureError, match="moved before the start"):
+        band_settling(TIME, gain_step(), STEP + 100e-9, 0.5e-3)
+
+
+def test_band_settling_refuses_a_tail_that_still_moves():
+    # a 0.3 mV ramp over the last 400 ns stays inside the band but is not
+    # flat within a fifth of it
+    drift = 0.3e-3 * np.clip((TIME - 1.6e-6) / 400e-9, 0, 1)
+    with pytest.raises(MeasureError, match="not settled"):
+        band_settling(TIME, gain_step() + drift, STEP, 0.5e-3)
+
+
+def test_band_settling_refuses_a_signal_that_did_not_step():
+    with pytest.raises(MeasureError, match="did not step"):
+        band_settling(TIME, gain_step(after=0.1502), STEP, 0.5e-3)
