@@ -24,7 +24,10 @@ ladder's switches changed. Items 43 to 46 come from the drawn ladder,
 bias, decoder and top, with ``signoff run CONFIG --only drc,lvs`` and the
 benches named. Item 49 comes from the function bench run by ``signoff sim``
 on copies of quoin_pga.toml that list the named leaves' layouts, and from
-copies of its deck with single devices changed.
+copies of its deck with single devices changed. Item 50 comes from
+``signoff run signoff/pga_core.toml --only drc,lvs`` and from the openloop
+and powerdown benches run by ``signoff sim`` on copies of pga_core.toml and
+quoin_pga.toml that list only the core's and the ladder's layouts.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +454,32 @@ copies of its deck with single devices changed.
        the vcp diode to its second row to keep the core's width, since a
        wider core moved the vmid bypass units onto a sense-bridge wire
        (DRC met3.2 and LVS senn shorted to vcms).
+
+   * - 50
+     - Once the schematics held the power-down devices, LVS of the drawn
+       core failed: pwdn and pwdnb had no label, and the layout lacked
+       the clamps of pga_input and pga_output and the divider's two
+       switches.
+     - The schematics and the core's ports changed before the layout.
+       Once the divider's outer ends moved from vdd and vss to rtop and
+       rbot, the resistors' strip band held no supply track, and the
+       script stopped at the vmid bypass straps, which had added their
+       height to a supply column's list that the band had started.
+     - The n clamps and the bottom switch (XMZ6, 4 fingers of W 4 um)
+       sit at the two ends of n_bias's first row, and the p clamps and
+       the top switch (XMZ5, 4 fingers of W 16 um) at the ends of the
+       loads' second row. Every other device keeps its order, and those
+       two rows move by 0.07 and 0.29 um. DRC is clean and LVS matches
+       85 devices and 18 ports. The core stays 106.55 um wide, as no row
+       passes p_bias's, and grows from 366.8 to 372.0 um in height: the
+       loads' row takes the switch's 16 um and the two rows' bands five
+       more tracks, while the strip band trades its two wide supply
+       tracks for rtop and rbot. Every existing port keeps its x, and
+       the supply columns now end 36.3 um below the core's top edge
+       (25.4 and 26.9 um before). With the core and ladder extracted and
+       the bias and decoder from their schematics, the openloop bench
+       reads 40.1 MHz at tt, and the powerdown bench 5.2 nA from vdd and
+       a 1.10 us wake-up at tt.
 
 2 Attempts on missed rows
 =========================

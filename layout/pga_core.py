@@ -11,7 +11,7 @@ from devices import COLUMN_WIDTH, LAYERS, Band, Group, Sheet, assign_columns, ba
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "pga_core.gds")
 
-PORTS = "vdd vss ampp ampn outp outn senp senn cm1o cm1i isrc1 isrc2 isnk1 isnk2 midp midn".split()
+PORTS = "vdd vss ampp ampn outp outn senp senn cm1o cm1i isrc1 isrc2 isnk1 isnk2 midp midn pwdn pwdnb".split()
 
 GROUP_GAP   = 2500
 
@@ -23,6 +23,8 @@ GROUP_GAP   = 2500
 class Resistors:
     """64 bars of 12.5 um from one generated array, four resistors in series chains.
     The order ABCD DCBA repeated puts every resistor's centroid at the array's centre.
+    The mid-supply chains C and D end on rtop and rbot, which the power-down
+    switches take to the supplies.
     Two stacked MIM units on each side bridge a sense resistor, bottom plates on
     the sense input and top plates on vcms. The vmid bypass units sit below the
     strip band, top plates up to vmid and bottom plates out to a supply column.
@@ -30,7 +32,7 @@ class Resistors:
 
     ORDER = "ABCDDCBA" * 8
     SEGMENTS = 16
-    ENDS = {"A": ("senp", "vcms"), "B": ("senn", "vcms"), "C": ("vdd", "vmid"), "D": ("vmid", "vss")}
+    ENDS = {"A": ("senp", "vcms"), "B": ("senn", "vcms"), "C": ("rtop", "vmid"), "D": ("vmid", "rbot")}
     BRIDGES = {-1: "senp", 1: "senn"}
     BYPASS = {-1: "vdd", 1: "vss"}
     PLATE_DROP = 4500                  # bottom-plate wire from the unit centre, inwards
@@ -131,7 +133,7 @@ class Resistors:
             sheet.vias(2, x - 200, y - 1000, x + 200, y + 1000)
             sheet.hwire("m2", x, column, y, 2000)
             sheet.vias(2, column - half, y - 1000, column + half, y + 1000)
-            sheet.reach[net].append(y)
+            sheet.reach.setdefault(net, []).append(y)
 
 
 # ============================================================================
@@ -273,6 +275,10 @@ def floorplan():
     keeper = {"A": ("ptop1", "ck", "vdd"), "B": ("ptop2", "ck", "vdd"), "D": ("ck", "ck", "vdd")}
     load = {"A": ("outp", "isnk2", "vdd"), "B": ("outn", "isnk2", "vdd"), "R": ("isnk2", "isnk2", "vdd")}
     drive = {"A": ("outp", "midp", "vss"), "B": ("outn", "midn", "vss")}
+    # power-down clamps and the divider's switches
+    clamp_n = {"A": ("isrc1", "pwdn", "vss"), "B": ("isrc2", "pwdn", "vss"), "P": ("midp", "pwdn", "vss"),
+               "N": ("midn", "pwdn", "vss"), "M": ("vmid", "pwdn", "vss"), "Z": ("rbot", "pwdnb", "vss")}
+    clamp_p = {"A": ("isnk1", "pwdnb", "vdd"), "B": ("isnk2", "pwdnb", "vdd"), "Z": ("rtop", "pwdn", "vdd")}
     isrc1 = {"S": ("fold1", "isrc1", "vss"), "T": ("fold2", "isrc1", "vss"), "L": ("vcp", "isrc1", "vss"),
              "B": ("isrc1", "isrc1", "vss"), "A": ("ct1", "isrc1", "vss"), "C": ("ct2", "isrc1", "vss")}
     small = {"C": ("vcn", "vcn", "vss"), "R": ("vref1", "vref1", "vss"), "B": ("isrc2", "isrc2", "vss"),
@@ -296,21 +302,28 @@ def floorplan():
         units(keeper, "ab", "p", 2, 4) + units(keeper, "d", "p", 4, 4)
         + units(isnk1, "LBR", "p", 16, 4) + units(isnk1, "XXXXXX", "p", 16, 4) + units(cascode, "d", "p", 1, 1)])
 
-    # output loads, 24 x the isnk2 reference at the centre of the second row
+    # output loads, 24 x the isnk2 reference at the centre of the second row;
+    # the p clamps and the divider's top switch at the ends of that row
     p_output = Group("p_output", "p", [
         units(load, "ABBA" * 6, "p", 12, 1, dummies=True),
-        units(load, "BAAB" * 3 + "R" + "BAAB" * 3, "p", 12, 1, dummies=True)])
+        units(clamp_p, "ab", "p", 1, 0.5, lvt=False)
+        + units(load, "BAAB" * 3 + "R" + "BAAB" * 3, "p", 12, 1, dummies=True)
+        + units(clamp_p, "ZZ", "p", 16, 0.25, lvt=False)])
 
     # output drivers, in their own ring beside the loads' ring
     n_output = Group("n_output", "n", [units(drive, "ABBAABBA", "n", 5, 0.5, lvt=False, dummies=True)])
 
-    # n mirrors from isrc1 and isrc2, cascodes, CMFB sense pairs and error amplifier
+    # n mirrors from isrc1 and isrc2, cascodes, CMFB sense pairs and error
+    # amplifier; the n clamps and the divider's bottom switch split between
+    # the ends of the first row, so that its other devices keep their places
     n_bias = Group("n_bias", "n", [
-        units(isrc1, "ac", "n", 4, 5, lvt=False) + units(small, "c", "n", 1.8, 2, lvt=False)
+        units(clamp_n, "ab", "n", 1, 0.5, lvt=False) + units(clamp_n, "pn", "n", 0.42, 0.15, lvt=False)
+        + units(isrc1, "ac", "n", 4, 5, lvt=False) + units(small, "c", "n", 1.8, 2, lvt=False)
         + units(small, "r", "n", 2.5, 0.5, lvt=False) + units(small, "b", "n", 4, 1, lvt=False)
         + units(small, "e", "n", 10, 1, lvt=False) + units(fold, "ABBA", "n", 8, 1, lvt=False)
         + units(sense, "ab", "n", 8, 0.5) + units(sense, "dc", "n", 8, 0.5) + units(error, "ABBA", "n", 8, 1)
-        + units(isrc1, "LB", "n", 10, 5, lvt=False),
+        + units(isrc1, "LB", "n", 10, 5, lvt=False)
+        + units(clamp_n, "m", "n", 0.42, 0.15, lvt=False) + units(clamp_n, "ZZ", "n", 4, 0.25, lvt=False),
         units(isrc1, "STTSSTTS", "n", 17.5, 5, lvt=False)])
     # the output stage sits next to the capacitor array, to keep outp, outn,
     # midp and midn short, and the folding sinks next to the input pair
