@@ -100,7 +100,7 @@ def build():
     ladder.place(sheet, 0, edge.top + gap - own.bottom)
     lbox = ladder.box()
     own = decoder.cell.bbox()
-    decoder.place(sheet, edge.left - 8000 + own.left, edge.top - 4000 - own.top, mirror=True)
+    decoder.place(sheet, edge.left - 8000 - own.right, edge.top - 4000 - own.top)
     dbox = decoder.box()
     own = bias.cell.bbox()
     bias.place(sheet, edge.left - 16000 - own.right, -60000)
@@ -177,11 +177,33 @@ def build():
         sheet.via(2, lx, level)
         sheet.path(3, [(lx, level), (lx, ly)])
 
-    # gain pins up on metal 2 past the decoder's edge
+    # gain pins down on metal 2 past the decoder's edge
     for net in ("gain0", "gain1"):
         x, y = decoder.pin(net)
-        sheet.path(2, [(x, dbox.top - 500), (x, dbox.top + 1000)], 140)
-        sheet.text(net, 2, x, dbox.top + 800)
+        sheet.path(2, [(x, dbox.bottom + 500), (x, dbox.bottom - 3000)], 140)
+        sheet.text(net, 2, x, dbox.bottom - 2800)
+
+    # power-down pin on metal 3 out of the decoder's left edge
+    x, y = decoder.pin("pd")
+    sheet.path(3, [(x, y), (dbox.left - 13000, y)], 300)
+    sheet.text("pd", 3, dbox.left - 12500, y)
+
+    # power-down levels: metal 3 out of the decoder's left edge, a metal-4
+    # drop each left of the bias lines, then metal 5 across at its own
+    # height onto the bias's column and the core's, between the bias lines
+    # of isrc2 and isnk1
+    for k, (net, level) in enumerate((("pwdn", -116000), ("pwdnb", -122000))):
+        dx, dy = decoder.pin(net)
+        bx, _ = bias.pin(net)
+        x, _ = core.pin(net)
+        drop = dbox.left - 9000 - 1500 * k
+        sheet.path(3, [(dx, dy), (drop, dy)], 300)
+        sheet.via(3, drop, dy)
+        sheet.path(4, [(drop, dy), (drop, level)])
+        sheet.via(4, drop, level)
+        sheet.path(5, [(drop, level), (x, level)])
+        sheet.stack(3, 5, bx, level)
+        sheet.stack(3, 5, x, level)
 
     # input pins, carried below the ladder's edge and labelled there
     for net in ("inp", "inn"):
