@@ -157,10 +157,8 @@ is typed out by ``quoin/rows.py`` (``make rows``) from the values that
 ``signoff run`` left in ``build/signoff/*/spec/values.csv``, in the run
 named at the head of ``doc/datasheet_rows.rst``. The basis column says
 what was simulated: ``extracted`` is the transistor circuit with the drawn
-core and decoder from their extracted netlists (capacitance only), the
-routes between the blocks from the extracted top, and the bias and the
-ladder from their schematics, which hold their devices only (section 12
-gives why), ``model`` is the model bench of section 7
+core, ladder, bias and decoder from their extracted netlists (capacitance
+only) and the routes between the blocks from the extracted top, ``model`` is the model bench of section 7
 (model_ugb compares the model with the same transistor circuit, and
 model_slew is the transistors' slew rate to which the model is fitted), ``RTL`` is
 the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
@@ -774,16 +772,18 @@ review discusses (design review, finding D1).
 
 The core is drawn by ``layout/pga_core.py`` with klayout.db, with the
 resistors and MIM units from the kit's Magic device generator. It is
-104.9 by 356.4 um (37,401 um2). The input pair is common-centroid with
+106.5 by 366.8 um (39,081 um2). The input pair is common-centroid with
 dummies, the mirrors are interdigitated, and the Cc and Cnm pairs share one
 6 by 8 MIM array with a ring of dummies, both Cc centroids and the Cnm
 pair at its centre.
 
 The ladder is drawn by ``layout/pga_ladder.py``, which takes every size
-from ``cells/gen_pga_ladder.py``. It is 201.2 by 150.9 um (30,365 um2).
-Both strings share one array of eight rows, their units interleaved along
-a snake that turns at the row ends, with a dummy tied to vss at each end
-of every row. Each string's five MIMs stand beside the array on its own
+from ``cells/gen_pga_ladder.py``. It is 201.2 by 154.3 um (31,035 um2).
+Both strings share one array of eight rows, interleaved in runs of eight
+units along a snake that turns at the row ends, with a vss shield track
+between the jumpers inside a run and those between runs, and a dummy tied
+to vss at each end of every row. Unit by unit, the interleave coupled the
+two strings by 0.42 pF; in runs of eight the extraction gives 0.10 pF. Each string's five MIMs stand beside the array on its own
 side. The 40 switches (the tap-side devices of taps t8 and t4 are
 nfet_01v8 of W 1 um, section 5) share one guard ring below the array, with the
 summing-side devices at its centre so that ampp and ampn stay short, and
@@ -811,8 +811,8 @@ are clean in ``signoff run signoff/pga_core.toml``.
    :width: 300
 
 The top is assembled by ``layout/pga.py``, which places the four leaves
-from their GDS and joins them by explicit wires. It is 261.7 by 525.4 um
-(137,470 um2). The ladder sits above the core with its switch row at its
+from their GDS and joins them by explicit wires. It is 262.5 by 539.1 um
+(141,480 um2). The ladder sits above the core with its switch row at its
 lower edge, so that ampp and ampn drop on metal 4 straight onto the input
 pair's pads. The decoder stands left of the core beside the switch row, and
 its enables run under the ladder's edge on metal 2. The bias sits left of
@@ -837,11 +837,11 @@ The areas of the drawn blocks are given in the table below.
      - Size (um)
      - Area (um2)
    * - pga_core
-     - 104.9 x 356.4
-     - 37,401
+     - 106.5 x 366.8
+     - 39,081
    * - pga_ladder
-     - 201.2 x 150.9
-     - 30,365
+     - 201.2 x 154.3
+     - 31,035
    * - pga_bias
      - 74.6 x 99.5
      - 7,424
@@ -849,8 +849,8 @@ The areas of the drawn blocks are given in the table below.
      - 40.0 x 40.0
      - 1,600
    * - pga (top)
-     - 261.7 x 525.4
-     - 137,470
+     - 262.5 x 539.1
+     - 141,480
 
 The wires between the leaves are in no leaf's extraction.
 ``layout/routes.py`` (``make routes``) takes each route's capacitance as
@@ -872,19 +872,19 @@ are given in the table below.
      - Capacitance (fF)
    * - ampp, ampn
      - switch row to the input pair
-     - 8.75, 8.54
+     - 9.08, 8.87
    * - en1, en2, en4, en8
      - decoder to both switch groups
-     - 11.30, 13.02, 12.47, 10.57
+     - 11.39, 13.12, 12.57, 10.65
    * - outp, outn
      - core outputs and sense pins to the ladder
-     - 52.17, 53.05
+     - 53.73, 54.74
    * - cm1
      - cm1o to cm1i in the core
-     - 2.59
+     - 2.67
    * - isrc1, isrc2, isnk1, isnk2
      - bias to the core
-     - 14.31, 14.10, 16.15, 22.36
+     - 15.79, 15.17, 17.37, 22.49
 
 .. image:: pga_layout.png
    :width: 300

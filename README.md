@@ -29,9 +29,9 @@ One side of the signal path is shown; the other is its mirror image.
 ```
 
 The table below gives the main rows, each at its worst corner. Basis
-"extracted" means that the drawn core, bias and decoder were simulated
-from their extractions, with the ladder from its schematic (see
-`signoff/pending`). The datasheet,
+"extracted" means that the drawn core, ladder, bias and decoder were
+simulated from their extractions, with the wiring between them from the
+extracted top. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives every row with its typical
 figure, the curves, the model, the decoder, the layout and the open items.
 
