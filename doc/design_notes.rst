@@ -738,9 +738,10 @@ The ladder plays no part in it. With its 454 poly units replaced by ideal
 1 kOhm resistors the thd bench at ss_hot (extracted core) reads -73.3 dB
 at gain 8, against -73.0 dB with the poly. The distortion is odd-order
 (third harmonic -73.6 dB, fifth -84.4 dB, even harmonics below -136 dB),
-the compression of both sides alike. The row carries its three attempts as
-out_of_reach in quoin_pga.toml, so that it is printed as unmet at a
-release.
+the compression of both sides alike. The three attempts are recorded in
+section 2 and the row stands open in signoff/pending with its best
+figure. A row may carry out_of_reach only from the owner of the locked
+limits, so the release bars stay closed while it is open.
 
 3 Crossings run
 ===============
