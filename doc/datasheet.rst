@@ -168,11 +168,19 @@ nothing.
 
 .. include:: datasheet_rows.rst
 
-The closed-loop response from the EMF is flat at every gain. Its -3 dB
-bandwidth, its loss at 1 MHz (in-band droop) and its peaking are given in
-the table below, from the closedloop bench in the run of
+The closed-loop response from the EMF is given in the table below: its
+-3 dB bandwidth, its loss at 1 MHz (in-band droop) and its peaking at each
+gain, from the closedloop bench in the run of
 ``signoff run signoff/quoin_pga.toml`` in .ci/run on a clean clone of
-commit 6f82ffc.
+commit f30ce10, every leaf extracted. The response does not peak, but on
+the drawn ladder's extraction gain 1 rolls off early (3.07 MHz at tt and
+2.30 MHz at ss_hot, against 9.74 and 7.05 MHz with the ladder's
+schematic). The likely cause, not yet confirmed by a run, is a pole near
+2 MHz in the input path through the strings, where the extracted
+bottom-plate and wiring capacitance of the segment nodes is no longer
+matched by the segment capacitors. The same time constant (66 to 94 ns)
+shows in the slow tail of a gain change. No row holds the closed-loop
+bandwidth.
 
 .. list-table::
    :header-rows: 1
@@ -184,59 +192,59 @@ commit 6f82ffc.
      - ff_cold
      - ff_hot
    * - 1, -3 dB (MHz)
-     - 9.74
-     - 7.05
-     - 6.93
-     - 13.54
-     - 12.87
+     - 3.07
+     - 2.30
+     - 2.46
+     - 4.15
+     - 3.93
    * - 2, -3 dB (MHz)
-     - 6.50
-     - 4.78
-     - 4.75
-     - 8.93
-     - 8.51
+     - 4.18
+     - 3.05
+     - 3.16
+     - 5.79
+     - 5.54
    * - 4, -3 dB (MHz)
-     - 4.75
-     - 3.57
-     - 3.45
-     - 6.44
-     - 6.46
+     - 4.47
+     - 3.29
+     - 3.20
+     - 6.17
+     - 6.19
    * - 8, -3 dB (MHz)
-     - 3.52
-     - 2.63
-     - 2.50
-     - 4.82
-     - 4.78
+     - 3.88
+     - 2.82
+     - 2.68
+     - 5.38
+     - 5.31
    * - 1, loss at 1 MHz (dB)
-     - 0.08
-     - 0.14
-     - 0.12
-     - 0.04
-     - 0.04
+     - 0.59
+     - 0.97
+     - 0.86
+     - 0.34
+     - 0.38
    * - 2, loss at 1 MHz (dB)
-     - 0.13
-     - 0.23
-     - 0.21
-     - 0.07
-     - 0.07
-   * - 4, loss at 1 MHz (dB)
-     - 0.21
-     - 0.36
-     - 0.36
-     - 0.12
-     - 0.11
-   * - 8, loss at 1 MHz (dB)
-     - 0.32
-     - 0.56
-     - 0.62
-     - 0.18
+     - 0.34
+     - 0.60
+     - 0.53
      - 0.17
+     - 0.19
+   * - 4, loss at 1 MHz (dB)
+     - 0.18
+     - 0.38
+     - 0.37
+     - 0.07
+     - 0.05
+   * - 8, loss at 1 MHz (dB)
+     - 0.12
+     - 0.33
+     - 0.39
+     - 0.01
+     - -0.03
    * - every gain, peaking (dB)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.03
 
 
 5 Noise and distortion
@@ -941,40 +949,36 @@ plot's title names its run.
 
 ``bash .ci/run`` builds every view from source and runs ``signoff run``
 on the three configurations. In its run on a clean clone of commit
-6f82ffc with HOME empty, ``signoff/pga.toml`` (DRC, LVS and extraction of
-the whole top, and the gain error of the extracted top at tt, ss_hot and
-ff_cold) and ``signoff/pga_core.toml`` (DRC, LVS and extraction of the
-four leaves, core_ugb with every neighbour drawn, and the planted faults
-sense_gate_net and ladder_tap_offset, both caught by LVS) ended SIGNOFF
-PASS. In ``signoff/quoin_pga.toml`` every row was met but thd_g8, which
-stands in ``signoff/pending`` with its best figure (spec check OPEN, 32 of
-33 items). Its faults check failed there: under beta_ratio_units the model
-bench's DC sweep at ss_cold stopped with its timestep too small, so that
-corner gave no value, although model_slew fell to 10.7 V/us at ss_hot. A
-longer retry carried the sweep through in the CI run of bffe870, where it
-jumped between solutions and the fit stopped again. The bench now takes
-the output stage's transfer from a slow ramp in a transient (design notes,
-item 48), and under the fault model_slew reads 7.5 V/us at ss_cold.
+f30ce10 with HOME empty (52 minutes, exit 0), every leaf was simulated
+from its extraction:
 
-Two drawn blocks are not yet simulated from their extractions in
-``signoff/quoin_pga.toml``, and each stands in ``signoff/pending``:
+- ``signoff/pga.toml`` (DRC, LVS and extraction of the whole top, and the
+  gain error of the extracted top at tt, ss_hot and ff_cold) ended
+  SIGNOFF PASS.
+- ``signoff/pga_core.toml`` (DRC, LVS and extraction of the four leaves,
+  core_ugb with every neighbour drawn, and the planted faults
+  sense_gate_net and ladder_tap_offset, both caught by LVS) ended SIGNOFF
+  PASS.
+- ``signoff/quoin_pga.toml`` met 32 of its 33 rows and caught its three
+  planted faults, and ended SIGNOFF OPEN. The open row is thd_g8, which
+  stands in ``signoff/pending`` with its best figure.
 
-- The ladder. Its extraction couples the interleaved p and n strings by
-  0.42 pF, and with it the closed loop peaks by 1.71 dB at gain 8 and a
-  step settles in 432 ns at tt (676 ns at ss_hot). Three retunes of its
-  capacitors met one row or the other at every corner, not both (design
-  notes, items 43 and section 2). The drawing must keep the p and n
-  series connections apart before the ladder is retuned.
-- The bias. Its extraction reorders the mismatch draws of the offset row,
-  whose 30-seed sigma then reads 3.07 mV against 3 mV (2.66 mV with the
-  bias schematic, the samples uncorrelated). The offset margin is thin,
-  and a larger input pair is the fix (design notes, item 47).
+thd_g8 is unmet at the corners at 1.62 V (-73.2 dB at ss_hot in that run),
+because the class-A output stage comes within 0.31 V of a rail at 1 V
+differential peak and the loop gain at 100 kHz at gain 8 is near 30.
+Three recorded attempts on the output devices reached -77.8 dB at best
+(design notes, section 2). The stretch row nmc_bandwidth is unmet at 1.11
+to 1.12 (section 8).
 
-thd_g8 is unmet at the corners at 1.62 V (-73.0 dB at ss_hot), because
-the class-A output stage comes within 0.31 V of a rail at 1 V
-differential peak. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10
-(section 8). ``make release`` was not run to completion: it requires an
-empty pending list, which these three items prevent.
+``make release`` runs ``signoff run --release`` on every configuration.
+The release bars admit no open item, so it cannot pass while thd_g8 is
+open. Its last lines, from the run on a clean clone of commit 379ac4b,
+are:
 
-Power-down and gain changes while running are not built, so the plan
-review's findings N1, N2 and N4 to N8 stay open (``doc/design_review.rst``).
+.. code-block:: text
+
+   RELEASE_LINES
+
+Power-down and gain changes while running are not built at this commit,
+so the plan review's findings N1, N2 and N4 to N8 stay open
+(``doc/design_review.rst``).

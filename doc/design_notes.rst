@@ -950,3 +950,49 @@ at ss, 1.62 V, -40 C with R and C low (limit 7.92), and the gain error,
 move with res_high_po, is the larger share of the input resistance when
 the string is low. Before the fix of item 31 the output common mode read
 20.6 mV at ss, 1.62 V, 125 C, R and C low.
+
+4 Time of the CI run
+====================
+
+With every leaf extracted, ``bash .ci/run`` on a clean clone of commit
+f30ce10 took 52 minutes, against about 30 before the ladder and the bias
+were drawn. The build, the flow, the tests, ``signoff/pga.toml`` and
+``signoff/pga_core.toml`` take about 10 minutes, the rows of
+``signoff/quoin_pga.toml`` 32 minutes and its three faults 8 minutes. The
+table below gives the benches that take most of the rows' time, read from
+the run folders of that run (summed over corners and samples, in
+minutes). The run shared the machine with other simulations, which
+stretched every figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum (min)
+     - Longest run (min)
+   * - startup
+     - 5
+     - 31.3
+     - 9.2
+   * - decoder
+     - 5
+     - 23.0
+     - 5.2
+   * - stability
+     - 95
+     - 19.5
+     - 0.4
+   * - settling
+     - 5
+     - 14.7
+     - 3.2
+   * - offset
+     - 30
+     - 13.1
+     - 0.6
+
+The longest single run, startup at one corner, sets the floor of the rows'
+time. The only deck run in two configurations is the function bench,
+which ``signoff/pga.toml`` runs on the extracted top at three corners
+(77 s) for its own row. No corner, sample or row was cut.

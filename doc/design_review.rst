@@ -389,11 +389,11 @@ which are not built, and stay open until then.
        extracted top less the leaves' own, and types it into
        cells/pga_routed.spice and benches/loop_wrapper.spice, which every
        bench includes; CI extracts the top again and diffs both files.
-       The routes are 8.5 to 53 fF (ampp 8.8, en1 to en8 10.6 to 13.0,
-       outp and outn 52 to 53, bias lines 14 to 22).
+       The routes are 2.7 to 55 fF (ampp 9.1, en1 to en8 10.7 to 13.1,
+       outp and outn 53.7 and 54.7, bias lines 15 to 22).
      - settling, closedloop_peaking, stability, loops and decoder_overlap
-       at every corner in ``signoff run signoff/quoin_pga.toml``, with the
-       ladder simulated from its schematic (signoff/pending).
+       at every corner in ``signoff run signoff/quoin_pga.toml`` in .ci/run
+       on a clean clone of commit f30ce10, every leaf extracted.
    * - N4
      - serious
      - A band of 0.1% of the new value cannot be measured for gain changes

@@ -37,22 +37,22 @@ figure, the curves, the model, the decoder, the layout and the open items.
 
 <!-- rows: typed out by quoin/rows.py (make rows) -->
 
-From signoff run of the three configurations in .ci/run on a clean clone of commit 6f82ffc with HOME empty, 2026-12-26:
+From signoff run of the three configurations in .ci/run on a clean clone of commit f30ce10 with HOME empty, 2026-12-26:
 
 | Row | Limit | Worst | Where | Basis | Status |
 |-----|-------|-------|-------|-------|--------|
-| dc_gain | >= 70 dB | 80.37 | ff_hot | extracted | met |
-| ugb | >= 25 MHz | 27.41 | ss_cold | extracted | met |
-| pm_diff | >= 55 deg | 75.82 | ff_hot | extracted | met |
-| pm_cm | >= 50 deg | 63.71 | ff_hot | extracted | met |
+| dc_gain | >= 70 dB | 80.22 | ff_hot | extracted | met |
+| ugb | >= 25 MHz | 27.75 | ss_cold | extracted | met |
+| pm_diff | >= 55 deg | 75.95 | ff_hot | extracted | met |
+| pm_cm | >= 50 deg | 53.38 | ff_hot | extracted | met |
 | swing_high | <= 150 mV | 52.97 | ss_cold vdd=1.62 | extracted | met |
-| swing_low | <= 150 mV | 41.51 | ff_hot vdd=1.62 | extracted | met |
-| settling | <= 400 ns | 349.1 | ss_hot | extracted | met |
-| offset | <= 3 mV | 2.665 | tt, sigma of 30 samples | extracted | met |
-| iq | <= 0.9 mA | 0.7929 | tt | extracted | met |
-| function | <= 1 % | 0.8141 | ff_cold | extracted | met |
-| thd_g1 | <= -80 dB | -83.96 | ff_hot | extracted | met |
-| thd_g8 | <= -80 dB | -72.98 | ss_hot | extracted | unmet, pending |
+| swing_low | <= 150 mV | 41.55 | ff_hot vdd=1.62 | extracted | met |
+| settling | <= 400 ns | 362.8 | ss_hot | extracted | met |
+| offset | <= 3 mV | 2.006 | tt, sigma of 30 samples | extracted | met |
+| iq | <= 0.9 mA | 0.7936 | tt | extracted | met |
+| function | <= 1 % | 0.7786 | ff_cold | extracted | met |
+| thd_g1 | <= -80 dB | -84.34 | ff_hot | extracted | met |
+| thd_g8 | <= -80 dB | -73.24 | ss_hot | extracted | unmet, pending |
 
 <!-- end of rows -->
 
