@@ -157,10 +157,8 @@ is typed out by ``quoin/rows.py`` (``make rows``) from the values that
 ``signoff run`` left in ``build/signoff/*/spec/values.csv``, in the run
 named at the head of ``doc/datasheet_rows.rst``. The basis column says
 what was simulated: ``extracted`` is the transistor circuit with the drawn
-core and decoder from their extracted netlists (capacitance only), the
-routes between the blocks from the extracted top, and the bias and the
-ladder from their schematics, which hold their devices only (section 12
-gives why), ``model`` is the model bench of section 7
+core, ladder, bias and decoder from their extracted netlists (capacitance
+only) and the routes between the blocks from the extracted top, ``model`` is the model bench of section 7
 (model_ugb compares the model with the same transistor circuit, and
 model_slew is the transistors' slew rate to which the model is fitted), ``RTL`` is
 the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
@@ -170,11 +168,19 @@ nothing.
 
 .. include:: datasheet_rows.rst
 
-The closed-loop response from the EMF is flat at every gain. Its -3 dB
-bandwidth, its loss at 1 MHz (in-band droop) and its peaking are given in
-the table below, from the closedloop bench in the run of
+The closed-loop response from the EMF is given in the table below: its
+-3 dB bandwidth, its loss at 1 MHz (in-band droop) and its peaking at each
+gain, from the closedloop bench in the run of
 ``signoff run signoff/quoin_pga.toml`` in .ci/run on a clean clone of
-commit 6f82ffc.
+commit f30ce10, every leaf extracted. The response does not peak, but on
+the drawn ladder's extraction gain 1 rolls off early (3.07 MHz at tt and
+2.30 MHz at ss_hot, against 9.74 and 7.05 MHz with the ladder's
+schematic). The likely cause, not yet confirmed by a run, is a pole near
+2 MHz in the input path through the strings, where the extracted
+bottom-plate and wiring capacitance of the segment nodes is no longer
+matched by the segment capacitors. The same time constant (66 to 94 ns)
+shows in the slow tail of a gain change. No row holds the closed-loop
+bandwidth.
 
 .. list-table::
    :header-rows: 1
@@ -186,59 +192,59 @@ commit 6f82ffc.
      - ff_cold
      - ff_hot
    * - 1, -3 dB (MHz)
-     - 9.74
-     - 7.05
-     - 6.93
-     - 13.54
-     - 12.87
+     - 3.07
+     - 2.30
+     - 2.46
+     - 4.15
+     - 3.93
    * - 2, -3 dB (MHz)
-     - 6.50
-     - 4.78
-     - 4.75
-     - 8.93
-     - 8.51
+     - 4.18
+     - 3.05
+     - 3.16
+     - 5.79
+     - 5.54
    * - 4, -3 dB (MHz)
-     - 4.75
-     - 3.57
-     - 3.45
-     - 6.44
-     - 6.46
+     - 4.47
+     - 3.29
+     - 3.20
+     - 6.17
+     - 6.19
    * - 8, -3 dB (MHz)
-     - 3.52
-     - 2.63
-     - 2.50
-     - 4.82
-     - 4.78
+     - 3.88
+     - 2.82
+     - 2.68
+     - 5.38
+     - 5.31
    * - 1, loss at 1 MHz (dB)
-     - 0.08
-     - 0.14
-     - 0.12
-     - 0.04
-     - 0.04
+     - 0.59
+     - 0.97
+     - 0.86
+     - 0.34
+     - 0.38
    * - 2, loss at 1 MHz (dB)
-     - 0.13
-     - 0.23
-     - 0.21
-     - 0.07
-     - 0.07
-   * - 4, loss at 1 MHz (dB)
-     - 0.21
-     - 0.36
-     - 0.36
-     - 0.12
-     - 0.11
-   * - 8, loss at 1 MHz (dB)
-     - 0.32
-     - 0.56
-     - 0.62
-     - 0.18
+     - 0.34
+     - 0.60
+     - 0.53
      - 0.17
+     - 0.19
+   * - 4, loss at 1 MHz (dB)
+     - 0.18
+     - 0.38
+     - 0.37
+     - 0.07
+     - 0.05
+   * - 8, loss at 1 MHz (dB)
+     - 0.12
+     - 0.33
+     - 0.39
+     - 0.01
+     - -0.03
    * - every gain, peaking (dB)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.03
 
 
 5 Noise and distortion
@@ -774,16 +780,18 @@ review discusses (design review, finding D1).
 
 The core is drawn by ``layout/pga_core.py`` with klayout.db, with the
 resistors and MIM units from the kit's Magic device generator. It is
-104.9 by 356.4 um (37,401 um2). The input pair is common-centroid with
+106.5 by 366.8 um (39,081 um2). The input pair is common-centroid with
 dummies, the mirrors are interdigitated, and the Cc and Cnm pairs share one
 6 by 8 MIM array with a ring of dummies, both Cc centroids and the Cnm
 pair at its centre.
 
 The ladder is drawn by ``layout/pga_ladder.py``, which takes every size
-from ``cells/gen_pga_ladder.py``. It is 201.2 by 150.9 um (30,365 um2).
-Both strings share one array of eight rows, their units interleaved along
-a snake that turns at the row ends, with a dummy tied to vss at each end
-of every row. Each string's five MIMs stand beside the array on its own
+from ``cells/gen_pga_ladder.py``. It is 201.2 by 154.3 um (31,035 um2).
+Both strings share one array of eight rows, interleaved in runs of eight
+units along a snake that turns at the row ends, with a vss shield track
+between the jumpers inside a run and those between runs, and a dummy tied
+to vss at each end of every row. Unit by unit, the interleave coupled the
+two strings by 0.42 pF; in runs of eight the extraction gives 0.10 pF. Each string's five MIMs stand beside the array on its own
 side. The 40 switches (the tap-side devices of taps t8 and t4 are
 nfet_01v8 of W 1 um, section 5) share one guard ring below the array, with the
 summing-side devices at its centre so that ampp and ampn stay short, and
@@ -811,8 +819,8 @@ are clean in ``signoff run signoff/pga_core.toml``.
    :width: 300
 
 The top is assembled by ``layout/pga.py``, which places the four leaves
-from their GDS and joins them by explicit wires. It is 261.7 by 525.4 um
-(137,470 um2). The ladder sits above the core with its switch row at its
+from their GDS and joins them by explicit wires. It is 262.5 by 539.1 um
+(141,480 um2). The ladder sits above the core with its switch row at its
 lower edge, so that ampp and ampn drop on metal 4 straight onto the input
 pair's pads. The decoder stands left of the core beside the switch row, and
 its enables run under the ladder's edge on metal 2. The bias sits left of
@@ -837,11 +845,11 @@ The areas of the drawn blocks are given in the table below.
      - Size (um)
      - Area (um2)
    * - pga_core
-     - 104.9 x 356.4
-     - 37,401
+     - 106.5 x 366.8
+     - 39,081
    * - pga_ladder
-     - 201.2 x 150.9
-     - 30,365
+     - 201.2 x 154.3
+     - 31,035
    * - pga_bias
      - 74.6 x 99.5
      - 7,424
@@ -849,8 +857,8 @@ The areas of the drawn blocks are given in the table below.
      - 40.0 x 40.0
      - 1,600
    * - pga (top)
-     - 261.7 x 525.4
-     - 137,470
+     - 262.5 x 539.1
+     - 141,480
 
 The wires between the leaves are in no leaf's extraction.
 ``layout/routes.py`` (``make routes``) takes each route's capacitance as
@@ -872,19 +880,19 @@ are given in the table below.
      - Capacitance (fF)
    * - ampp, ampn
      - switch row to the input pair
-     - 8.75, 8.54
+     - 9.08, 8.87
    * - en1, en2, en4, en8
      - decoder to both switch groups
-     - 11.30, 13.02, 12.47, 10.57
+     - 11.39, 13.12, 12.57, 10.65
    * - outp, outn
      - core outputs and sense pins to the ladder
-     - 52.17, 53.05
+     - 53.73, 54.74
    * - cm1
      - cm1o to cm1i in the core
-     - 2.59
+     - 2.67
    * - isrc1, isrc2, isnk1, isnk2
      - bias to the core
-     - 14.31, 14.10, 16.15, 22.36
+     - 15.79, 15.17, 17.37, 22.49
 
 .. image:: pga_layout.png
    :width: 300
@@ -941,40 +949,36 @@ plot's title names its run.
 
 ``bash .ci/run`` builds every view from source and runs ``signoff run``
 on the three configurations. In its run on a clean clone of commit
-6f82ffc with HOME empty, ``signoff/pga.toml`` (DRC, LVS and extraction of
-the whole top, and the gain error of the extracted top at tt, ss_hot and
-ff_cold) and ``signoff/pga_core.toml`` (DRC, LVS and extraction of the
-four leaves, core_ugb with every neighbour drawn, and the planted faults
-sense_gate_net and ladder_tap_offset, both caught by LVS) ended SIGNOFF
-PASS. In ``signoff/quoin_pga.toml`` every row was met but thd_g8, which
-stands in ``signoff/pending`` with its best figure (spec check OPEN, 32 of
-33 items). Its faults check failed there: under beta_ratio_units the model
-bench's DC sweep at ss_cold stopped with its timestep too small, so that
-corner gave no value, although model_slew fell to 10.7 V/us at ss_hot. A
-longer retry carried the sweep through in the CI run of bffe870, where it
-jumped between solutions and the fit stopped again. The bench now takes
-the output stage's transfer from a slow ramp in a transient (design notes,
-item 48), and under the fault model_slew reads 7.5 V/us at ss_cold.
+f30ce10 with HOME empty (52 minutes, exit 0), every leaf was simulated
+from its extraction:
 
-Two drawn blocks are not yet simulated from their extractions in
-``signoff/quoin_pga.toml``, and each stands in ``signoff/pending``:
+- ``signoff/pga.toml`` (DRC, LVS and extraction of the whole top, and the
+  gain error of the extracted top at tt, ss_hot and ff_cold) ended
+  SIGNOFF PASS.
+- ``signoff/pga_core.toml`` (DRC, LVS and extraction of the four leaves,
+  core_ugb with every neighbour drawn, and the planted faults
+  sense_gate_net and ladder_tap_offset, both caught by LVS) ended SIGNOFF
+  PASS.
+- ``signoff/quoin_pga.toml`` met 32 of its 33 rows and caught its three
+  planted faults, and ended SIGNOFF OPEN. The open row is thd_g8, which
+  stands in ``signoff/pending`` with its best figure.
 
-- The ladder. Its extraction couples the interleaved p and n strings by
-  0.42 pF, and with it the closed loop peaks by 1.71 dB at gain 8 and a
-  step settles in 432 ns at tt (676 ns at ss_hot). Three retunes of its
-  capacitors met one row or the other at every corner, not both (design
-  notes, items 43 and section 2). The drawing must keep the p and n
-  series connections apart before the ladder is retuned.
-- The bias. Its extraction reorders the mismatch draws of the offset row,
-  whose 30-seed sigma then reads 3.07 mV against 3 mV (2.66 mV with the
-  bias schematic, the samples uncorrelated). The offset margin is thin,
-  and a larger input pair is the fix (design notes, item 47).
+thd_g8 is unmet at the corners at 1.62 V (-73.2 dB at ss_hot in that run),
+because the class-A output stage comes within 0.31 V of a rail at 1 V
+differential peak and the loop gain at 100 kHz at gain 8 is near 30.
+Three recorded attempts on the output devices reached -77.8 dB at best
+(design notes, section 2). The stretch row nmc_bandwidth is unmet at 1.11
+to 1.12 (section 8).
 
-thd_g8 is unmet at the corners at 1.62 V (-73.0 dB at ss_hot), because
-the class-A output stage comes within 0.31 V of a rail at 1 V
-differential peak. The stretch row nmc_bandwidth is unmet at 1.08 to 1.10
-(section 8). ``make release`` was not run to completion: it requires an
-empty pending list, which these three items prevent.
+``make release`` runs ``signoff run --release`` on every configuration.
+The release bars admit no open item, so it cannot pass while thd_g8 is
+open. Its last lines, from the run on a clean clone of commit 379ac4b,
+are:
 
-Power-down and gain changes while running are not built, so the plan
-review's findings N1, N2 and N4 to N8 stay open (``doc/design_review.rst``).
+.. code-block:: text
+
+   RELEASE_LINES
+
+Power-down and gain changes while running are not built at this commit,
+so the plan review's findings N1, N2 and N4 to N8 stay open
+(``doc/design_review.rst``).

@@ -767,9 +767,10 @@ The ladder plays no part in it. With its 454 poly units replaced by ideal
 1 kOhm resistors the thd bench at ss_hot (extracted core) reads -73.3 dB
 at gain 8, against -73.0 dB with the poly. The distortion is odd-order
 (third harmonic -73.6 dB, fifth -84.4 dB, even harmonics below -136 dB),
-the compression of both sides alike. The row carries its three attempts as
-out_of_reach in quoin_pga.toml, so that it is printed as unmet at a
-release.
+the compression of both sides alike. The three attempts are recorded in
+section 2 and the row stands open in signoff/pending with its best
+figure. A row may carry out_of_reach only from the owner of the locked
+limits, so the release bars stay closed while it is open.
 
 3 Crossings run
 ===============
@@ -978,3 +979,49 @@ at ss, 1.62 V, -40 C with R and C low (limit 7.92), and the gain error,
 move with res_high_po, is the larger share of the input resistance when
 the string is low. Before the fix of item 31 the output common mode read
 20.6 mV at ss, 1.62 V, 125 C, R and C low.
+
+4 Time of the CI run
+====================
+
+With every leaf extracted, ``bash .ci/run`` on a clean clone of commit
+f30ce10 took 52 minutes, against about 30 before the ladder and the bias
+were drawn. The build, the flow, the tests, ``signoff/pga.toml`` and
+``signoff/pga_core.toml`` take about 10 minutes, the rows of
+``signoff/quoin_pga.toml`` 32 minutes and its three faults 8 minutes. The
+table below gives the benches that take most of the rows' time, read from
+the run folders of that run (summed over corners and samples, in
+minutes). The run shared the machine with other simulations, which
+stretched every figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum (min)
+     - Longest run (min)
+   * - startup
+     - 5
+     - 31.3
+     - 9.2
+   * - decoder
+     - 5
+     - 23.0
+     - 5.2
+   * - stability
+     - 95
+     - 19.5
+     - 0.4
+   * - settling
+     - 5
+     - 14.7
+     - 3.2
+   * - offset
+     - 30
+     - 13.1
+     - 0.6
+
+The longest single run, startup at one corner, sets the floor of the rows'
+time. The only deck run in two configurations is the function bench,
+which ``signoff/pga.toml`` runs on the extracted top at three corners
+(77 s) for its own row. No corner, sample or row was cut.
