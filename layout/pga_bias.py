@@ -9,7 +9,7 @@ from devices import LAYERS, Band, Group, Sheet, assign_columns, banded_nets, gen
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "pga_bias.gds")
 
-PORTS = "vdd vss isrc1 isrc2 isnk1 isnk2".split()
+PORTS = "vdd vss isrc1 isrc2 isnk1 isnk2 pwdn pwdnb".split()
 
 GROUP_GAP   = 2500
 
@@ -66,22 +66,27 @@ def floorplan():
     """Transistor groups in stacking order; each device is (drain, gate, source)."""
     mirror = {"A": ("pgate", "pgate", "vdd"), "B": ("ngate", "pgate", "vdd"),
               "S": ("isrc1", "pgate", "vdd"), "T": ("isrc2", "pgate", "vdd")}
-    pullup = {"A": ("startup", "vss", "pull"), "B": ("pull", "vss", "vdd")}
+    pullup = {"A": ("startup", "vss", "pull"), "B": ("pull", "vss", "pullen")}
+    release = {"Z": ("pullen", "pwdn", "vdd"), "P": ("pgate", "pwdnb", "vdd")}
     pair = {"A": ("ngate", "ngate", "vss"), "B": ("pgate", "ngate", "nsrc")}
-    start = {"S": ("startup", "ngate", "vss"), "K": ("pgate", "startup", "vss")}
+    start = {"S": ("startup", "ngate", "vss"), "K": ("pgate", "startup", "vss"),
+             "N": ("ngate", "pwdn", "vss"), "H": ("startup", "pwdn", "vss")}
     sinks = {"K": ("isnk1", "ngate", "vss"), "L": ("isnk2", "ngate", "vss")}
 
     # p mirror: both outputs round the diode and its mirror, all single
-    # fingers of 20 um; the start-up's weak pull-up in a second row
+    # fingers of 20 um; the start-up's weak pull-up in a second row, its
+    # power-down switch and the p gates' clamp on one diffusion beside it
     p_mirror = Group("p_mirror", "p", [
         units(mirror, "stabts", "p", 20, 4, dummies=True),
-        units(pullup, "ab", "p", 0.55, 20, lvt=False)])
+        units(pullup, "ab", "p", 0.55, 20, lvt=False) + units(release, "zp", "p", 1, 0.5, lvt=False)])
 
-    # 1 : 4 pair with M1 at the centre, start-up sense and kick beside it;
-    # the sinks interdigitated below, centred on the row
+    # 1 : 4 pair with M1 at the centre, start-up sense and kick beside it,
+    # the n gates' clamp on the kick's diffusion and the start-up node's
+    # clamp last; the sinks interdigitated below, centred on the row
     n_bias = Group("n_bias", "n", [
         units(pair, "bbabb", "n", 10, 4, dummies=True)
-        + units(start, "s", "n", 10, 4, dummies=True) + units(start, "k", "n", 1, 0.5, lvt=False),
+        + units(start, "s", "n", 10, 4, dummies=True) + units(start, "kn", "n", 1, 0.5, lvt=False)
+        + units(start, "h", "n", 0.42, 0.5, lvt=False),
         units(sinks, "kllk", "n", 10, 4, dummies=True)])
     return [p_mirror, n_bias]
 
