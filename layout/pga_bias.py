@@ -108,6 +108,10 @@ def build():
         block.draw(sheet, columns)
 
     sheet.columns(columns, PORTS)
+
+    # The benches probe the kick gate, and under a planted layout fault
+    # only a labelled net keeps its name in the extracted netlist.
+    sheet.label("startup", columns["startup"][0], max(sheet.reach["startup"]))
     sheet.close()
     return sheet
 
