@@ -24,7 +24,11 @@ ladder's switches changed. Items 43 to 46 come from the drawn ladder,
 bias, decoder and top, with ``signoff run CONFIG --only drc,lvs`` and the
 benches named. Item 49 comes from the function bench run by ``signoff sim``
 on copies of quoin_pga.toml that list the named leaves' layouts, and from
-copies of its deck with single devices changed.
+copies of its deck with single devices changed. Items 51 and 52 come from
+the drawn bias with its power-down devices, with
+``signoff run signoff/pga_core.toml --only drc,lvs`` and the powerdown
+bench run by ``signoff sim`` at tt on a copy of quoin_pga.toml that takes
+the core and the decoder from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +455,25 @@ copies of its deck with single devices changed.
        the vcp diode to its second row to keep the core's width, since a
        wider core moved the vmid bypass units onto a sense-bridge wire
        (DRC met3.2 and LVS senn shorted to vcms).
+
+   * - 51
+     - Once the bias's power-down devices were drawn, the planted fault
+       beta_ratio_units no longer applied: its hunk in layout/pga_bias.py
+       was refused.
+     - The kick device's line of the floorplan, part of the hunk's
+       context, now also holds the clamp of ngate, and the clamp of the
+       start-up node follows it.
+     - The patch is written again against the new floorplan. The faulted
+       bias matches its faulted schematic (LVS, 25 devices and 8 ports).
+
+   * - 52
+     - With the drawn bias extracted, the idd_pd row was not measured at
+       tt: 0.0047 uA against at most 20 uA seemed to lack its unit's
+       prefix.
+     - The bench prints the current in uA, and at 27 C only leakage flows
+       in power-down, a few nA.
+     - The powerdown bench lists idd_pd_ua in as_printed. The same run
+       then gives idd_pd 0.0047 uA and wake 1.47 us at tt.
 
 2 Attempts on missed rows
 =========================

@@ -82,7 +82,7 @@ def floorplan():
 
     # 1 : 4 pair with M1 at the centre, start-up sense and kick beside it,
     # the n gates' clamp on the kick's diffusion and the start-up node's
-    # clamp last; the sinks interdigitated below, centred on the row
+    # clamp last; the sinks interdigitated in the row above, centred on it
     n_bias = Group("n_bias", "n", [
         units(pair, "bbabb", "n", 10, 4, dummies=True)
         + units(start, "s", "n", 10, 4, dummies=True) + units(start, "kn", "n", 1, 0.5, lvt=False)
