@@ -189,21 +189,22 @@ def build():
     sheet.text("pd", 3, dbox.left - 12500, y)
 
     # power-down levels: metal 3 out of the decoder's left edge, a metal-4
-    # drop each left of the bias lines, then metal 5 across at its own
-    # height onto the bias's column and the core's, between the bias lines
-    # of isrc2 and isnk1
-    for k, (net, level) in enumerate((("pwdn", -116000), ("pwdnb", -122000))):
+    # drop each left of the bias lines, then metal 5 across to the core's
+    # column at its own height. pwdn meets the bias's column on the way
+    # across, above isnk2's step; pwdnb has a pin only, and its drop passes
+    # through it.
+    bx, by = bias.pin("pwdnb")
+    for net, drop, level in (("pwdn", dbox.left - 9000, -112000), ("pwdnb", bx, -122000)):
         dx, dy = decoder.pin(net)
-        bx, _ = bias.pin(net)
         x, _ = core.pin(net)
-        drop = dbox.left - 9000 - 1500 * k
         sheet.path(3, [(dx, dy), (drop, dy)], 300)
         sheet.via(3, drop, dy)
         sheet.path(4, [(drop, dy), (drop, level)])
         sheet.via(4, drop, level)
         sheet.path(5, [(drop, level), (x, level)])
-        sheet.stack(3, 5, bx, level)
         sheet.stack(3, 5, x, level)
+    sheet.via(3, bx, by)
+    sheet.stack(3, 5, bias.pin("pwdn")[0], -112000)
 
     # input pins, carried below the ladder's edge and labelled there
     for net in ("inp", "inn"):
