@@ -31,7 +31,8 @@ quoin_pga.toml that list only the core's and the ladder's layouts. Items
 51 and 52 come from the drawn bias with its power-down devices, with
 ``signoff run signoff/pga_core.toml --only drc,lvs`` and the powerdown
 bench run by ``signoff sim`` at tt on a copy of quoin_pga.toml that takes
-the core and the decoder from their schematics.
+the core and the decoder from their schematics. Items 53 to 55 come from
+the powerdown bench on the schematic at the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -503,6 +504,32 @@ the core and the decoder from their schematics.
        in power-down, a few nA.
      - The powerdown bench lists idd_pd_ua in as_printed. The same run
        then gives idd_pd 0.0047 uA and wake 1.47 us at tt.
+   * - 53
+     - In power-down the mid-supply divider's top switch (XMZ5) leaked
+       4 uA from vdd at ff_hot with L 0.15 um.
+     - A PMOS of W 64 um at the kit's shortest length leaks microamperes
+       off at the fast hot corner, more than the other paths together.
+     - L 0.25 um at the same W, so that the on drop, and with it the
+       shift of vmid, stays small. The powerdown bench on the schematic
+       then gives 5.17 uA from vdd at ff_hot, set by the output loads.
+
+   * - 54
+     - The start-up pull-up's series switch (XMZ1 in pga_bias) leaked
+       16 nA at the hot corners with L 0.15 um.
+     - The same short-channel leakage, in series with an always-on
+       pull-up that the switch alone holds off.
+     - L 0.5 um, as the gate clamps beside it. Its on resistance is far
+       below the pull-up's L 20 um pair.
+
+   * - 55
+     - The power-down current read at one time point 100 us after pd
+       rose moved by tenths of a microampere from run to run of the
+       schematic.
+     - A single point carries the solver's charge error on the large
+       gates (the 576 um loads and the output drivers).
+     - The bench takes each current as its mean over the 5 us before the
+       read.
+
 
 2 Attempts on missed rows
 =========================
