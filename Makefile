@@ -153,7 +153,7 @@ clean:
 .PHONY: nmc recovery plots
 
 NMC_RUN      := build/signoff/quoin_pga.sim.nmc/spec/nmc/tt
-PLOT_BENCHES := openloop closedloop settling recovery
+PLOT_BENCHES := openloop closedloop settling recovery powerdown
 
 # Cnm stepped with Cc retuned, and Cc stepped with and without Cnm, at
 # typical on the extracted core; reuses the nmc bench's header and netlist
@@ -170,4 +170,5 @@ plots: layout
 	@for bench in $(PLOT_BENCHES); do \
 		$(SIGNOFF) sim signoff/quoin_pga.toml $$bench --corner tt || exit 1; \
 	done
+	$(SIGNOFF) sim signoff/quoin_pga.toml powerdown --corner ss_hot --out build/signoff/quoin_pga.sim.powerdown_ss_hot
 	$(PYTHON) -m quoin.plots build/signoff doc/results doc/plots

@@ -23,11 +23,12 @@ import numpy as np  # noqa: E402
 from quoin.data import MeasureError, read_table  # noqa: E402
 from quoin.loop import unity_gain_frequency, unwrapped_phase_deg  # noqa: E402
 from quoin.post import SETTLING_STEPS  # noqa: E402
+from quoin.wake import falling_edge  # noqa: E402
 
 DPI = 100
 SIZE = (7.0, 4.6)
 GAINS = (1, 2, 4, 8)
-EXTRACTED = "transistors, extracted pga_core"
+EXTRACTED = "transistors, every leaf extracted"
 LAYOUT = "../pga_core_layout.png"
 
 
@@ -280,6 +281,30 @@ def plot_recovery(runs, out):
     return f"recovery bench at tt (rec_pos.dat, rec_neg.dat), {EXTRACTED}"
 
 
+def plot_wake(runs, out):
+    """One wake-up from power-down at tt and at ss_hot, gain 1 with 0.2 V
+    input common mode, against the time from the fall of pd."""
+    folders = {"tt": run_folder(runs, "powerdown"), "ss_hot": Path(runs) / "quoin_pga.sim.powerdown_ss_hot"
+               / "spec" / "powerdown" / "ss_hot"}
+    figure, (differential, common) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for corner, folder in folders.items():
+        time, vectors = read_table(folder / "wake_g1.dat", ["vd", "vc", "pd", "kick"])
+        start = falling_edge(time, vectors["pd"])
+        after = time >= start - 0.2e-6
+        differential.plot((time[after] - start) * 1e6, vectors["vd"][after], label=corner)
+        common.plot((time[after] - start) * 1e6, vectors["vc"][after], label=corner)
+    differential.set_ylabel("differential output (V)")
+    common.set_ylabel("output common mode (V)")
+    common.set_xlabel("time from the fall of pd (us)")
+    for axis in (differential, common):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    differential.set_title(f"Wake-up at gain 1, 0.2 V input common mode, after 100 us in power-down\n"
+                           f"powerdown bench at tt and ss_hot, {EXTRACTED}", fontsize=9)
+    save(figure, out)
+    return f"powerdown bench at tt and ss_hot (wake_g1.dat), {EXTRACTED}"
+
+
 # ----------------------------------------------------------------------------
 # All plots and their index
 # ----------------------------------------------------------------------------
@@ -295,6 +320,7 @@ def make_all(runs, results, out):
         ("thd.png", "THD against amplitude", lambda path: plot_thd(Path(results) / "thd.csv", path)),
         ("nmc.png", "Negative-Miller sweep", lambda path: plot_nmc(Path(results) / "nmc.csv", path)),
         ("recovery.png", "Overdrive recovery at gain 8", lambda path: plot_recovery(runs, path)),
+        ("wake.png", "Wake-up from power-down", lambda path: plot_wake(runs, path)),
     ]
     index = ["# Plots", "",
              "This page and the plots beside it are written by quoin/plots.py (`make plots`).", "",

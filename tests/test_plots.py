@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from quoin.data import MeasureError
-from quoin.plots import at_corner, make_all, plot_nmc, plot_noise, plot_thd, read_csv
+from quoin.plots import at_corner, make_all, plot_nmc, plot_noise, plot_thd, plot_wake, read_csv
 
 CASES = Path(__file__).parent / "cases"
 
@@ -64,5 +64,33 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_inputs_are_reported_not_skipped(tmp_path):
     missing = make_all(tmp_path / "runs", tmp_path / "results", tmp_path / "plots")
     assert set(missing) == {"openloop.png", "closedloop.png", "settling.png", "noise.png", "thd.png",
-                            "nmc.png", "recovery.png"}
+                            "nmc.png", "recovery.png", "wake.png"}
     assert "pga_core_layout.png" in (tmp_path / "plots" / "README.md").read_text()
+
+
+def write_wake(folder, settle):
+    folder.mkdir(parents=True)
+    rows = []
+    for k in range(400):
+        time = k * 25e-9
+        pd = 1.8 if time < 2e-6 else 0.0
+        vd = 0.0 if time < 2e-6 + settle else 0.8
+        rows.append(f"{time:.6e} {vd:.6e} {time:.6e} 0.9 {time:.6e} {pd:.6e} {time:.6e} 0.0")
+    (folder / "wake_g1.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_wake_is_drawn_at_both_corners(tmp_path):
+    runs = tmp_path / "runs"
+    write_wake(runs / "quoin_pga.sim.powerdown" / "spec" / "powerdown" / "tt", 1e-6)
+    write_wake(runs / "quoin_pga.sim.powerdown_ss_hot" / "spec" / "powerdown" / "ss_hot", 1.5e-6)
+    out = tmp_path / "wake.png"
+    caption = plot_wake(runs, out)
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "tt and ss_hot" in caption
+
+
+def test_wake_without_its_slow_corner_fails(tmp_path):
+    runs = tmp_path / "runs"
+    write_wake(runs / "quoin_pga.sim.powerdown" / "spec" / "powerdown" / "tt", 1e-6)
+    with pytest.raises(MeasureError):
+        plot_wake(runs, tmp_path / "wake.png")
