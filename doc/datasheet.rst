@@ -73,6 +73,10 @@ listed in the table below.
    * - gain1, gain0
      - digital input
      - static gain code: 00, 01, 10 and 11 select gains 1, 2, 4 and 8
+   * - pd
+     - digital input
+     - power-down, active high, a 1.8 V logic level like gain1 and gain0
+       (section 7)
 
 The gain is the string ratio Rf / (Rin + 1 kOhm), so it holds from the
 source EMF behind exactly 1 kOhm. The input resistance at each pin, to the
@@ -158,7 +162,7 @@ is typed out by ``quoin/rows.py`` (``make rows``) from the values that
 named at the head of ``doc/datasheet_rows.rst``. The basis column says
 what was simulated: ``extracted`` is the transistor circuit with the drawn
 core, ladder, bias and decoder from their extracted netlists (capacitance
-only) and the routes between the blocks from the extracted top, ``model`` is the model bench of section 7
+only) and the routes between the blocks from the extracted top, ``model`` is the model bench of section 9
 (model_ugb compares the model with the same transistor circuit, and
 model_slew is the transistors' slew rate to which the model is fitted), ``RTL`` is
 the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
@@ -250,7 +254,7 @@ bandwidth.
 5 Noise and distortion
 ======================
 
-Noise and distortion are swept on the model of section 7, fitted at each
+Noise and distortion are swept on the model of section 9, fitted at each
 of the five corners, in the closed loop with the rated load and 1 kOhm
 sources (``make sweeps``, which runs ``make thd`` and ``make noise`` on
 one fit a corner). The fits and the closed loops used the drawn core, bias
@@ -474,7 +478,56 @@ While the outputs sit at the rails CMFB2 loses control, so the output
 common mode moves most at ss_cold. An ADC that samples during recovery
 must accept that excursion in its input common-mode range.
 
-7 Behavioural model
+7 Power-down and wake-up
+========================
+
+With pd high the IP is powered down. The decoder drives pwdn and its
+complement pwdnb to the analog blocks. The enables ignore pd, so the
+selected tap switches keep each summing node on its string, and both
+strings stay connected to their input pins. In
+the bias, the beta multiplier's gates are pulled to their rails, the
+start-up's pull-up is opened by a series switch and the start-up node is
+held low. In the core, the mirror references are clamped (isnk1 and isnk2
+to vdd, isrc1 and isrc2 to vss), the mid-supply divider is opened at both
+ends with vmid held at vss, and midp and midn are pulled to vss while the
+loads' gates go to vdd. Both output devices are then off and each output
+is high-impedance, left at the level that its load and its string set.
+No gate floats.
+
+POWERDOWN_TEXT
+
+When pd falls, the start-up, not a supply ramp, takes the beta multiplier
+out of its zero-current state, and the outputs settle to their final
+value. The wake-up time runs from the fall of pd until the differential
+output is within 0.5 mV of its final value and the output common mode
+within 2 mV of its own. It is measured at gain 1 with 0.2 V input common
+mode and at gain 8 with 0 V, both to 0.8 V differential, each after
+100 us in power-down, and the start-up's kick gate must be below 100 mV
+once the outputs have settled.
+
+WAKE_TEXT
+
+.. image:: plots/wake.png
+   :width: 500
+
+8 Gain changes while running
+============================
+
+The gain pins are static in the specification, but the code may be
+changed between conversions. The gainchange bench holds 0.15 V
+differential at the EMF, so that every output (0.15 to 1.2 V differential)
+is inside the swing, and applies each of the twelve ordered code changes
+with 1 ns edges through 100 Ohm. The time runs from the code edge to the
+differential output within 0.5 mV of its new value. The band is fixed in
+volts, since 0.1% of the new value would fall to the solver's tolerance
+at gain 1. The decoder's dead time leaves both summing nodes open for
+under 1.4 ns, and the charge of the switch that turns off kicks each
+summing node. The slow part of every change is the ladder's segment
+capacitors recharging through the strings.
+
+GAINCHANGE_TEXT
+
+9 Behavioural model
 ===================
 
 ``model/pga_amp.va`` is a Verilog-A model of the amplifier core, compiled
@@ -627,8 +680,8 @@ mode is held by a static conductance), supply current and PSRR, offset and
 the input common-mode range. Its output stage is fitted up to 1.2 V
 differential, and nearer the rails the transistors compress sooner.
 
-8 Negative-Miller compensation
-==============================
+10 Negative-Miller compensation
+===============================
 
 The nmc bench compares the design with the same amplifier without the
 Cnm pair, whose Miller capacitors are retuned to the smallest value that
@@ -692,8 +745,8 @@ sweep of ``make nmc`` at tt (figure 6) steps Cnm from 0 to 3 units a side
 with Cc retuned at each point. The design's one unit a side is the best of
 them, at 39.5 MHz against 36.6 MHz without the pair.
 
-9 Gain decoder
-==============
+11 Gain decoder
+===============
 
 The decoder, ``rtl/pga_decoder.sv``, turns the code into one-hot enables
 with break-before-make: each enable is its own code and none of the other
@@ -775,7 +828,7 @@ table below.
 The setup slack is taken as OpenSTA cuts the interlock's loops, which the
 review discusses (design review, finding D1).
 
-10 Layout
+12 Layout
 =========
 
 The core is drawn by ``layout/pga_core.py`` with klayout.db, with the
@@ -814,7 +867,7 @@ pair. The resistor is one generated array of four res_high_po bars side by
 side, joined in series by metal links. Its wiring adds 64 fF to pgate and
 63 fF to ngate.
 
-The decoder's layout is its routed GDS from the flow (section 9), 40 by
+The decoder's layout is its routed GDS from the flow (section 11), 40 by
 40 um (1,600 um2). DRC (the kit's KLayout deck and Magic's full rules) and
 LVS (Magic and netgen) of the core, the ladder, the bias and the decoder
 are clean in ``signoff run signoff/pga_core.toml``.
@@ -901,7 +954,7 @@ are given in the table below.
 .. image:: pga_layout.png
    :width: 300
 
-11 Typical performance curves
+13 Typical performance curves
 =============================
 
 The curves below are drawn by ``quoin/plots.py`` (``make plots``) from the
@@ -948,7 +1001,7 @@ plot's title names its run.
 .. image:: plots/nmc.png
 .. image:: plots/recovery.png
 
-12 Verification status
+14 Verification status
 ======================
 
 ``bash .ci/run`` builds every view from source and runs ``signoff run``
@@ -972,7 +1025,7 @@ because the class-A output stage comes within 0.31 V of a rail at 1 V
 differential peak and the loop gain at 100 kHz at gain 8 is near 30.
 Three recorded attempts on the output devices reached -77.8 dB at best
 (design notes, section 2). The stretch row nmc_bandwidth is unmet at 1.11
-to 1.12 (section 8).
+to 1.12 (section 10).
 
 ``make release`` runs ``signoff run --release`` on every configuration.
 The release bars admit no open item, so it cannot pass while thd_g8 is
