@@ -357,8 +357,9 @@ did not.
 
 A reviewer with no part in the plan read its section on the whole IP
 drawn, power-down and gain changes against the whole design. N3 is
-closed by the drawn top. The others belong to power-down and gain changes,
-which are not built, and stay open until then.
+closed by the drawn top, and the others by power-down and the gain-change
+bench. The runs named are ``signoff sim signoff/quoin_pga.toml BENCH
+--corner C`` with every leaf extracted, the power-down devices drawn.
 
 .. list-table::
    :header-rows: 1
@@ -374,14 +375,24 @@ which are not built, and stay open until then.
      - Power-down current set by resistor paths (mid-supply divider,
        always-on start-up pull-up, mirror references running on their
        charge), 1.5 to 10 uA at tt against 1 uA.
-     - Open: power-down is not built.
-     - powerdown bench, not built.
+     - Fixed. The divider is switched at both ends (XMZ5, XMZ6) with
+       vmid held at vss, the start-up's pull-up has a series switch and
+       its node is held low, and the four mirror references are clamped.
+       The current is the mean over the 5 us before 100 us after pd
+       rose: 5.3 nA from vdd at tt, 0.19 uA at ss_hot and 5.2 uA at
+       ff_hot, where the output loads' leakage sets it.
+     - powerdown at every corner, rows idd_pd_tt and idd_pd; the planted
+       fault divider_top_switch.
    * - N2
      - serious
      - Outputs pulled to vss in power-down would draw about 0.1 mA each
        from the load's supply, which no current bench counts.
-     - Open: power-down is not built.
-     - powerdown bench, not built.
+     - Fixed. midp and midn go to vss and the loads' gates to vdd, so
+       both output devices are off. Each terminal's current is printed:
+       up to 6 uA flows at each input pin and each output, through the
+       strings and the loads, and each output rests at 0.77 to 0.97 V
+       (datasheet, section 7).
+     - powerdown at every corner, each terminal's current printed.
    * - N3
      - serious
      - The routes between the leaves reached no dynamic row.
@@ -398,31 +409,41 @@ which are not built, and stay open until then.
      - serious
      - A band of 0.1% of the new value cannot be measured for gain changes
        near zero output.
-     - Open: the gain-change bench is not built.
-     - gainchange bench, not built.
+     - Fixed. A band of 0.5 mV fixed in volts and 0.15 V at the EMF, so
+       that every output is inside the swing; the wake-up uses the same
+       band with 2 mV for the common mode.
+     - gainchange at every corner, row gainchange (pending at ss_hot);
+       powerdown, row wake.
    * - N5
      - minor
      - Power-down devices inside the drawn core need a redraw and a re-run
        of its rows.
-     - Open: power-down is not built.
-     - every row on the extracted core.
+     - Fixed. The core's clamps and divider switches and the bias's
+       power-down devices are drawn, DRC and LVS are clean, and every row
+       is run on the extracted circuit.
+     - ``signoff run`` of the three configurations in .ci/run.
    * - N6
      - minor
      - The wake-up can miss the start-up hazard at gain 1, 0.2 V, 1.62 V.
-     - Open: power-down is not built.
-     - powerdown bench, not built.
+     - Fixed. Both wakes start from the power-down operating point at
+       gain 1 with 0.2 V and at gain 8 with 0 V, and the kick gate is
+       checked below 100 mV once the outputs have settled. The wake-up
+       takes 1.47 us at tt and 1.85 us at ss_hot, set by the output
+       common mode.
+     - powerdown at every corner, row wake.
    * - N7
      - minor
      - The leakage estimate was booked to vdd at a corner outside the
        five.
-     - Open: power-down is not built.
-     - powerdown bench, not built.
+     - Fixed. The current is read at each terminal at the five corners,
+       so a switch's leakage, which flows at an input pin, shows there
+       and not in vdd.
+     - powerdown at every corner.
    * - N8
      - minor
      - The decoder's thinnest dead time depends on where the resizer
        puts one buffer.
-     - Open for the pd decoder. With clkdlybuf4s15_1 and buf_16 kept
-       out of the flow, the resizer now places buf_12 on every enable and
-       all four interlock inputs sit at the same depth; the thinnest dead
-       time is 0.26 ns at ff_cold.
-     - decoder_overlap at every corner.
+     - Fixed. Each interlock gate reads the other enables on the nets
+       that leave the block, after their final drivers (inv_12), and the
+       netlist script checks it in the typed-out gate netlist.
+     - decoder_overlap and gainchange at every corner.
