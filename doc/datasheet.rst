@@ -791,7 +791,7 @@ outp and outn leave at the opposite edge. Both blocks use the device
 drawing of ``layout/devices.py``.
 
 The bias is drawn by ``layout/pga_bias.py`` from the same device drawing
-(``layout/devices.py``). It is 77.3 by 103.0 um (7,957 um2). The 1 : 4 pair
+(``layout/devices.py``). It is 68.7 by 101.2 um (6,949 um2). The 1 : 4 pair
 of the beta multiplier is one row with the diode at its centre and two
 units of the wide device on each side, every island ended by dummies. The
 start-up's sense and kick devices sit beside the pair in the same ring, and
@@ -799,12 +799,14 @@ its weak pull-up in a row of the pmos ring. The power-down devices stand
 beside the nets they switch. The pull-up's series switch and the clamp of
 pgate share one diffusion at the end of the pull-up's row, the clamp of
 ngate shares the kick device's diffusion, and the clamp of the start-up
-node ends the pair's row. The pmos mirror takes its
-outputs round the diode and its mirror unit (isrc1, isrc2, diode, mirror,
-isrc2, isrc1), and the two sinks are interdigitated in one island above the
-pair. The resistor is one generated array of four res_high_po bars side by
-side, joined in series by metal links. Its wiring adds 64 fF to pgate and
-63 fF to ngate.
+node ends the pair's row. The sense device has no dummies, and the start-up
+node's column stands over it, because the node's capacitance sets how soon
+the weak pull-up turns the kick on after power-down. The pmos mirror takes
+its outputs round the diode and its mirror unit (isrc1, isrc2, diode,
+mirror, isrc2, isrc1), and the two sinks are interdigitated in one island
+above the pair. The resistor is one generated array of four res_high_po
+bars side by side, joined in series by metal links. Its wiring adds 63 fF
+to pgate, 60 fF to ngate and 13.5 fF to the start-up node.
 
 The decoder's layout is its routed GDS from the flow (section 9), 40 by
 40 um (1,600 um2). DRC (the kit's KLayout deck and Magic's full rules) and
@@ -847,8 +849,8 @@ The areas of the drawn blocks are given in the table below.
      - 201.2 x 150.9
      - 30,365
    * - pga_bias
-     - 77.3 x 103.0
-     - 7,957
+     - 68.7 x 101.2
+     - 6,949
    * - pga_decoder
      - 40.0 x 40.0
      - 1,600

@@ -24,11 +24,12 @@ ladder's switches changed. Items 43 to 46 come from the drawn ladder,
 bias, decoder and top, with ``signoff run CONFIG --only drc,lvs`` and the
 benches named. Item 49 comes from the function bench run by ``signoff sim``
 on copies of quoin_pga.toml that list the named leaves' layouts, and from
-copies of its deck with single devices changed. Items 51 and 52 come from
+copies of its deck with single devices changed. Items 51 to 54 come from
 the drawn bias with its power-down devices, with
-``signoff run signoff/pga_core.toml --only drc,lvs`` and the powerdown
-bench run by ``signoff sim`` at tt on a copy of quoin_pga.toml that takes
-the core and the decoder from their schematics.
+``signoff run signoff/pga_core.toml --only drc,lvs`` and the powerdown and
+startup benches run by ``signoff sim`` on copies of quoin_pga.toml that
+take the decoder from its schematic (item 52 the core too) and the drawn
+core with its power-down devices.
 
 .. list-table::
    :header-rows: 1
@@ -472,8 +473,36 @@ the core and the decoder from their schematics.
        prefix.
      - The bench prints the current in uA, and at 27 C only leakage flows
        in power-down, a few nA.
-     - The powerdown bench lists idd_pd_ua in as_printed. The same run
-       then gives idd_pd 0.0047 uA and wake 1.47 us at tt.
+     - The powerdown bench lists idd_pd_ua in as_printed, and the row
+       then reads 0.0047 uA at tt.
+
+   * - 53
+     - With the core and the bias both drawn and extracted, the wake-up
+       took 1.47 us at tt, 1.85 us at ss_hot and 1.84 us at ss_cold
+       against 2 us, where the bias's schematic gave 1.10 and 1.35 us at
+       tt and ss_hot.
+     - The start-up node carried the sense device's drain-side dummy,
+       whose terminals are all on that node, so its 40 um2 of gate hung
+       there, and 31.5 fF of wiring, 7.9 fF of it to the pwdn column
+       beside it. At ss_hot the weak pull-up lifted the node at about
+       2 V/us, against 7 V/us with the bias's schematic.
+     - The sense device has no dummies, and the start-up node's column
+       stands over its drain, away from pwdn (13.5 fF of wiring). The
+       wake-up then takes 1.21 us at tt, 1.49 us at ss_hot and 1.21 us at
+       ss_cold. The bias shrinks to 68.7 by 101.2 um.
+
+   * - 54
+     - The planted fault pullup_switch_polarity (the start-up's switch
+       XMZ1 on pwdnb) was not caught by the wake row: 1.10 us at tt and
+       1.15 us at ss_cold, against 1.21 us without it.
+     - The switch that the fault closes in power-down charges the
+       pull-up, and when it opens at wake-up that charge lifts the
+       start-up node faster than the pull-up itself does.
+     - The fault is aimed at the startup row. With the pull-up open while
+       running, the bias leaves its zero-current state 21.1 us after a
+       supply ramp at tt against 20 us (1.15 us without the fault). At
+       ss_cold the start-up stays on after the 1 ms ramp, which gives no
+       value.
 
 2 Attempts on missed rows
 =========================

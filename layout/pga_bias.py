@@ -78,14 +78,16 @@ def floorplan():
     # power-down switch and the p gates' clamp on one diffusion beside it
     p_mirror = Group("p_mirror", "p", [
         units(mirror, "stabts", "p", 20, 4, dummies=True),
-        units(pullup, "ab", "p", 0.55, 20, lvt=False) + units(release, "zp", "p", 1, 0.5, lvt=False)])
+        units(release, "pz", "p", 1, 0.5, lvt=False) + units(pullup, "ba", "p", 0.55, 20, lvt=False)])
 
     # 1 : 4 pair with M1 at the centre, start-up sense and kick beside it,
     # the n gates' clamp on the kick's diffusion and the start-up node's
-    # clamp last; the sinks interdigitated in the row above, centred on it
+    # clamp last; the sinks interdigitated in the row above, centred on it.
+    # The sense has no dummies. The one on its drain side would put 40 um2
+    # of gate on startup, which the weak pull-up charges at wake-up.
     n_bias = Group("n_bias", "n", [
         units(pair, "bbabb", "n", 10, 4, dummies=True)
-        + units(start, "s", "n", 10, 4, dummies=True) + units(start, "kn", "n", 1, 0.5, lvt=False)
+        + units(start, "s", "n", 10, 4) + units(start, "kn", "n", 1, 0.5, lvt=False)
         + units(start, "h", "n", 0.42, 0.5, lvt=False),
         units(sinks, "kllk", "n", 10, 4, dummies=True)])
     return [p_mirror, n_bias]
@@ -101,6 +103,12 @@ def build():
     half = max(block.width for block in blocks) // 2
     columns = assign_columns(nets, half)
     half = max(half, max(max(xs) for xs in columns.values()) + 2000)
+
+    # Wiring is most of the start-up node's capacitance, which the weak
+    # pull-up must charge before the kick turns on at wake-up. Its column
+    # therefore stands over the sense device's drain, away from pwdn.
+    n_strips = blocks[1].bands[0][0]
+    columns["startup"] = [min(n_strips.points["startup"])]
 
     # stack the blocks downwards from y = 0
     y = stack(blocks, columns, half, GROUP_GAP)
