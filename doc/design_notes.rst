@@ -500,9 +500,11 @@ core with its power-down devices.
        start-up node faster than the pull-up itself does.
      - The fault is aimed at the startup row. With the pull-up open while
        running, the bias leaves its zero-current state 21.1 us after a
-       supply ramp at tt against 20 us (1.15 us without the fault). At
-       ss_cold the start-up stays on after the 1 ms ramp, which gives no
-       value.
+       supply ramp at tt against 20 us (0.98 us without the fault), and
+       7.5 and 3.1 us at ss_hot and ff_hot. At the cold corners the bench
+       gives no value: at ss_cold the start-up is still on after the 1 ms
+       ramp, and at ff_cold the bias has not settled 40 us after the 1 us
+       ramp.
 
 2 Attempts on missed rows
 =========================
