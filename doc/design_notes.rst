@@ -528,13 +528,16 @@ bench on the schematic at the corners named.
      - The switch that the fault closes in power-down charges the
        pull-up, and when it opens at wake-up that charge lifts the
        start-up node faster than the pull-up itself does.
-     - The fault is aimed at the startup row. With the pull-up open while
-       running, the bias leaves its zero-current state 21.1 us after a
-       supply ramp at tt against 20 us (0.98 us without the fault), and
-       7.5 and 3.1 us at ss_hot and ff_hot. At the cold corners the bench
-       gives no value: at ss_cold the start-up is still on after the 1 ms
-       ramp, and at ff_cold the bias has not settled 40 us after the 1 us
-       ramp.
+     - The fault stays aimed at the wake row and stands in
+       signoff/pending as a miss. With the pull-up open while running,
+       the bias leaves its zero-current state 21.1 us after a supply ramp
+       at tt against 20 us (1.15 us without the fault), but at ss_cold
+       the start-up stays on after the 1 ms ramp, which gives no value,
+       so the startup row cannot take it either. The start-up node's own
+       clamp of the wrong polarity (kick_clamp_polarity) is caught: in
+       power-down it leaves the node floating, the kick conducts against
+       the p gates' clamp, and 236 uA flows from vdd at tt (wake-up
+       0.91 us).
 
    * - 55
      - In power-down the mid-supply divider's top switch (XMZ5) leaked
