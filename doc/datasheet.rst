@@ -833,10 +833,13 @@ review discusses (design review, finding D1).
 
 The core is drawn by ``layout/pga_core.py`` with klayout.db, with the
 resistors and MIM units from the kit's Magic device generator. It is
-106.5 by 366.8 um (39,081 um2). The input pair is common-centroid with
+106.6 by 372.0 um (39,636 um2). The input pair is common-centroid with
 dummies, the mirrors are interdigitated, and the Cc and Cnm pairs share one
 6 by 8 MIM array with a ring of dummies, both Cc centroids and the Cnm
-pair at its centre.
+pair at its centre. The power-down clamps and the divider's bottom switch
+end the first row of the n mirrors, and the p clamps and the divider's
+top switch end the second row of the output loads, so that no matched
+device moves within its row.
 
 The ladder is drawn by ``layout/pga_ladder.py``, which takes every size
 from ``cells/gen_pga_ladder.py``. It is 201.2 by 154.3 um (31,035 um2).
@@ -878,12 +881,16 @@ are clean in ``signoff run signoff/pga_core.toml``.
    :width: 300
 
 The top is assembled by ``layout/pga.py``, which places the four leaves
-from their GDS and joins them by explicit wires. It is 262.5 by 539.1 um
-(141,480 um2). The ladder sits above the core with its switch row at its
+from their GDS and joins them by explicit wires. It is 256.6 by 544.3 um
+(139,667 um2). The ladder sits above the core with its switch row at its
 lower edge, so that ampp and ampn drop on metal 4 straight onto the input
 pair's pads. The decoder stands left of the core beside the switch row, and
-its enables run under the ladder's edge on metal 2. The bias sits left of
-the core, and its four lines cross to the core's bias pins on metal 5. Each
+its enables run under the ladder's edge on metal 2. Its gain pins leave
+its lower edge on metal 2 and pd its left edge on metal 3, where each is
+labelled. The bias sits left of the core, and its four lines cross to the
+core's bias pins on metal 5. pwdn and pwdnb drop on metal 4 from the
+decoder's left edge, beside the bias lines, and cross on metal 5 at their
+own heights to the bias's pins and the core's columns. Each
 output leaves the core on a metal-4 trunk that also takes the sense pin of
 the same side, and reaches the ladder's upper corner on metal 5 over the
 array, which holds no metal 5. Supplies come from two metal-4 rails at the
@@ -904,8 +911,8 @@ The areas of the drawn blocks are given in the table below.
      - Size (um)
      - Area (um2)
    * - pga_core
-     - 106.5 x 366.8
-     - 39,081
+     - 106.6 x 372.0
+     - 39,636
    * - pga_ladder
      - 201.2 x 154.3
      - 31,035
@@ -916,8 +923,8 @@ The areas of the drawn blocks are given in the table below.
      - 40.0 x 40.0
      - 1,600
    * - pga (top)
-     - 262.5 x 539.1
-     - 141,480
+     - 256.6 x 544.3
+     - 139,667
 
 The wires between the leaves are in no leaf's extraction.
 ``layout/routes.py`` (``make routes``) takes each route's capacitance as
@@ -939,19 +946,22 @@ are given in the table below.
      - Capacitance (fF)
    * - ampp, ampn
      - switch row to the input pair
-     - 9.08, 8.87
+     - 8.77, 8.64
    * - en1, en2, en4, en8
      - decoder to both switch groups
-     - 11.39, 13.12, 12.57, 10.65
+     - 12.08, 14.15, 13.62, 11.10
    * - outp, outn
      - core outputs and sense pins to the ladder
-     - 53.73, 54.74
+     - 52.79, 55.16
    * - cm1
      - cm1o to cm1i in the core
-     - 2.67
+     - 2.81
    * - isrc1, isrc2, isnk1, isnk2
      - bias to the core
-     - 15.79, 15.17, 17.37, 22.49
+     - 16.07, 15.95, 18.27, 22.87
+   * - pwdn, pwdnb
+     - decoder to the bias and the core
+     - 24.29, 26.74
 
 .. image:: pga_layout.png
    :width: 300
