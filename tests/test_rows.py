@@ -73,7 +73,9 @@ def test_readme_table_gives_each_main_row_its_worst():
     lines = summary(main_rows(), main_values(0.5), pending={"thd_g8"})
     assert len(lines) == len(MAIN_ROWS)
     assert lines[0] == ("dc_gain", ">= 1", "0.5", "ss_hot", "extracted", "unmet")
-    assert lines[-1][5] == "unmet, pending"
+    status = {line[0]: line[5] for line in lines}
+    assert status["thd_g8"] == "unmet, pending"
+    assert status["gainchange"] == "unmet"
 
 
 def test_readme_block_is_replaced_between_its_markers():
