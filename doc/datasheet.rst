@@ -494,7 +494,112 @@ loads' gates go to vdd. Both output devices are then off and each output
 is high-impedance, left at the level that its load and its string set.
 No gate floats.
 
-POWERDOWN_TEXT
+The table below gives each terminal's current 100 us after pd rose, as
+its mean over the 5 us before, and the level at which each output rests,
+from ``signoff sim signoff/quoin_pga.toml powerdown --corner C`` with
+every leaf extracted. Currents are positive into the IP: into vdd, into
+each input pin from its source and into each output from its load's
+mid-supply source. The source holds 0.8 V differential at the EMF
+throughout (0.8 V at gain 1 with 0.2 V common mode, 0.1 V at gain 8 with
+0 V). Only leakage flows from vdd, most of it in the output loads at the
+fast hot corner. The input pins and the outputs carry the strings'
+current, since the strings stay connected and each output is held near
+mid-supply by its load. A part that must not load its driver in
+power-down should therefore see its source near the output's level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - vdd (gain 1, 0.2 V, uA)
+     - 0.0052
+     - 0.1918
+     - 0.0010
+     - 0.0017
+     - 5.2306
+   * - vdd (gain 8, 0 V, uA)
+     - 0.0052
+     - 0.1923
+     - 0.0011
+     - 0.0017
+     - 5.2448
+   * - inp (gain 1, 0.2 V, uA)
+     - -1.27
+     - -0.76
+     - -0.81
+     - -1.94
+     - -1.06
+   * - inn (gain 1, 0.2 V, uA)
+     - -4.68
+     - -3.67
+     - -3.92
+     - -5.95
+     - -4.83
+   * - outp (gain 1, 0.2 V, uA)
+     - 4.53
+     - 3.48
+     - 3.79
+     - 5.74
+     - 2.26
+   * - outn (gain 1, 0.2 V, uA)
+     - 1.42
+     - 0.79
+     - 0.94
+     - 2.14
+     - -1.10
+   * - outp level (gain 1, 0.2 V, V)
+     - 0.855
+     - 0.775
+     - 0.772
+     - 0.933
+     - 0.787
+   * - outn level (gain 1, 0.2 V, V)
+     - 0.886
+     - 0.802
+     - 0.801
+     - 0.969
+     - 0.821
+   * - inp (gain 8, 0 V, uA)
+     - -3.61
+     - -2.75
+     - -2.94
+     - -4.69
+     - -3.64
+   * - inn (gain 8, 0 V, uA)
+     - -4.04
+     - -3.12
+     - -3.33
+     - -5.19
+     - -4.12
+   * - outp (gain 8, 0 V, uA)
+     - 4.02
+     - 3.03
+     - 3.32
+     - 5.16
+     - 1.71
+   * - outn (gain 8, 0 V, uA)
+     - 3.63
+     - 2.69
+     - 2.96
+     - 4.71
+     - 1.29
+   * - outp level (gain 8, 0 V, V)
+     - 0.860
+     - 0.780
+     - 0.777
+     - 0.938
+     - 0.793
+   * - outn level (gain 8, 0 V, V)
+     - 0.864
+     - 0.783
+     - 0.780
+     - 0.943
+     - 0.797
 
 When pd falls, the start-up, not a supply ramp, takes the beta multiplier
 out of its zero-current state, and the outputs settle to their final
@@ -505,7 +610,44 @@ mode and at gain 8 with 0 V, both to 0.8 V differential, each after
 100 us in power-down, and the start-up's kick gate must be below 100 mV
 once the outputs have settled.
 
-WAKE_TEXT
+The table below gives the wake-up of both cases at every corner, from the
+same runs. Every case but gain 8 at ss_cold settles last in the output
+common mode, so the wake-up is set by the bias and CMFB2 more than by the
+gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - wake-up (gain 1, 0.2 V, us)
+     - 1.21
+     - 1.49
+     - 1.20
+     - 0.98
+     - 1.34
+   * - kick gate after the wake (gain 1, 0.2 V, mV)
+     - 4.5
+     - 3.7
+     - 2.5
+     - 6.1
+     - 3.5
+   * - wake-up (gain 8, 0 V, us)
+     - 1.21
+     - 1.49
+     - 1.21
+     - 0.98
+     - 1.34
+   * - kick gate after the wake (gain 8, 0 V, mV)
+     - 4.5
+     - 3.7
+     - 2.5
+     - 6.1
+     - 3.5
 
 .. image:: plots/wake.png
    :width: 500
