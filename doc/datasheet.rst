@@ -18,7 +18,8 @@ with the output common mode at mid-supply. Two static pins select a gain of
 1, 2, 4 or 8, defined from the source EMF. It runs from 1.62 to 1.98 V
 between -40 and 125 C and draws 0.79 mA at 1.8 V and 27 C. Its open-loop
 unity-gain frequency with 2 pF per output is 39.8 MHz at tt and at least
-27.4 MHz over the corners (section 4).
+27.4 MHz over the corners (section 4). A pin pd powers it down to leakage
+(5 nA at tt), and it wakes within 2 us at every corner (section 7).
 
 The amplifier is a two-stage Miller design. A pfet_01v8_lvt input pair
 folds into an NMOS-cascode first stage, and a class-A common-source pair
@@ -40,6 +41,7 @@ is its mirror image.
                       +---------------------------> ampp (summing node)
 
     gain1 gain0 --> pga_decoder --> en1 en2 en4 en8 --> tap switches
+    pd ----------/              \--> pwdn pwdnb --> pga_bias, pga_core (power-down)
 
                +------------------------- pga_core ---------------------------+
     ampp ampn->| pga_input: lvt pair, folded cascode, CMFB1 keeper -> midp midn |

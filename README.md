@@ -7,6 +7,7 @@ in parallel with 10 kOhm per output, with the output common mode at
 mid-supply. Two static pins select a gain of 1, 2, 4 or 8 from the source
 EMF. It runs from 1.62 to 1.98 V between -40 and 125 C. The amplifier is a
 two-stage Miller design with a cross-coupled negative-Miller capacitor pair.
+A pin pd powers it down to leakage, and it wakes within 2 us.
 
 ## 1 Block diagram
 
@@ -18,6 +19,7 @@ One side of the signal path is shown; the other is its mirror image.
                    +---------------------------> ampp (summing node)
 
  gain1 gain0 --> pga_decoder --> en1 en2 en4 en8 --> tap switches
+ pd ----------/              \--> pwdn pwdnb --> pga_bias, pga_core (power-down)
 
             +------------------------- pga_core ---------------------------+
  ampp ampn->| pga_input: lvt pair, folded cascode, CMFB1 keeper -> midp midn |
