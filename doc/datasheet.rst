@@ -669,7 +669,58 @@ under 1.4 ns, and the charge of the switch that turns off kicks each
 summing node. The slow part of every change is the ladder's segment
 capacitors recharging through the strings.
 
-GAINCHANGE_TEXT
+The table below gives the twelve times at tt and at ss_hot, the worst
+corner, from ``signoff sim signoff/quoin_pga.toml gainchange --corner C``
+with every leaf extracted. The worst change at each corner is 8 to 1, at
+462 ns at tt, 610 ns at ss_hot, 604 ns at ss_cold, 353 ns at ff_cold and
+371 ns at ff_hot. The row gainchange (at most 500 ns) is met at tt
+and at both fast corners and missed at both slow corners, and stands in
+``signoff/pending``. After the tap moves, the ladder's segment capacitors
+relax through the 224 kOhm strings with a time constant of 66 ns at tt to
+94 ns at ss_hot, which the loop cannot speed up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change of gain
+     - tt (ns)
+     - ss_hot (ns)
+   * - 1 to 2
+     - 273
+     - 360
+   * - 1 to 4
+     - 370
+     - 474
+   * - 1 to 8
+     - 443
+     - 599
+   * - 2 to 1
+     - 284
+     - 385
+   * - 2 to 4
+     - 342
+     - 433
+   * - 2 to 8
+     - 436
+     - 589
+   * - 4 to 1
+     - 386
+     - 496
+   * - 4 to 2
+     - 346
+     - 454
+   * - 4 to 8
+     - 412
+     - 562
+   * - 8 to 1
+     - 462
+     - 610
+   * - 8 to 2
+     - 432
+     - 550
+   * - 8 to 4
+     - 390
+     - 496
 
 9 Behavioural model
 ===================
