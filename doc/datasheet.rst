@@ -651,6 +651,12 @@ gain.
      - 6.1
      - 3.5
 
+The plot below shows one wake at tt and at ss_hot (``make plots``). About
+0.3 us after pd falls the loads turn on ahead of CMFB2, so the output
+common mode rises to 1.7 V at tt and 1.55 V at ss_hot for about 0.2 us,
+and the differential output overshoots to about 1 V before both settle.
+An ADC must not convert during the wake-up.
+
 .. image:: plots/wake.png
    :width: 500
 
