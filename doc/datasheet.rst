@@ -654,8 +654,8 @@ gain.
 The plot below shows one wake at tt and at ss_hot (``make plots``). About
 0.3 us (tt) to 0.4 us (ss_hot) after pd falls the loads turn on ahead of
 CMFB2, so the output common mode peaks at 1.71 V at tt and 1.55 V at
-ss_hot and stays more than 0.1 V above its final value for about
-0.25 us, and the differential output overshoots to 1.03 V before both
+ss_hot and stays more than 0.1 V above its final value for 0.25 to
+0.3 us, and the differential output overshoots to 1.03 V before both
 settle.
 An ADC must not convert during the wake-up.
 
