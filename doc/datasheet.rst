@@ -972,12 +972,21 @@ to 1.12 (section 8).
 
 ``make release`` runs ``signoff run --release`` on every configuration.
 The release bars admit no open item, so it cannot pass while thd_g8 is
-open. Its last lines, from the run on a clean clone of commit 379ac4b,
-are:
+open. Its lines of verdict, from its run on a clean clone of commit
+379ac4b with HOME empty, are given below (the fail line of thd_g8 is cut
+after its figure).
 
 .. code-block:: text
 
-   RELEASE_LINES
+   == signoff run signoff/pga.toml --release
+   SIGNOFF PASS pga: 5 passed; not applicable: lef, rebuilt, goals, faults
+   == signoff run signoff/pga_core.toml --release
+   SIGNOFF PASS pga_core: 6 passed; not applicable: lef, rebuilt, goals
+   == signoff run signoff/quoin_pga.toml --release
+   FAIL  spec         32 of 33 items passed, 3525 s
+           fail thd_g8: -73.2448 dB (at most -80) at ss_hot; 5 values from -91.744 to -73.245, 3 outside
+   PASS  faults       3 of 3 items passed, 553 s
+   SIGNOFF FAIL quoin_pga (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 Power-down and gain changes while running are not built at this commit,
 so the plan review's findings N1, N2 and N4 to N8 stay open
