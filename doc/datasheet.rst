@@ -1260,6 +1260,8 @@ after its figure).
    PASS  faults       3 of 3 items passed, 553 s
    SIGNOFF FAIL quoin_pga (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-Power-down and gain changes while running are not built at this commit,
-so the plan review's findings N1, N2 and N4 to N8 stay open
+Power-down and gain changes while running were built after that run.
+Their rows were run by ``signoff sim`` at every corner on the extracted
+top (sections 7 and 8), gainchange stands in ``signoff/pending``, and the
+plan review's findings N1, N2 and N4 to N8 are closed
 (``doc/design_review.rst``).
