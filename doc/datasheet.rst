@@ -954,6 +954,12 @@ them, at 39.5 MHz against 36.6 MHz without the pair.
 The decoder, ``rtl/pga_decoder.sv``, turns the code into one-hot enables
 with break-before-make: each enable is its own code and none of the other
 three enables, so a new tap pair turns on only after the old one is off.
+Each interlock gate reads the other enables on the nets that leave the
+block, after their final drivers (inv_12), so that resynthesis cannot
+take the dead time away, and ``flow/netlist_to_spice.py`` checks this in
+the routed netlist. The decoder also takes pd and drives pwdn and pwdnb
+through clkinv_16 cells, each into up to 0.5 pF of power-down gates. The
+enables ignore pd.
 It goes through the stock ORFS flow on sky130hd (``make flow``). The
 routed gate netlist, typed out by ``flow/netlist_to_spice.py``, is its
 schematic, and the routed GDS, with the ports labelled on metal by
