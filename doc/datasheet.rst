@@ -1014,8 +1014,11 @@ benches on the routed layout, not from the run of section 4.
      - 0
 
 The decoder bench drives the extracted decoder through every code change
-with the ladder's switch gates as its load. No two enables are above 0.4 V
-at once at any corner, and the dead time between them is given in the
+with the ladder's switch gates as its load, and pwdn and pwdnb each into
+0.5 pF, in the run of ``signoff run signoff/quoin_pga.toml`` in .ci/run
+named in section 14. No two enables are above 0.4 V at once at any
+corner. The dead time between them and the slowest edge of pwdn and pwdnb
+are given in the
 table below.
 
 .. list-table::
@@ -1023,16 +1026,22 @@ table below.
 
    * - Corner
      - Dead time (ns)
+     - Slowest edge of pwdn and pwdnb, 10 to 90% (ns)
    * - tt
-     - 0.39 to 0.50
+     - 0.61 to 0.67
+     - 0.46
    * - ss_hot
-     - 0.60 to 0.73
+     - 0.92 to 0.99
+     - 0.73
    * - ss_cold
-     - 0.89 to 1.04
+     - 1.27 to 1.33
+     - 0.67
    * - ff_cold
-     - 0.26 to 0.35
+     - 0.42 to 0.48
+     - 0.35
    * - ff_hot
-     - 0.35 to 0.43
+     - 0.60 to 0.65
+     - 0.50
 
 The setup slack is taken as OpenSTA cuts the interlock's loops, which the
 review discusses (design review, finding D1).
