@@ -1070,13 +1070,14 @@ the string is low. Before the fix of item 31 the output common mode read
 
 With every leaf extracted, ``bash .ci/run`` on a clean clone of commit
 f30ce10 took 52 minutes, against about 30 before the ladder and the bias
-were drawn. The build, the flow, the tests, ``signoff/pga.toml`` and
-``signoff/pga_core.toml`` take about 10 minutes, the rows of
-``signoff/quoin_pga.toml`` 32 minutes and its three faults 8 minutes. The
-table below gives the benches that take most of the rows' time, read from
-the run folders of that run (summed over corners and samples, in
-minutes). The run shared the machine with other simulations, which
-stretched every figure.
+were drawn, and on a clean clone of commit ddbb128, with power-down and
+gain changes, about 90 minutes. In the second run the build, the flow,
+the tests, ``signoff/pga.toml`` and ``signoff/pga_core.toml`` took about
+10 minutes and the rows of ``signoff/quoin_pga.toml`` 63 minutes, and its
+six faults the rest. The table below gives the benches that take most of
+the rows' time in that run, read from its run folders (summed over
+corners and samples, in minutes). Both runs shared the machine with other
+simulations, which stretched every figure.
 
 .. list-table::
    :header-rows: 1
@@ -1085,28 +1086,34 @@ stretched every figure.
      - Runs
      - Sum (min)
      - Longest run (min)
+   * - gainchange
+     - 5
+     - 82.4
+     - 16.9
    * - startup
      - 5
-     - 31.3
-     - 9.2
-   * - decoder
-     - 5
-     - 23.0
-     - 5.2
+     - 52.6
+     - 15.1
    * - stability
      - 95
-     - 19.5
+     - 29.5
      - 0.4
-   * - settling
-     - 5
-     - 14.7
-     - 3.2
    * - offset
      - 30
-     - 13.1
-     - 0.6
+     - 22.8
+     - 1.1
+   * - settling
+     - 5
+     - 22.4
+     - 4.7
+   * - powerdown
+     - 5
+     - 18.9
+     - 4.3
 
-The longest single run, startup at one corner, sets the floor of the rows'
-time. The only deck run in two configurations is the function bench,
-which ``signoff/pga.toml`` runs on the extracted top at three corners
-(77 s) for its own row. No corner, sample or row was cut.
+The longest single runs, gainchange and startup at one corner, set the
+floor of the rows' time: gainchange runs its twelve changes in one deck
+at each corner. The only deck run in two configurations is the function
+bench, which ``signoff/pga.toml`` runs on the extracted top at three
+corners for its own row. No corner, sample or row was cut, so the run
+stays well above 30 minutes.
