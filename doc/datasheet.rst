@@ -17,8 +17,8 @@ such as the voltage across a low-side current shunt, from a source of
 with the output common mode at mid-supply. Two static pins select a gain of
 1, 2, 4 or 8, defined from the source EMF. It runs from 1.62 to 1.98 V
 between -40 and 125 C and draws 0.79 mA at 1.8 V and 27 C. Its open-loop
-unity-gain frequency with 2 pF per output is 39.8 MHz at tt and at least
-27.4 MHz over the corners (section 4). A pin pd powers it down to leakage
+unity-gain frequency with 2 pF per output is 40.1 MHz at tt and at least
+27.7 MHz over the corners (section 4). A pin pd powers it down to leakage
 (5 nA at tt), and it wakes within 2 us at every corner (section 7).
 
 The amplifier is a two-stage Miller design. A pfet_01v8_lvt input pair
@@ -178,7 +178,7 @@ The closed-loop response from the EMF is given in the table below: its
 -3 dB bandwidth, its loss at 1 MHz (in-band droop) and its peaking at each
 gain, from the closedloop bench in the run of
 ``signoff run signoff/quoin_pga.toml`` in .ci/run on a clean clone of
-commit f30ce10, every leaf extracted. The response does not peak, but on
+commit ddbb128, every leaf extracted. The response does not peak, but on
 the drawn ladder's extraction gain 1 rolls off early (3.07 MHz at tt and
 2.30 MHz at ss_hot, against 9.74 and 7.05 MHz with the ladder's
 schematic). The likely cause, not yet confirmed by a run, is a pole near
@@ -207,10 +207,10 @@ bandwidth.
      - 4.18
      - 3.05
      - 3.16
-     - 5.79
+     - 5.80
      - 5.54
    * - 4, -3 dB (MHz)
-     - 4.47
+     - 4.48
      - 3.29
      - 3.20
      - 6.17
@@ -226,7 +226,7 @@ bandwidth.
      - 0.97
      - 0.86
      - 0.34
-     - 0.38
+     - 0.37
    * - 2, loss at 1 MHz (dB)
      - 0.34
      - 0.60
@@ -236,7 +236,7 @@ bandwidth.
    * - 4, loss at 1 MHz (dB)
      - 0.18
      - 0.38
-     - 0.37
+     - 0.36
      - 0.07
      - 0.05
    * - 8, loss at 1 MHz (dB)
@@ -1116,8 +1116,8 @@ left edge, with metal-5 straps to every leaf. ``signoff/pga.toml`` runs DRC,
 LVS and extraction on the whole top and holds the function bench's gain
 error on it. DRC is clean in the kit's KLayout deck and Magic's full rules,
 LVS (Magic and netgen) of the whole top against ``cells/pga.spice``
-matches, and the gain error of the extracted top is 0.06, 0.68 and 0.69%
-at tt, ss_hot and ff_cold against 1%.
+matches, and the gain error of the extracted top is 0.14, 0.41 and 0.78%
+at tt, ss_hot and ff_cold against 1% (section 14's CI run).
 
 The areas of the drawn blocks are given in the table below.
 
