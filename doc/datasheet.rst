@@ -1236,8 +1236,8 @@ plot's title names its run.
 
 ``bash .ci/run`` builds every view from source and runs ``signoff run``
 on the three configurations. In its run on a clean clone of commit
-f30ce10 with HOME empty (52 minutes, exit 0), every leaf was simulated
-from its extraction:
+ddbb128 with HOME empty (90 minutes, exit 0), every leaf was simulated
+from its extraction, the power-down devices drawn:
 
 - ``signoff/pga.toml`` (DRC, LVS and extraction of the whole top, and the
   gain error of the extracted top at tt, ss_hot and ff_cold) ended
@@ -1246,16 +1246,24 @@ from its extraction:
   core_ugb with every neighbour drawn, and the planted faults
   sense_gate_net and ladder_tap_offset, both caught by LVS) ended SIGNOFF
   PASS.
-- ``signoff/quoin_pga.toml`` met 32 of its 33 rows and caught its three
-  planted faults, and ended SIGNOFF OPEN. The open row is thd_g8, which
-  stands in ``signoff/pending`` with its best figure.
+- ``signoff/quoin_pga.toml`` met 35 of its 37 rows, and ended SIGNOFF OPEN.
+  Of its six planted faults, five were caught, and pullup_switch_polarity
+  stands in ``signoff/pending`` as a miss. The two open rows, thd_g8 and
+  gainchange, stand there with their best figures.
 
 thd_g8 is unmet at the corners at 1.62 V (-73.2 dB at ss_hot in that run),
 because the class-A output stage comes within 0.31 V of a rail at 1 V
 differential peak and the loop gain at 100 kHz at gain 8 is near 30.
 Three recorded attempts on the output devices reached -77.8 dB at best
-(design notes, section 2). The stretch row nmc_bandwidth is unmet at 1.11
-to 1.12 (section 10).
+(design notes, section 2). gainchange is unmet at the slow corners
+(610.1 ns at ss_hot and 603.9 ns at ss_cold, change 8 to 1), because the ladder's segment capacitors relax through the
+strings after the tap moves (section 8). The stretch row nmc_bandwidth is
+unmet at 1.10 to 1.12 (section 10).
+
+The planted fault pullup_switch_polarity (the start-up's series switch on
+pwdnb) is not caught by the wake row, and stands in ``signoff/pending`` as
+a miss: the switch that the slip closes in power-down charges the
+pull-up, so the wake-up comes sooner (design notes, item 54).
 
 ``make release`` runs ``signoff run --release`` on every configuration.
 The release bars admit no open item, so it cannot pass while thd_g8 is
@@ -1275,8 +1283,5 @@ after its figure).
    PASS  faults       3 of 3 items passed, 553 s
    SIGNOFF FAIL quoin_pga (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-Power-down and gain changes while running were built after that run.
-Their rows were run by ``signoff sim`` at every corner on the extracted
-top (sections 7 and 8), gainchange stands in ``signoff/pending``, and the
-plan review's findings N1, N2 and N4 to N8 are closed
-(``doc/design_review.rst``).
+That release run predates power-down and gain changes, and was not run
+again: with thd_g8 and gainchange open, the release bars stay closed.
