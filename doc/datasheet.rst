@@ -1236,7 +1236,7 @@ plot's title names its run.
 
 ``bash .ci/run`` builds every view from source and runs ``signoff run``
 on the three configurations. In its run on a clean clone of commit
-ddbb128 with HOME empty (90 minutes, exit 0), every leaf was simulated
+ddbb128 with HOME empty (93 minutes, exit 0), every leaf was simulated
 from its extraction, the power-down devices drawn:
 
 - ``signoff/pga.toml`` (DRC, LVS and extraction of the whole top, and the
