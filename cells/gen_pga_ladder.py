@@ -52,14 +52,15 @@ DIFF = 0.29        # um, diffusion length beside a gate
 # side. At 0.6 pF and below the loop peaked at the fast corners and the
 # steps overshot at ss_hot, and at 0.8 pF they crept into the band. With
 # the drawn core's larger input pair, the step to 1.3 V at ss_hot
-# overshot the band up to 421 ns at 0.740 pF and the step through zero
-# crept in at 411 ns at 0.760 pF; 0.750 pF sits between the two.
+# overshoots the band near 0.74 pF, and at ss, 1.98 V, 125 C every step
+# creeps in past 400 ns near 0.75 pF (flat extracted top). The value sits
+# between the two.
 SEGMENTS = [
     ("t8", [1] * 24,            "24 kOhm",    1.489),   # 36 ns, input side at every gain
     ("t4", [1] * 20,            "20 kOhm",    1.743),   # 35 ns, feedback side at gain 8 only
     ("t2", [1] * 30,            "30 kOhm",    1.640),   # 49 ns, feedback side at gains 8 and 4
     ("t1", [1] * 37 + [2],      "37.5 kOhm",  1.577),   # 59 ns, input side at gain 1 only
-    (None, [1] * 112 + [2],     "112.5 kOhm", 0.750),   # 83 ns, feedback side at every gain
+    (None, [1] * 112 + [2],     "112.5 kOhm", 0.745),   # 83 ns, feedback side at every gain
 ]
 
 GAINS = ["8", "4", "2", "1"]
@@ -112,7 +113,7 @@ def ladder_caps(side, pin, out):
         top, bottom = (end, node) if index < len(SEGMENTS) - 1 else (node, end)
         caps.append(
             f"XCL{index}{side}  {top:<5} {bottom:<5} sky130_fd_pr__cap_mim_m3_1 W={edge:.2f} L={edge:.2f}"
-            f"  $ {capacitance_pf:.2f} pF across {note}, {capacitance_pf * segment_kohm(groups):.0f} ns"
+            f"  $ {capacitance_pf:.3g} pF across {note}, {capacitance_pf * segment_kohm(groups):.0f} ns"
         )
         node = end
     return caps

@@ -132,11 +132,14 @@ def build():
         sheet.path(4, [(x, y), (trunk, y), (trunk, edge.top + 8000)])
         sheet.text(net, 4, trunk, edge.top - 1000)
 
-        # over the ladder on metal 5, down onto its pin above its upper edge
+        # round the ladder on metal 5, down onto its pin above its upper
+        # edge. A run over the ladder coupled each output to the taps of
+        # the string that it closes, which detunes the capacitor ladder.
         lx, ly = ladder.pin(net)
         top = lbox.top + 1500
+        side = lbox.right + 3000 if lx > 0 else lbox.left - 3000
         sheet.via(4, trunk, edge.top + 8000)
-        sheet.path(5, [(trunk, edge.top + 8000), (lx, edge.top + 8000), (lx, top)])
+        sheet.path(5, [(trunk, edge.top + 8000), (side, edge.top + 8000), (side, top), (lx, top)])
         sheet.stack(3, 5, lx, top)
         sheet.path(3, [(lx, ly), (lx, top)], 1000)
 

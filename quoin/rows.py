@@ -23,8 +23,8 @@ from quoin.data import MeasureError
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
 # the README's short table
-MAIN_ROWS = ("dc_gain", "ugb", "pm_diff", "pm_cm", "swing_high", "swing_low", "settling", "offset",
-             "iq", "function", "thd_g1", "thd_g8", "idd_pd_tt", "idd_pd", "wake", "gainchange")
+MAIN_ROWS = ("dc_gain", "ugb", "pm_diff", "pm_cm", "swing_high", "swing_low", "settling", "top_settling",
+             "offset", "iq", "function", "thd_g1", "thd_g8", "idd_pd_tt", "idd_pd", "wake", "gainchange")
 README_BEGIN = "<!-- rows: typed out by quoin/rows.py (make rows) -->"
 README_END = "<!-- end of rows -->"
 
