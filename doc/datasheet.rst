@@ -164,7 +164,10 @@ is typed out by ``quoin/rows.py`` (``make rows``) from the values that
 named at the head of ``doc/datasheet_rows.rst``. The basis column says
 what was simulated: ``extracted`` is the transistor circuit with the drawn
 core, ladder, bias and decoder from their extracted netlists (capacitance
-only) and the routes between the blocks from the extracted top, ``model`` is the model bench of section 9
+only) and each route between the blocks as one capacitor to ground, read
+from the extracted top (section 12). The rows top_gain_err and
+top_settling simulate the whole extracted top instead, with every wire's
+coupling to the nets inside the leaves. ``model`` is the model bench of section 9
 (model_ugb compares the model with the same transistor circuit, and
 model_slew is the transistors' slew rate to which the model is fitted), ``RTL`` is
 the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
@@ -437,10 +440,14 @@ is near ground.
 
 An EMF step from 0.05 V to 0.6 V differential (and its negative) at gain 8
 drives the outputs into the rails for 1 us and then returns, with 2 ns
-edges (``make recovery``, recovery bench, extracted core). The output stays
-clipped for about 100 ns after the overdrive ends, because both stages
-saturate, and then slews back. The table below gives the recovery at each
-corner, from ``signoff sim signoff/quoin_pga.toml recovery --corner C``.
+edges and the source common mode at 0.1 V (``make recovery``, recovery
+bench, every leaf extracted with the routes to ground). The output stays
+clipped for about 100 ns at tt after the overdrive ends, because both
+stages saturate, and then slews back. Recovery is timed from the return
+edge until the differential output last leaves a band of 0.1% (or 1%) of
+the step back from the clipped level. The table below gives each figure,
+the worse of both polarities, from ``signoff sim signoff/quoin_pga.toml
+recovery --corner C`` at each of the five corners on commit 58681fe.
 
 .. list-table::
    :header-rows: 1
@@ -452,29 +459,29 @@ corner, from ``signoff sim signoff/quoin_pga.toml recovery --corner C``.
      - ff_cold
      - ff_hot
    * - Clipped differential output (V)
-     - 1.736
+     - 1.737
      - 1.546
      - 1.556
      - 1.921
      - 1.546
-   * - Recovery to 0.1% (ns)
-     - 418
-     - 531
-     - 551
-     - 326
-     - 339
-   * - Recovery to 1% (ns)
-     - 254
-     - 352
-     - 379
-     - 186
-     - 191
+   * - Recovery to 0.1% of the step back (ns)
+     - 497
+     - 637
+     - 679
+     - 381
+     - 380
+   * - Recovery to 1% of the step back (ns)
+     - 392
+     - 488
+     - 518
+     - 312
+     - 323
    * - Largest output common-mode excursion (mV)
-     - 13.0
-     - 28.3
-     - 95.5
-     - 58.4
-     - 32.3
+     - 52.3
+     - 69.3
+     - 132.6
+     - 20.4
+     - 70.2
 
 While the outputs sit at the rails CMFB2 loses control, so the output
 common mode moves most at ss_cold. An ADC that samples during recovery
@@ -1060,7 +1067,7 @@ top switch end the second row of the output loads, so that no matched
 device moves within its row.
 
 The ladder is drawn by ``layout/pga_ladder.py``, which takes every size
-from ``cells/gen_pga_ladder.py``. It is 201.2 by 154.3 um (31,035 um2).
+from ``cells/gen_pga_ladder.py``. It is 201.2 by 154.2 um (31,023 um2).
 Both strings share one array of eight rows, interleaved in runs of eight
 units along a snake that turns at the row ends, with a vss shield track
 between the jumpers inside a run and those between runs, and a dummy tied
@@ -1099,8 +1106,8 @@ are clean in ``signoff run signoff/pga_core.toml``.
    :width: 300
 
 The top is assembled by ``layout/pga.py``, which places the four leaves
-from their GDS and joins them by explicit wires. It is 256.6 by 544.3 um
-(139,667 um2). The ladder sits above the core with its switch row at its
+from their GDS and joins them by explicit wires. It is 260.4 by 544.2 um
+(141,684 um2). The ladder sits above the core with its switch row at its
 lower edge, so that ampp and ampn drop on metal 4 straight onto the input
 pair's pads. The decoder stands left of the core beside the switch row, and
 its enables run under the ladder's edge on metal 2. Its gain pins leave
@@ -1110,11 +1117,13 @@ core's bias pins on metal 5. pwdn and pwdnb drop on metal 4 from the
 decoder's left edge, beside the bias lines, and cross on metal 5 at their
 own heights to the bias's pins and the core's columns. Each
 output leaves the core on a metal-4 trunk that also takes the sense pin of
-the same side, and reaches the ladder's upper corner on metal 5 over the
-array, which holds no metal 5. Supplies come from two metal-4 rails at the
+the same side, and reaches the ladder's upper corner on metal 5 round
+the ladder's outer edge, clear of its columns and MIMs. The top adds at
+most 0.9 fF between an output and any tap of the string that it closes,
+against the 0.745 pF of the last segment. Supplies come from two metal-4 rails at the
 left edge, with metal-5 straps to every leaf. ``signoff/pga.toml`` runs DRC,
 LVS and extraction on the whole top and holds the function bench's gain
-error on it. DRC is clean in the kit's KLayout deck and Magic's full rules,
+error and the settling bench's gain-4 step on it. DRC is clean in the kit's KLayout deck and Magic's full rules,
 LVS (Magic and netgen) of the whole top against ``cells/pga.spice``
 matches, and the gain error of the extracted top is 0.14, 0.41 and 0.78%
 at tt, ss_hot and ff_cold against 1% (section 14's CI run).
@@ -1132,8 +1141,8 @@ The areas of the drawn blocks are given in the table below.
      - 106.6 x 372.0
      - 39,636
    * - pga_ladder
-     - 201.2 x 154.3
-     - 31,035
+     - 201.2 x 154.2
+     - 31,023
    * - pga_bias
      - 68.7 x 101.2
      - 6,949
@@ -1141,8 +1150,8 @@ The areas of the drawn blocks are given in the table below.
      - 40.0 x 40.0
      - 1,600
    * - pga (top)
-     - 256.6 x 544.3
-     - 139,667
+     - 260.4 x 544.2
+     - 141,684
 
 The wires between the leaves are in no leaf's extraction.
 ``layout/routes.py`` (``make routes``) takes each route's capacitance as
@@ -1152,7 +1161,11 @@ as marked lines into ``benches/loop_wrapper.spice`` and into
 ``cells/pga_routed.spice``, the top typed out again from
 ``cells/pga.spice`` with the routes added, which the benches include.
 ``cells/pga.spice`` stays the top's LVS schematic, which may hold no ideal
-capacitor. CI extracts again and fails if either file changes. The values from the present layout
+capacitor. CI extracts again and fails if either file changes. A wire's
+coupling to a net inside a leaf, such as a ladder tap, is thus grounded on
+the wire's side and missing on the other, so the row top_settling times
+the gain-4 step on the whole extracted top, at ss_hot with 1.62 and 1.98 V
+and with 0 and 0.2 V of source common mode. The values from the present layout
 are given in the table below.
 
 .. list-table::
@@ -1170,7 +1183,7 @@ are given in the table below.
      - 12.08, 14.15, 13.62, 11.10
    * - outp, outn
      - core outputs and sense pins to the ladder
-     - 52.79, 55.16
+     - 51.47, 54.65
    * - cm1
      - cm1o to cm1i in the core
      - 2.81

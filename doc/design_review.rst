@@ -351,6 +351,13 @@ did not.
        ss_hot. Gain 8 at the same amplitude is held by the output stage,
        not the switches, and stays open (row thd_g8).
      - thd bench, rows thd_g1 and thd_g8 at every corner.
+   * - R19
+     - minor
+     - Outputs run over the ladder coupled to its taps, which the lumped
+       routes omit: gain-4 settling 426 ns at ss, 1.98 V, 125 C on the flat
+       top.
+     - Fixed. Outputs routed round the ladder, last MIM 0.745 pF.
+     - row top_settling (signoff/pga.toml).
 
 5 Review of the plan beyond the specification
 ==============================================

@@ -133,8 +133,9 @@ def build():
         sheet.text(net, 4, trunk, edge.top - 1000)
 
         # round the ladder on metal 5, down onto its pin above its upper
-        # edge. A run over the ladder coupled each output to the taps of
-        # the string that it closes, which detunes the capacitor ladder.
+        # edge. The run keeps off the ladder, since over it each output
+        # couples to the taps of the string that it closes and detunes the
+        # capacitor ladder.
         lx, ly = ladder.pin(net)
         top = lbox.top + 1500
         side = lbox.right + 3000 if lx > 0 else lbox.left - 3000

@@ -32,8 +32,10 @@ One side of the signal path is shown; the other is its mirror image.
 
 The table below gives the main rows, each at its worst corner. Basis
 "extracted" means that the drawn core, ladder, bias and decoder were
-simulated from their extractions, with the wiring between them from the
-extracted top. The datasheet,
+simulated from their extractions, with each wire between them as one
+capacitor to ground, read from the extracted top. The rows whose names
+begin with top_ simulate the whole extracted top, so they also hold each
+wire's coupling to the nets inside the leaves. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives every row with its typical
 figure, the curves, the model, the decoder, the layout and the open items.
 
@@ -82,7 +84,8 @@ source and checks the generated netlists against the committed ones, then
 runs `make check`: the tests of the measurement code and `signoff run` on
 each configuration in `signoff/` (quoin_pga.toml for the specification's
 rows, pga_core.toml for the DRC, LVS and extraction of the four drawn
-leaves, pga.toml for those of the whole top), and prints
+leaves, pga.toml for those of the whole top and the gain error and
+settling of the extracted top), and prints
 `signoff/pending`. `make` then runs the whole circuit at typical (the
 function bench at tt), as `make sim` does.
 
@@ -94,7 +97,8 @@ gate netlist out into `cells/pga_decoder.spice` and writes its layout, the
 routed GDS with the ports labelled on metal, to build/gds/pga_decoder.gds.
 `make routes` extracts the top and the leaves and types out
 `cells/pga_routed.spice` (the top with the capacitance of the wires
-between its leaves), which the benches include, and the same values into
+between its leaves, each to ground), which the benches include, and the
+same values into
 `benches/loop_wrapper.spice`.
 
 The targets below run single benches and the sweeps that are too long for
