@@ -181,15 +181,14 @@ The closed-loop response from the EMF is given in the table below: its
 -3 dB bandwidth, its loss at 1 MHz (in-band droop) and its peaking at each
 gain, from the closedloop bench in the run of
 ``signoff run signoff/quoin_pga.toml`` in .ci/run on a clean clone of
-commit ddbb128, every leaf extracted. The response does not peak, but on
-the drawn ladder's extraction gain 1 rolls off early (3.07 MHz at tt and
-2.30 MHz at ss_hot, against 9.74 and 7.05 MHz with the ladder's
-schematic). The likely cause, not yet confirmed by a run, is a pole near
-2 MHz in the input path through the strings, where the extracted
-bottom-plate and wiring capacitance of the segment nodes is no longer
-matched by the segment capacitors. The same time constant (66 to 94 ns)
-shows in the slow tail of a gain change. No row holds the closed-loop
-bandwidth.
+commit 2bc44bd, every leaf extracted. The response does not peak, but on
+the drawn ladder's extraction gain 1 rolls off early (3.12 MHz at tt and
+2.34 MHz at ss_hot). The likely cause, not yet confirmed by a run, is a
+pole near 2 MHz in the input path through the strings, where the
+extracted bottom-plate and wiring capacitance of the segment nodes is no
+longer matched by the segment capacitors. The same time constant (66 to
+94 ns) shows in the slow tail of a gain change. No row holds the
+closed-loop bandwidth.
 
 .. list-table::
    :header-rows: 1
@@ -201,51 +200,51 @@ bandwidth.
      - ff_cold
      - ff_hot
    * - 1, -3 dB (MHz)
-     - 3.07
-     - 2.30
-     - 2.46
-     - 4.15
-     - 3.93
+     - 3.12
+     - 2.34
+     - 2.49
+     - 4.21
+     - 3.99
    * - 2, -3 dB (MHz)
-     - 4.18
-     - 3.05
-     - 3.16
-     - 5.80
-     - 5.54
+     - 4.23
+     - 3.08
+     - 3.19
+     - 5.86
+     - 5.60
    * - 4, -3 dB (MHz)
-     - 4.48
-     - 3.29
-     - 3.20
-     - 6.17
-     - 6.19
+     - 4.50
+     - 3.31
+     - 3.22
+     - 6.21
+     - 6.23
    * - 8, -3 dB (MHz)
-     - 3.88
-     - 2.82
-     - 2.68
-     - 5.38
-     - 5.31
+     - 3.90
+     - 2.83
+     - 2.69
+     - 5.40
+     - 5.33
    * - 1, loss at 1 MHz (dB)
-     - 0.59
-     - 0.97
-     - 0.86
-     - 0.34
+     - 0.58
+     - 0.95
+     - 0.84
+     - 0.33
      - 0.37
    * - 2, loss at 1 MHz (dB)
-     - 0.34
-     - 0.60
-     - 0.53
-     - 0.17
-     - 0.19
-   * - 4, loss at 1 MHz (dB)
-     - 0.18
-     - 0.38
-     - 0.36
-     - 0.07
-     - 0.05
-   * - 8, loss at 1 MHz (dB)
-     - 0.12
      - 0.33
-     - 0.39
+     - 0.58
+     - 0.52
+     - 0.17
+     - 0.18
+   * - 4, loss at 1 MHz (dB)
+     - 0.17
+     - 0.36
+     - 0.35
+     - 0.06
+     - 0.04
+   * - 8, loss at 1 MHz (dB)
+     - 0.11
+     - 0.32
+     - 0.38
      - 0.01
      - -0.03
    * - every gain, peaking (dB)
@@ -253,7 +252,7 @@ bandwidth.
      - 0.00
      - 0.00
      - 0.00
-     - 0.03
+     - 0.04
 
 
 5 Noise and distortion
@@ -397,9 +396,8 @@ below gives. The model reads 2 to 7 dB worse than the transistors.
 The thd bench holds the distortion of the whole transistor circuit at
 100 kHz and 1 V differential output peak, with the source common mode at
 0.1 V, at gains 1 and 8 against -80 dB (rows thd_g1 and thd_g8). The
-table below gives it from ``signoff sim signoff/quoin_pga.toml thd`` at
-each corner, with the core extracted and the other blocks from their
-schematics.
+table below gives it from the thd bench in the CI run of section 14,
+every leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -411,17 +409,17 @@ schematics.
      - ff_cold
      - ff_hot
    * - gain 1
-     - -95.9
-     - -84.5
-     - -88.1
-     - -103.1
-     - -84.0
+     - -96.2
+     - -84.9
+     - -88.4
+     - -103.3
+     - -84.3
    * - gain 8
-     - -83.8
-     - -73.0
-     - -75.8
-     - -91.5
-     - -75.1
+     - -84.2
+     - -73.2
+     - -76.0
+     - -91.7
+     - -75.4
 
 At gain 1 such a signal takes the pins to -0.39 V and taps t8 and t4 to
 -0.21 V and -0.06 V. Their off tap-side switches are narrow standard-vt
@@ -685,10 +683,10 @@ summing node. The slow part of every change is the ladder's segment
 capacitors recharging through the strings.
 
 The table below gives the twelve times at tt and at ss_hot, the worst
-corner, from ``signoff sim signoff/quoin_pga.toml gainchange --corner C``
-with every leaf extracted. The worst change at each corner is 8 to 1, at
-462 ns at tt, 610 ns at ss_hot, 604 ns at ss_cold, 353 ns at ff_cold and
-371 ns at ff_hot. The row gainchange (at most 500 ns) is met at tt
+corner, from the gainchange bench in the CI run of section 14, every leaf
+extracted. The worst change at each corner is 8 to 1, at 461 ns at tt,
+609 ns at ss_hot, 602 ns at ss_cold, 352 ns at ff_cold and 370 ns at
+ff_hot. The row gainchange (at most 500 ns) is met at tt
 and at both fast corners and missed at both slow corners, and stands in
 ``signoff/pending``. After the tap moves, the ladder's segment capacitors
 relax through the 224 kOhm strings with a time constant of 66 ns at tt to
@@ -701,41 +699,41 @@ relax through the 224 kOhm strings with a time constant of 66 ns at tt to
      - tt (ns)
      - ss_hot (ns)
    * - 1 to 2
-     - 273
-     - 360
+     - 274
+     - 362
    * - 1 to 4
-     - 370
-     - 474
+     - 371
+     - 476
    * - 1 to 8
-     - 443
-     - 599
+     - 442
+     - 600
    * - 2 to 1
-     - 284
-     - 385
+     - 288
+     - 387
    * - 2 to 4
      - 342
-     - 433
+     - 435
    * - 2 to 8
      - 436
-     - 589
+     - 590
    * - 4 to 1
      - 386
      - 496
    * - 4 to 2
      - 346
-     - 454
+     - 455
    * - 4 to 8
      - 412
-     - 562
+     - 564
    * - 8 to 1
-     - 462
-     - 610
+     - 461
+     - 609
    * - 8 to 2
-     - 432
+     - 431
      - 550
    * - 8 to 4
      - 390
-     - 496
+     - 498
 
 9 Behavioural model
 ===================
@@ -1125,7 +1123,7 @@ left edge, with metal-5 straps to every leaf. ``signoff/pga.toml`` runs DRC,
 LVS and extraction on the whole top and holds the function bench's gain
 error and the settling bench's gain-4 step on it. DRC is clean in the kit's KLayout deck and Magic's full rules,
 LVS (Magic and netgen) of the whole top against ``cells/pga.spice``
-matches, and the gain error of the extracted top is 0.14, 0.41 and 0.78%
+matches, and the gain error of the extracted top is 0.13, 0.42 and 0.78%
 at tt, ss_hot and ff_cold against 1% (section 14's CI run).
 
 The areas of the drawn blocks are given in the table below.
@@ -1249,12 +1247,13 @@ plot's title names its run.
 
 ``bash .ci/run`` builds every view from source and runs ``signoff run``
 on the three configurations. In its run on a clean clone of commit
-ddbb128 with HOME empty (93 minutes, exit 0), every leaf was simulated
+2bc44bd with HOME empty (100 minutes, exit 0), every leaf was simulated
 from its extraction, the power-down devices drawn:
 
-- ``signoff/pga.toml`` (DRC, LVS and extraction of the whole top, and the
-  gain error of the extracted top at tt, ss_hot and ff_cold) ended
-  SIGNOFF PASS.
+- ``signoff/pga.toml`` (DRC, LVS and extraction of the whole top, the
+  gain error of the extracted top at tt, ss_hot and ff_cold, and its
+  gain-4 settling at ss_hot with 1.62 and 1.98 V, 387.8 ns at worst)
+  ended SIGNOFF PASS.
 - ``signoff/pga_core.toml`` (DRC, LVS and extraction of the four leaves,
   core_ugb with every neighbour drawn, and the planted faults
   sense_gate_net and ladder_tap_offset, both caught by LVS) ended SIGNOFF
@@ -1269,7 +1268,7 @@ because the class-A output stage comes within 0.31 V of a rail at 1 V
 differential peak and the loop gain at 100 kHz at gain 8 is near 30.
 Three recorded attempts on the output devices reached -77.8 dB at best
 (design notes, section 2). gainchange is unmet at the slow corners
-(610.1 ns at ss_hot and 603.9 ns at ss_cold, change 8 to 1), because the ladder's segment capacitors relax through the
+(609.3 ns at ss_hot and 601.9 ns at ss_cold, change 8 to 1), because the ladder's segment capacitors relax through the
 strings after the tap moves (section 8). The stretch row nmc_bandwidth is
 unmet at 1.10 to 1.12 (section 10).
 

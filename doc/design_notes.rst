@@ -1074,10 +1074,15 @@ were drawn, and on a clean clone of commit ddbb128, with power-down and
 gain changes, about 90 minutes. In the second run the build, the flow,
 the tests, ``signoff/pga.toml`` and ``signoff/pga_core.toml`` took about
 10 minutes and the rows of ``signoff/quoin_pga.toml`` 63 minutes, and its
-six faults the rest. The table below gives the benches that take most of
-the rows' time in that run, read from its run folders (summed over
-corners and samples, in minutes). Both runs shared the machine with other
-simulations, which stretched every figure.
+six faults the rest. On a clean clone of commit 2bc44bd, which adds the
+settling of the extracted top to ``signoff/pga.toml``, it took 100
+minutes: 8 up to the end of ``signoff/pga.toml`` (6 of them its four
+settling runs, side by side), 62 for the rows of ``signoff/quoin_pga.toml``
+and 29 for its six faults, with no other simulation on the machine. The
+table below gives the benches that take most of the rows' time in the
+run of ddbb128, read from its run folders (summed over corners and
+samples, in minutes). The runs of f30ce10 and ddbb128 shared the machine
+with other simulations, which stretched every figure.
 
 .. list-table::
    :header-rows: 1

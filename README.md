@@ -41,7 +41,7 @@ figure, the curves, the model, the decoder, the layout and the open items.
 
 <!-- rows: typed out by quoin/rows.py (make rows) -->
 
-From signoff run of the three configurations in .ci/run on a clean clone of commit ddbb128 with HOME empty, 2026-12-26:
+From signoff run of the three configurations in .ci/run on a clean clone of commit 2bc44bd with HOME empty, 2026-12-27:
 
 | Row | Limit | Worst | Where | Basis | Status |
 |-----|-------|-------|-------|-------|--------|
@@ -51,16 +51,17 @@ From signoff run of the three configurations in .ci/run on a clean clone of comm
 | pm_cm | >= 50 deg | 53.66 | ff_hot | extracted | met |
 | swing_high | <= 150 mV | 52.97 | ss_cold vdd=1.62 | extracted | met |
 | swing_low | <= 150 mV | 41.55 | ff_hot vdd=1.62 | extracted | met |
-| settling | <= 400 ns | 362.4 | ss_hot | extracted | met |
-| offset | <= 3 mV | 2.404 | tt, sigma of 30 samples | extracted | met |
+| settling | <= 400 ns | 336.4 | ss_hot | extracted | met |
+| top_settling | <= 400 ns | 387.8 | ss_hot cm=0.2 vdd=1.98 | extracted | met |
+| offset | <= 3 mV | 2.441 | tt, sigma of 30 samples | extracted | met |
 | iq | <= 0.9 mA | 0.7935 | tt | extracted | met |
-| function | <= 1 % | 0.7798 | ff_cold | extracted | met |
+| function | <= 1 % | 0.7788 | ff_cold | extracted | met |
 | thd_g1 | <= -80 dB | -84.33 | ff_hot | extracted | met |
 | thd_g8 | <= -80 dB | -73.21 | ss_hot | extracted | unmet, pending |
 | idd_pd_tt | <= 1 uA | 0.005245 | tt | extracted | met |
 | idd_pd | <= 20 uA | 5.245 | ff_hot | extracted | met |
 | wake | <= 2 us | 1.493 | ss_hot | extracted | met |
-| gainchange | <= 500 ns | 610.1 | ss_hot | extracted | unmet, pending |
+| gainchange | <= 500 ns | 609.3 | ss_hot | extracted | unmet, pending |
 
 <!-- end of rows -->
 
