@@ -167,10 +167,11 @@ core, ladder, bias and decoder from their extracted netlists (capacitance
 only) and each route between the blocks as one capacitor to ground, read
 from the extracted top (section 12). The rows top_gain_err and
 top_settling simulate the whole extracted top instead, with every wire's
-coupling to the nets inside the leaves. ``model`` is the model bench of section 9
-(model_ugb compares the model with the same transistor circuit, and
-model_slew is the transistors' slew rate to which the model is fitted), ``RTL`` is
-the decoder's Icarus bench and ``routed`` is the decoder's routed layout.
+coupling to the nets inside the leaves. ``model`` is the model bench of
+section 9 (model_ugb compares the model with the same transistor circuit,
+and model_slew is the transistors' slew rate to which the model is
+fitted), ``RTL`` is the decoder's Icarus bench and ``routed`` is the
+decoder's routed layout.
 Rows with samples take 30 fixed mismatch seeds at tt (and at ss_cold and
 ff_cold where the row's name says cold). Stretch rows are printed and gate
 nothing.
@@ -1118,10 +1119,11 @@ output leaves the core on a metal-4 trunk that also takes the sense pin of
 the same side, and reaches the ladder's upper corner on metal 5 round
 the ladder's outer edge, clear of its columns and MIMs. The top adds at
 most 0.9 fF between an output and any tap of the string that it closes,
-against the 0.745 pF of the last segment. Supplies come from two metal-4 rails at the
-left edge, with metal-5 straps to every leaf. ``signoff/pga.toml`` runs DRC,
-LVS and extraction on the whole top and holds the function bench's gain
-error and the settling bench's gain-4 step on it. DRC is clean in the kit's KLayout deck and Magic's full rules,
+against the 0.745 pF of the last segment. Supplies come from two metal-4
+rails at the left edge, with metal-5 straps to every leaf.
+``signoff/pga.toml`` runs DRC, LVS and extraction on the whole top and
+holds the function bench's gain error and the settling bench's gain-4
+step on it. DRC is clean in the kit's KLayout deck and Magic's full rules,
 LVS (Magic and netgen) of the whole top against ``cells/pga.spice``
 matches, and the gain error of the extracted top is 0.13, 0.42 and 0.78%
 at tt, ss_hot and ff_cold against 1% (section 14's CI run).
@@ -1162,9 +1164,9 @@ as marked lines into ``benches/loop_wrapper.spice`` and into
 capacitor. CI extracts again and fails if either file changes. A wire's
 coupling to a net inside a leaf, such as a ladder tap, is thus grounded on
 the wire's side and missing on the other, so the row top_settling times
-the gain-4 step on the whole extracted top, at ss_hot with 1.62 and 1.98 V
-and with 0 and 0.2 V of source common mode. The values from the present layout
-are given in the table below.
+the gain-4 step on the whole extracted top, at ss_hot with 1.62 and
+1.98 V and with 0 and 0.2 V of source common mode. The values from the
+present layout are given in the table below.
 
 .. list-table::
    :header-rows: 1
