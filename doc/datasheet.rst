@@ -1279,6 +1279,15 @@ pwdnb) is not caught by the wake row, and stands in ``signoff/pending`` as
 a miss: the switch that the slip closes in power-down charges the
 pull-up, so the wake-up comes sooner (design notes, item 54).
 
+On a clean clone of commit f755b96 on a slower machine, ``bash .ci/run``
+exited 0 with the same verdicts, but took 178 minutes, over the 120 that
+CI is allowed, and gainchange and nmc reached the bench's 30-minute limit
+at every corner without a value. Since then the gainchange record ends
+1.3 us after the change and the powerdown record takes steps of up to
+50 ns (design notes, section 4). By ``signoff sim`` at tt the new decks
+read 464.7 ns for the worst gain change (461.0 ns before) and a wake-up
+of 1.2075 us (1.2094 us before); CI has not yet run them.
+
 ``make release`` runs ``signoff run --release`` on every configuration.
 The release bars admit no open item, so it cannot pass while thd_g8 is
 open. Its lines of verdict, from its run on a clean clone of commit

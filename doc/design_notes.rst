@@ -1122,3 +1122,63 @@ at each corner. The only deck run in two configurations is the function
 bench, which ``signoff/pga.toml`` runs on the extracted top at three
 corners for its own row. No corner, sample or row was cut, so the run
 stays well above 30 minutes.
+
+On a clean clone of commit f755b96, on a slower machine (8 cores,
+nothing else running), ``bash .ci/run`` exited 0 after 178 minutes, over
+the 120 that CI is allowed: 14 up to
+the rows of ``signoff/quoin_pga.toml``, 112 for the rows and 50 for the
+faults. Five runs of gainchange and five of nmc reached the bench's
+30-minute limit. They gave no value (gainchange at tt had finished 9 of
+its 12 changes, and nmc 5 of the 8 steps of its Cc search), so the
+pending row gainchange read as an error and the stretch row
+nmc_bandwidth as not measured. The other verdicts and figures were those
+of the run of 2bc44bd (top_settling 387.8 ns, 35 of 37 rows, 5 of 6
+faults). The sums below are read from that run's folders, in minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sum over runs (min)
+     - Longest run (min)
+   * - gainchange
+     - 144.5 (cut at 30 a run)
+     - 29.6
+   * - nmc
+     - 141.8 (cut at 30 a run)
+     - 29.2
+   * - startup
+     - 101.4
+     - 26.7
+   * - model
+     - 61.1
+     - 15.4
+   * - stability
+     - 61.0
+     - 1.0
+   * - powerdown
+     - 59.8
+     - 13.5
+
+The faults run one worker each, side by side: pullup_switch_polarity
+(powerdown at five corners) took 49.7 minutes and beta_ratio_units (model
+at five corners) 44.9.
+
+Three changes follow from it. The gainchange record ends 1.3 us after
+the change instead of 2.8 us, with the same 0.5 ns steps: at tt the
+twelve changes read within 6 ns of the 3 us record (464.7 ns worst
+against 461.0), in 16 minutes on the slower machine shared with three
+other runs; steps of 1 ns moved single changes by 23 ns and were not
+taken. The powerdown record keeps its 100 us in power-down with steps of
+at most 50 ns instead of 10 ns: 2,531 points instead of 11,267 at tt,
+wake-up 1.2075 us against 1.2094 us and the currents within 0.1%. The
+rows of gainchange and powerdown stand first among the project's rows in
+``signoff/quoin_pga.toml``, since signoff starts the runs in the order of
+the rows. Left as they are, and still long on the slower machine: the
+nmc search, which runs the stability bench and the whole loops bench
+(22 AC sweeps, each with its own operating point by gmin stepping) at
+up to 9 values of Cc; the startup bench's DC sweep of the supply in
+10 mV steps (17.5 of its 21 minutes at tt in that run, most of its 181
+points by gmin stepping), whose path from the zero state is the check;
+and the model bench, whose transistor step took 5 minutes at tt in that
+run and whose fit took 4.4.
