@@ -68,8 +68,9 @@ foreach change 1to2 1to4 1to8 2to1 2to4 2to8 4to1 4to2 4to8 8to1 8to2 8to4
   * 1.3 us after the change: the slowest change settles within 0.61 us,
   * and the final value comes from the record's last fifth, more than
   * ten of the ladder's slowest time constants (94 ns) later. Steps of
-  * 1 ns moved band exits by 23 ns at tt; with 0.5 ns the twelve changes
-  * stay within 6 ns of a 3 us record.
+  * 1 ns moved band exits by 23 ns at tt. With 0.5 ns the changes read
+  * within 6 ns of a 3 us record at tt and up to 10 ns shorter at ss_hot,
+  * where the worst reads 608.0 ns against 609.3 ns.
   tran 0.2n 1.5u 0 0.5n
   let vd = v(outp) - v(outn)
   let pin0 = v(gain0)

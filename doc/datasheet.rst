@@ -1283,10 +1283,11 @@ On a clean clone of commit f755b96 on a slower machine, ``bash .ci/run``
 exited 0 with the same verdicts, but took 178 minutes, over the 120 that
 CI is allowed, and gainchange and nmc reached the bench's 30-minute limit
 at every corner without a value. Since then the gainchange record ends
-1.3 us after the change and the powerdown record takes steps of up to
-50 ns (design notes, section 4). By ``signoff sim`` at tt the new decks
-read 464.7 ns for the worst gain change (461.0 ns before) and a wake-up
-of 1.2075 us (1.2094 us before); CI has not yet run them.
+1.3 us after the change, the powerdown record takes steps of up to
+50 ns and the model bench's steps up to 1 ns (design notes, section 4).
+By ``signoff sim`` the worst gain change reads 464.7 ns at tt and
+608.0 ns at ss_hot (461.0 and 609.3 ns before), and the wake-up
+1.2075 us at tt (1.2094 us before); CI has not yet run the new decks.
 
 ``make release`` runs ``signoff run --release`` on every configuration.
 The release bars admit no open item, so it cannot pass while thd_g8 is

@@ -90,10 +90,12 @@ let iload = i(vsop) - i(vson)
 let iin = -i(vtp)
 """
 
-# one step for the transistors and the model, so that both see the same edge
+# one step for the transistors and the model, so that both see the same
+# edge; with steps of at most 0.5 ns instead of 1 ns every figure at tt
+# was the same but the slew rate, 0.001% apart
 def step_analysis(table):
     return f"""\
-tran 0.2n {STOP} 0 0.5n
+tran 0.2n {STOP} 0 1n
 let out = v(outp) - v(outn)
 let outp = v(outp)
 let outn = v(outn)
