@@ -1164,26 +1164,27 @@ The faults run one worker each, side by side: pullup_switch_polarity
 (powerdown at five corners) took 49.7 minutes and beta_ratio_units (model
 at five corners) 44.9.
 
-Four changes follow from it. The gainchange record ends 1.3 us after
-the change instead of 2.8 us, with the same 0.5 ns steps: at tt the
-twelve changes read within 6 ns of the 3 us record (464.7 ns worst
-against 461.0), in 16 minutes on the slower machine shared with three
-other runs, and at ss_hot up to 10 ns shorter, since the final value
-is read earlier on the ladder's slow tail (608.0 ns worst against
-609.3). Steps of 1 ns moved single changes by 23 ns and were not
-taken. The model bench's transistor and model steps take steps of at
-most 1 ns instead of 0.5 ns: every figure at tt and ss_cold is the same
-but the slew rate, 0.001% apart, and the bench at tt took 6.4 minutes
-against 7.9 beside it. The powerdown record keeps its 100 us in power-down with steps of
-at most 50 ns instead of 10 ns: 2,531 points instead of 11,267 at tt,
+Four changes follow from it. The gainchange record ends 1.3 us after the
+change instead of 2.8 us, with the same 0.5 ns steps: at tt the twelve
+changes read within 6 ns of the 3 us record (464.7 ns worst against
+461.0), in 16 minutes on the slower machine shared with three other
+runs, and at ss_hot up to 10 ns shorter, since the final value is read
+earlier on the ladder's slow tail (608.0 ns worst against 609.3). Steps
+of 1 ns moved single changes by 23 ns and were not taken. The model
+bench's transistor and model steps take steps of at most 1 ns instead of
+0.5 ns: every figure at tt and ss_cold is the same but the slew rate,
+0.001% apart, and the bench at tt took 6.4 minutes against 7.9 beside
+it. The powerdown record keeps its 100 us in power-down with steps of at
+most 50 ns instead of 10 ns: 2,531 points instead of 11,267 at tt,
 wake-up 1.2075 us against 1.2094 us and the currents within 0.1%. The
 rows of gainchange and powerdown stand first among the project's rows in
-``signoff/quoin_pga.toml``, since signoff starts the runs in the order of
-the rows. Left as they are, and still long on the slower machine: the
-nmc search, which runs the stability bench and the whole loops bench
-(22 AC sweeps, each with its own operating point by gmin stepping) at
-up to 9 values of Cc; the startup bench's DC sweep of the supply in
-10 mV steps (17.5 of its 21 minutes at tt in that run, most of its 181
-points by gmin stepping), whose path from the zero state is the check;
-and the model bench, whose transistor step took 5 minutes at tt in that
-run and whose fit took 4.4.
+``signoff/quoin_pga.toml``, since signoff starts the runs in the order
+of the rows. Left as they are, and still long on the slower machine: the
+nmc search, which runs the stability bench and the whole loops bench (22
+AC sweeps, each with its own operating point by gmin stepping) at up to
+9 values of Cc; the startup bench's DC sweep of the supply in 10 mV
+steps (17.5 of its 21 minutes at tt in that run, most of its 181 points
+by gmin stepping), whose path from the zero state is the check; and the
+model bench, whose transistor step took 5 minutes at tt in that run and
+whose calibration runs of the model (up to four AC and step runs in the
+openloop topology) took 4.4.
