@@ -1125,15 +1125,15 @@ stays well above 30 minutes.
 
 On a clean clone of commit f755b96, on a slower machine (8 cores,
 nothing else running), ``bash .ci/run`` exited 0 after 178 minutes, over
-the 120 that CI is allowed: 14 up to
-the rows of ``signoff/quoin_pga.toml``, 112 for the rows and 50 for the
-faults. Five runs of gainchange and five of nmc reached the bench's
-30-minute limit. They gave no value (gainchange at tt had finished 9 of
-its 12 changes, and nmc 5 of the 8 steps of its Cc search), so the
-pending row gainchange read as an error and the stretch row
-nmc_bandwidth as not measured. The other verdicts and figures were those
-of the run of 2bc44bd (top_settling 387.8 ns, 35 of 37 rows, 5 of 6
-faults). The sums below are read from that run's folders, in minutes.
+the 120 that CI is allowed: 14 up to the rows of
+``signoff/quoin_pga.toml``, 112 for the rows and 50 for the faults. Five
+runs of gainchange and five of nmc reached the bench's 30-minute limit.
+They gave no value (gainchange at tt had finished 9 of its 12 changes,
+and nmc 5 of the 8 steps of its Cc search), so the pending row
+gainchange read as an error and the stretch row nmc_bandwidth as not
+measured. The other verdicts and figures were those of the run of
+2bc44bd (top_settling 387.8 ns, 35 of 37 rows, 5 of 6 faults). The sums
+below are read from that run's folders, in minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1178,13 +1178,13 @@ it. The powerdown record keeps its 100 us in power-down with steps of at
 most 50 ns instead of 10 ns: 2,531 points instead of 11,267 at tt,
 wake-up 1.2075 us against 1.2094 us and the currents within 0.1%. The
 rows of gainchange and powerdown stand first among the project's rows in
-``signoff/quoin_pga.toml``, since signoff starts the runs in the order
-of the rows. Left as they are, and still long on the slower machine: the
-nmc search, which runs the stability bench and the whole loops bench (22
-AC sweeps, each with its own operating point by gmin stepping) at up to
-9 values of Cc; the startup bench's DC sweep of the supply in 10 mV
-steps (17.5 of its 21 minutes at tt in that run, most of its 181 points
-by gmin stepping), whose path from the zero state is the check; and the
-model bench, whose transistor step took 5 minutes at tt in that run and
-whose calibration runs of the model (up to four AC and step runs in the
-openloop topology) took 4.4.
+``signoff/quoin_pga.toml``, since signoff started the runs of that CI
+run in the order of the rows. Left as they are, and still long on the
+slower machine: the nmc search, which runs the stability bench and the
+whole loops bench (22 AC sweeps, each with its own operating point by
+gmin stepping) at up to 9 values of Cc; the startup bench's DC sweep of
+the supply in 10 mV steps (17.5 of its 21 minutes at tt in that run,
+most of its 181 points by gmin stepping), whose path from the zero state
+is the check; and the model bench, whose transistor step took 5 minutes
+at tt in that run and whose calibration runs of the model (up to four AC
+and step runs in the openloop topology) took 4.4.
