@@ -58,7 +58,9 @@ xladder 0 inp inn outp outn ampp ampn en1 en2 en4 en8 pga_ladder
 .control
 set num_threads=1
 save en1 en2 en4 en8 pwdn pwdnb
-tran 1p 260n 0 10p
+* Steps of at most 20 ps against 10 ps moved the dead times and the edges
+* by under 2 ps at tt, and took half the time.
+tran 1p 260n 0 20p
 
 * Two enables overlap while both are above 0.4 V, about the lvt switch's
 * threshold with its source at vss, where an off pair's midpoint sits.

@@ -8,6 +8,9 @@ quoin-pga loops: Tian margins at gains 2, 4, 8 and of both common-mode loops
 
 .control
 set num_threads=1
+* 0 leaves out the differential probes; the nmc bench, which retunes Cc
+* against the common-mode margin, sets it so
+set probe_dm = 1
 let codes0 = vector(4)*0
 let codes1 = vector(4)*0
 let codes0[1] = 1
@@ -22,7 +25,7 @@ foreach gain 1 2 4 8
   alterparam code1 = $&bit1
   reset
 
-  if $gain > 1
+  if $gain > 1 and $probe_dm = 1
     alter @vdmp[acmag] = 1
     alter @vdmn[acmag] = 1
     ac dec 40 0.01 10g
@@ -67,6 +70,10 @@ foreach gain 1 2 4 8
 
   let index = index + 1
 end
-echo "probe_runs = 22"
+if $probe_dm = 1
+  echo "probe_runs = 22"
+else
+  echo "probe_runs = 16"
+end
 .endc
 .end

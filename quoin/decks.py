@@ -136,8 +136,10 @@ set num_threads=1
 # Sparse 1.3 under ngbehavior=hs solves the model's loop with the 1 F and
 # 1 kH parts wrongly above 1 MHz (the gain grows with frequency), while KLU
 # gives the same answer as Sparse without hs. KLU breaks .noise, so noise
-# decks keep the default solver.
+# decks choose Sparse after the corner's header, which selects KLU; the
+# last choice in a deck is the one that ngspice takes.
 KLU = ".options klu"
+SPARSE = ".options sparse"
 
 
 def model_view(parameters):

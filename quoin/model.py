@@ -52,8 +52,11 @@ TRANSFER_HOLD = 0.5e-6
 TRANSFER_RAMP = 10e-6
 OUTPUT_SPAN = 1.0
 
-# passes of the large-signal correction
+# passes of the large-signal correction, and the change between two passes
+# of the model's step under which a further pass is not run
 CALIBRATION_PASSES = 4
+STALL_SLEW = 1e-3
+STALL_LIMIT = 1e-3
 
 # differential input steps: out to the low rail, up to the high rail, down again
 STEP = 0.25
@@ -146,6 +149,7 @@ POLY_DECK = """\
 * quoin-pga model bench: poly resistor noise
 .include {header}
 .include {netlist}
+{sparse}
 
 vbias top 0 dc 1 ac 1
 xunit top bottom 0 sky130_fd_pr__res_high_po W=1.41 L=3.135
@@ -219,7 +223,7 @@ def read_transfer(run_dir):
 def measure_noise(run_dir, header, netlist):
     """Input-referred differential noise of the core, from vtp alone."""
     deck = openloop_deck(header, netlist, decks.TRANSISTOR, NOISE_ANALYSES, model=False,
-                         acp=1, acn=0, quiet=QUIET, options="")
+                         acp=1, acn=0, quiet=QUIET, options=decks.SPARSE)
     decks.run(Path(run_dir) / "noise.sp", deck)
     frequency, vectors = read_table(Path(run_dir) / "noise_in.dat", ["inoise"])
     return frequency, vectors["inoise"]
@@ -227,7 +231,7 @@ def measure_noise(run_dir, header, netlist):
 
 def poly_noise_ratio(run_dir, header, netlist, temperature):
     """Noise of a ladder unit over 4kTR; near 1 when the kit's poly is noisy."""
-    decks.run(Path(run_dir) / "poly.sp", POLY_DECK.format(header=header, netlist=netlist))
+    decks.run(Path(run_dir) / "poly.sp", POLY_DECK.format(header=header, netlist=netlist, sparse=decks.SPARSE))
     _, op = read_table(Path(run_dir) / "poly_op.dat", ["vbottom"])
     _, noise = read_table(Path(run_dir) / "poly_noise.dat", ["onoise"])
     vbottom = float(op["vbottom"][0])
@@ -338,6 +342,40 @@ def settled(target, model_slews):
             and abs(model_slews["swing_low"] - target["swing_low"]) < 5e-3)
 
 
+def stalled(previous, current):
+    """True when the model's step moved less than STALL_SLEW (relative) in
+    slew and STALL_LIMIT (V) in each limit from one pass to the next.
+
+    The lower limit of the fitted model has stayed some tens of mV above the
+    transistors' through every pass at tt, so a correction that leaves the
+    step where it was only moves vfoot, which the step does not feel.
+    """
+    slew = min(previous["slew_rise"], previous["slew_fall"])
+    new_slew = min(current["slew_rise"], current["slew_fall"])
+    return (abs(new_slew / slew - 1) < STALL_SLEW
+            and abs(current["swing_high"] - previous["swing_high"]) < STALL_LIMIT
+            and abs(current["swing_low"] - previous["swing_low"]) < STALL_LIMIT)
+
+
+def calibrated(parameters, measured, run):
+    """Parameters corrected until the model's step is settled or stalled, or
+    CALIBRATION_PASSES corrections were made, and the model's run on them.
+
+    run(parameters) returns the model's (frequency, out, step figures); the
+    run that ends the corrections is the one returned, so no run repeats.
+    """
+    previous = None
+    for _ in range(CALIBRATION_PASSES):
+        result = run(parameters)
+        model_slews = result[2]
+        if settled(measured["slews"], model_slews) or (
+                previous is not None and stalled(previous, model_slews)):
+            return parameters, result
+        previous = model_slews
+        parameters = calibrate(parameters, measured, model_slews)
+    return parameters, run(parameters)
+
+
 # ----------------------------------------------------------------------------
 # Model in the openloop topology
 # ----------------------------------------------------------------------------
@@ -407,15 +445,11 @@ def main():
     # a missing model fails before the transistor runs, not after them
     decks.preamble(model=True)
     parameters, measured = fit_corner(run_dir, header, netlist, vdd, temperature)
-    for _ in range(CALIBRATION_PASSES):
-        _, _, model_slews = model_loop(run_dir, header, netlist, parameters)
-        if settled(measured["slews"], model_slews):
-            break
-        parameters = calibrate(parameters, measured, model_slews)
+    parameters, (frequency, out, model_slews) = calibrated(
+        parameters, measured, lambda trial: model_loop(run_dir, header, netlist, trial))
     (run_dir / "fit.json").write_text(json.dumps(parameters, indent=2, sort_keys=True) + "\n")
     decks.note("fitted " + " ".join(f"{name}={value:.4g}" for name, value in sorted(parameters.items())))
 
-    frequency, out, model_slews = model_loop(run_dir, header, netlist, parameters)
     model_ugb = unity_gain_frequency(frequency, out)
     poly_ratio = poly_noise_ratio(run_dir, header, netlist, temperature)
     for line in figures(parameters, measured, model_ugb, model_slews, poly_ratio):

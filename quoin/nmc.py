@@ -35,10 +35,20 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 CORE_CELLS = ("pga_core", "pga_comp")
 UNIT_AREA = 100.0
 
-# Cc search, as a factor on the design's Cc
+# Cc search of make nmc, as a factor on the design's Cc, wide enough for
+# every Cnm that it steps
 CC_LOW     = 0.5
 CC_HIGH    = 1.6
 CC_STEPS   = 7
+
+# Cc search of the bench, for the reference without Cnm. In common mode Cnm
+# adds to Cc, so the design's Cc alone falls short of the design's
+# common-mode margin and the bracket starts there; the reference has read
+# 1.07 to 1.11 at every corner. Five steps leave it within 0.82% above the
+# edge, against 0.91% for the wide search.
+REFERENCE_LOW   = 1.0
+REFERENCE_HIGH  = 1.3
+REFERENCE_STEPS = 5
 
 # make nmc points
 SWEEP_CNM_UNITS = (0, 0.5, 1, 1.5, 2, 3)
@@ -181,9 +191,12 @@ class Compensation:
 # Bench decks on one netlist
 # ----------------------------------------------------------------------------
 
-def bench_deck(bench, header, netlist, extra_control=()):
+def bench_deck(bench, header, netlist, extra_control=(), settings=None):
     """benches/BENCH.sp with the corner header and the given netlist in
-    place of the cells, and extra lines at the end of its control block."""
+    place of the cells, extra lines at the end of its control block, and
+    each control variable of settings given a new value on its own
+    `set NAME = VALUE` line, which must be there."""
+    settings = dict(settings or {})
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     deck = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
@@ -195,7 +208,11 @@ def bench_deck(bench, header, netlist, extra_control=()):
             line = f".include {ROOT / target}"
         if words and words[0].lower() == ".endc":
             deck.extend(extra_control)
+        if len(words) == 4 and words[0] == "set" and words[2] == "=" and words[1] in settings:
+            line = f"set {words[1]} = {settings.pop(words[1])}"
         deck.append(line)
+    if settings:
+        raise MeasureError(f"{bench}.sp: no line sets {', '.join(sorted(settings))}")
     return "\n".join(deck) + "\n"
 
 
@@ -211,9 +228,9 @@ class Amplifier:
         self.compensation = compensation
         self._cache = {}
 
-    def _run(self, bench, extra_control=()):
+    def _run(self, bench, extra_control=(), settings=None):
         (self.folder / f"{bench}.sp").write_text(
-            bench_deck(bench, self.header, self.netlist, extra_control))
+            bench_deck(bench, self.header, self.netlist, extra_control, settings))
         with open(self.folder / f"{bench}.log", "w") as output:
             result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=self.folder,
                                     stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -237,9 +254,10 @@ class Amplifier:
         return self._once("pm_diff", measure)
 
     def common_mode_margin(self):
-        """Worst margin of both common-mode loops at every gain."""
+        """Worst margin of both common-mode loops at every gain, from the
+        loops bench without its differential probes."""
         def measure():
-            self._run("loops")
+            self._run("loops", settings={"probe_dm": 0})
             return min(tian_margin(self.folder, probe)[0] for probe in COMMON_MODE_PROBES)
         return self._once("pm_cm", measure)
 
@@ -261,9 +279,11 @@ class Amplifier:
 # Retuned reference
 # ----------------------------------------------------------------------------
 
-def retune(folder, header, compensation, cnm_units, pm_diff, pm_cm):
+def retune(folder, header, compensation, cnm_units, pm_diff, pm_cm,
+           bracket=(CC_LOW, CC_HIGH, CC_STEPS)):
     """Amplifier with Cnm at cnm_units a side and the smallest Cc that
-    meets both margins, found on the design's Cc scaled from CC_LOW to CC_HIGH."""
+    meets both margins, found on the design's Cc scaled over the bracket
+    (low, high, steps)."""
     folder = Path(folder)
     tried = {}
 
@@ -283,7 +303,7 @@ def retune(folder, header, compensation, cnm_units, pm_diff, pm_cm):
             + (" meets" if passed else " short"))
         return passed
 
-    scale, trials = smallest_passing(meets, CC_LOW, CC_HIGH, CC_STEPS)
+    scale, trials = smallest_passing(meets, *bracket)
     return scale, tried[scale], len(trials)
 
 
@@ -306,7 +326,8 @@ def bench():
     lines = [figure("ugb_mhz", ugb / 1e6), figure("pm_diff_deg", pm_diff), figure("pm_cm_deg", pm_cm),
              figure("cc_pf", cc * 1e12), figure("cnm_units", compensation.cnm_units)]
 
-    scale, reference, steps = retune(Path(run_dir) / "reference", header, compensation, 0, pm_diff, pm_cm)
+    scale, reference, steps = retune(Path(run_dir) / "reference", header, compensation, 0, pm_diff, pm_cm,
+                                     (REFERENCE_LOW, REFERENCE_HIGH, REFERENCE_STEPS))
     ref_ugb, ref_cc = reference.unity_gain_and_cc()
     lines += [figure("ref_ugb_mhz", ref_ugb / 1e6),
               figure("ref_pm_diff_deg", reference.differential_margin()),

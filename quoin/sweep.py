@@ -264,11 +264,12 @@ def integrated(frequency, density, low, high):
 def noise_gain(fit_folder, folder, amplifier, gain):
     """Output and input-referred densities and band totals at one gain.
 
-    The noise deck keeps the default solver, since KLU breaks .noise. Its own
-    AC run is checked against KLU's, because Sparse has solved the model's
-    decks wrongly under ngbehavior=hs.
+    The noise deck takes Sparse, since KLU breaks .noise. Its own AC run is
+    checked against KLU's, because Sparse has solved the model's decks
+    wrongly under ngbehavior=hs.
     """
-    deck = closedloop_deck(fit_folder, amplifier, NOISE_ANALYSES, gain, quiet="noisy=0")
+    deck = closedloop_deck(fit_folder, amplifier, NOISE_ANALYSES, gain, options=decks.SPARSE,
+                           quiet="noisy=0")
     decks.run(folder / "noise.sp", deck)
     deck = closedloop_deck(fit_folder, amplifier, CHECK_ANALYSES, gain, options=decks.KLU)
     decks.run(folder / "check.sp", deck)

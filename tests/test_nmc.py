@@ -90,3 +90,16 @@ def test_bench_deck_replaces_the_cells():
     assert any(line.endswith("benches/loop_wrapper.spice") and line.startswith(".include /")
                for line in lines)
     assert lines.index("echo done") == lines.index(".endc") - 1
+
+
+def test_bench_deck_sets_a_control_variable():
+    deck = bench_deck("loops", "/corner/header.spice", "/run/cells.spice", settings={"probe_dm": 0})
+    lines = deck.splitlines()
+    assert "set probe_dm = 0" in lines
+    assert "set probe_dm = 1" not in lines
+    assert "set probe_dm = 1" in bench_deck("loops", "/corner/header.spice", "/run/cells.spice").splitlines()
+
+
+def test_bench_deck_without_the_variable_fails():
+    with pytest.raises(MeasureError, match="probe_dm"):
+        bench_deck("stability", "/corner/header.spice", "/run/cells.spice", settings={"probe_dm": 0})
