@@ -685,13 +685,14 @@ capacitors recharging through the strings.
 
 The table below gives the twelve times at tt and at ss_hot, the worst
 corner, from the gainchange bench in the CI run of section 14, every leaf
-extracted. The worst change at each corner is 8 to 1, at 461 ns at tt,
-609 ns at ss_hot, 602 ns at ss_cold, 352 ns at ff_cold and 370 ns at
-ff_hot. The row gainchange (at most 500 ns) is met at tt
-and at both fast corners and missed at both slow corners, and stands in
-``signoff/pending``. After the tap moves, the ladder's segment capacitors
-relax through the 224 kOhm strings with a time constant of 66 ns at tt to
-94 ns at ss_hot, which the loop cannot speed up.
+extracted, each change recorded to 1.3 us after the code edge. The worst
+change at each corner is 8 to 1, at 465 ns at tt, 608 ns at ss_hot,
+602 ns at ss_cold, 350 ns at ff_cold and 371 ns at ff_hot. The row
+gainchange (at most 500 ns) is met at tt and at both fast corners and
+missed at both slow corners, and stands in ``signoff/pending``. After
+the tap moves, the ladder's segment capacitors relax through the
+224 kOhm strings with a time constant of 66 ns at tt to 94 ns at ss_hot,
+which the loop cannot speed up.
 
 .. list-table::
    :header-rows: 1
@@ -700,41 +701,41 @@ relax through the 224 kOhm strings with a time constant of 66 ns at tt to
      - tt (ns)
      - ss_hot (ns)
    * - 1 to 2
-     - 274
-     - 362
+     - 277
+     - 353
    * - 1 to 4
-     - 371
-     - 476
+     - 368
+     - 474
    * - 1 to 8
-     - 442
-     - 600
+     - 444
+     - 599
    * - 2 to 1
-     - 288
-     - 387
+     - 282
+     - 377
    * - 2 to 4
-     - 342
-     - 435
-   * - 2 to 8
+     - 339
      - 436
-     - 590
+   * - 2 to 8
+     - 435
+     - 589
    * - 4 to 1
-     - 386
-     - 496
+     - 385
+     - 492
    * - 4 to 2
-     - 346
-     - 455
+     - 349
+     - 450
    * - 4 to 8
      - 412
-     - 564
+     - 563
    * - 8 to 1
-     - 461
-     - 609
+     - 465
+     - 608
    * - 8 to 2
-     - 431
-     - 550
+     - 429
+     - 552
    * - 8 to 4
-     - 390
-     - 498
+     - 392
+     - 499
 
 9 Behavioural model
 ===================
@@ -895,11 +896,10 @@ differential, and nearer the rails the transistors compress sooner.
 The nmc bench compares the design with the same amplifier without the
 Cnm pair, whose Miller capacitors are retuned to the smallest value that
 keeps both the differential margin at gain 1 and the worst common-mode
-margin of the design. Cnm is removed and Cc is found by a bisection of
-seven steps on a copy of the extracted netlist. The table below gives the
-result at every corner, from the nmc bench in the run of
-``signoff run signoff/quoin_pga.toml`` in .ci/run on a clean clone of
-commit 0d36cc0.
+margin of the design. Cnm is removed and Cc is found on a copy of the
+extracted netlist by a bisection of five steps between the design's Cc
+and 1.3 times it. The table below gives the result at every corner, from
+the nmc bench in the CI run of section 14.
 
 .. list-table::
    :header-rows: 1
@@ -911,48 +911,48 @@ commit 0d36cc0.
      - ff_cold
      - ff_hot
    * - Design, unity-gain frequency (MHz)
-     - 39.76
-     - 29.00
-     - 27.40
-     - 54.21
-     - 51.46
+     - 40.14
+     - 29.22
+     - 27.73
+     - 53.52
+     - 51.45
    * - Design, differential margin at gain 1 (deg)
-     - 78.4
-     - 78.9
-     - 79.3
-     - 77.4
-     - 75.8
+     - 78.2
+     - 78.6
+     - 79.0
+     - 77.2
+     - 75.9
    * - Design, worst common-mode margin (deg)
-     - 68.0
-     - 70.8
-     - 72.1
-     - 64.5
-     - 63.8
+     - 59.3
+     - 63.3
+     - 65.9
+     - 54.3
+     - 53.7
    * - Reference, Cc retuned (pF)
-     - 2.09
-     - 2.36
-     - 2.33
-     - 1.84
-     - 1.86
+     - 2.16
+     - 2.46
+     - 2.44
+     - 1.91
+     - 1.91
    * - Reference, unity-gain frequency (MHz)
-     - 36.56
-     - 26.88
-     - 25.48
-     - 49.48
-     - 47.19
+     - 36.20
+     - 26.33
+     - 25.01
+     - 48.01
+     - 46.70
    * - bw_ratio (stretch, >= 1.3)
-     - 1.087
-     - 1.079
-     - 1.076
-     - 1.096
-     - 1.091
+     - 1.109
+     - 1.110
+     - 1.109
+     - 1.115
+     - 1.102
 
 The stretch row nmc_bandwidth asks for a ratio of 1.3 and is not met. In
 common mode Cnm adds to Cc, so the reference must keep nearly the same Cc
-to hold the common-mode margin, and the bandwidth gains only 8 to 10%. The
-sweep of ``make nmc`` at tt (figure 6) steps Cnm from 0 to 3 units a side
-with Cc retuned at each point. The design's one unit a side is the best of
-them, at 39.5 MHz against 36.6 MHz without the pair.
+to hold the common-mode margin, and the bandwidth gains only 10 to 11.5%.
+The sweep of ``make nmc`` at tt (figure 6) steps Cnm from 0 to 3 units a
+side with Cc retuned at each point. The design's one unit a side is the
+best of them, at 39.5 MHz against 36.6 MHz without the pair.
 
 11 Gain decoder
 ===============
@@ -1249,8 +1249,9 @@ plot's title names its run.
 
 ``bash .ci/run`` builds every view from source and runs ``signoff run``
 on the three configurations. In its run on a clean clone of commit
-2bc44bd with HOME empty (100 minutes, exit 0), every leaf was simulated
-from its extraction, the power-down devices drawn:
+205edc7 with HOME empty (93 minutes on a machine with 8 cores, exit 0),
+every leaf was simulated from its extraction, the power-down devices
+drawn:
 
 - ``signoff/pga.toml`` (DRC, LVS and extraction of the whole top, the
   gain error of the extracted top at tt, ss_hot and ff_cold, and its
@@ -1270,24 +1271,23 @@ because the class-A output stage comes within 0.31 V of a rail at 1 V
 differential peak and the loop gain at 100 kHz at gain 8 is near 30.
 Three recorded attempts on the output devices reached -77.8 dB at best
 (design notes, section 2). gainchange is unmet at the slow corners
-(609.3 ns at ss_hot and 601.9 ns at ss_cold, change 8 to 1), because the ladder's segment capacitors relax through the
-strings after the tap moves (section 8). The stretch row nmc_bandwidth is
-unmet at 1.10 to 1.12 (section 10).
+(607.9 ns at ss_hot and 602.3 ns at ss_cold, change 8 to 1), because the
+ladder's segment capacitors relax through the strings after the tap
+moves (section 8). The stretch row nmc_bandwidth is unmet at 1.10 to
+1.11 (section 10).
 
 The planted fault pullup_switch_polarity (the start-up's series switch on
 pwdnb) is not caught by the wake row, and stands in ``signoff/pending`` as
 a miss: the switch that the slip closes in power-down charges the
 pull-up, so the wake-up comes sooner (design notes, item 54).
 
-On a clean clone of commit f755b96 on a slower machine, ``bash .ci/run``
-exited 0 with the same verdicts, but took 178 minutes, over the 120 that
-CI is allowed, and gainchange and nmc reached the bench's 30-minute limit
-at every corner without a value. Since then the gainchange record ends
-1.3 us after the change, the powerdown record takes steps of up to
-50 ns and the model bench's steps up to 1 ns (design notes, section 4).
-By ``signoff sim`` the worst gain change reads 464.7 ns at tt and
-608.0 ns at ss_hot (461.0 and 609.3 ns before), and the wake-up
-1.2075 us at tt (1.2094 us before); CI has not yet run the new decks.
+On the same machine a clean clone of commit f755b96 had taken 178
+minutes, over the 120 that CI is allowed. Since then the gainchange
+record ends 1.3 us after the change, the powerdown record takes steps of
+up to 50 ns, the model bench's steps up to 1 ns, the decoder bench's up
+to 20 ps, the simulations use KLU, and the nmc bench's search of the
+reference is shorter (design notes, section 4). In the run of 205edc7 the
+rows of ``signoff/quoin_pga.toml`` took 59 minutes and its faults 25.
 
 ``make release`` runs ``signoff run --release`` on every configuration.
 The release bars admit no open item, so it cannot pass while thd_g8 is

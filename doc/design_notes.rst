@@ -1188,3 +1188,73 @@ most of its 181 points by gmin stepping), whose path from the zero state
 is the check; and the model bench, whose transistor step took 5 minutes
 at tt in that run and whose calibration runs of the model (up to four AC
 and step runs in the openloop topology) took 4.4.
+
+Four more changes follow, each checked by ``signoff sim`` at tt against
+the figures before it, on this slower machine while other runs shared it.
+All three configurations select KLU in ``[spice] options`` in place of
+Sparse 1.3. It gave the same figures, stability, startup and decoder to
+every printed digit and the worst gain change 464.65 ns against
+464.66 ns, in 0.57 to 0.6 of the time: the stability bench with its 30
+samples in 157 s against 276 s (wall time of ``signoff sim`` on eight
+workers), startup in 648 s against 1,085 s and decoder in 395 s against
+695 s. The ``.noise`` decks of the model bench
+and the sweeps choose Sparse after the corner's header, since KLU breaks
+``.noise``. The startup bench's DC sweep took 8.5 of its 10.8 minutes
+with KLU; 155 of its 181 points fall back to gmin stepping, and with 200
+iterations a point instead of 50 the sweep took 9.8 minutes, with the
+same currents. The nmc bench reads the common-mode margin from the loops
+deck with its differential probes left out (16 AC runs instead of 22),
+and bisects the reference's Cc in five steps between the design's Cc and
+1.3 times it, within 0.82% of the edge against 0.91% for seven steps
+between 0.5 and 1.6 times it. At tt it read a ratio of 1.10859 with a
+reference Cc of 10.50 units and the loops bench's common-mode margin of
+59.2993 deg, in 833 s. The decoder bench takes steps of at most 20 ps
+instead of 10 ps: its dead times and edges moved by under 2 ps at tt and
+0.4 ps at ss_cold, in half the time. The model bench stops correcting
+the model's slew and limits once a pass leaves its step within 0.1% and
+1 mV of the pass before, and no longer repeats the run that ended the
+corrections. The fitted model's lower limit stays 20 mV above the
+transistors' at tt whatever vfoot is, so two of its four passes and the
+repeated run changed nothing but vfoot: three model runs instead of
+five, 291 s against 396 s at tt, with every printed figure the same
+(the model's lower limit 0.040737 V against 0.040762 V).
+
+On a clean clone of commit 205edc7, on the same slower machine with
+nothing else running, ``bash .ci/run`` exited 0 after 93 minutes: 11.5 up
+to the rows of ``signoff/quoin_pga.toml`` (``signoff/pga.toml``'s spec
+took 303 s against 460 s), 59 for the rows and 25 for the faults. The
+verdicts were those of the run of f755b96. Every figure of the rows of
+the three configurations was within 0.1% of that run's, but for the
+powerdown bench's (wake-up and currents within 0.34%, from its coarser
+steps), and gainchange (607.9 ns at ss_hot) and nmc_bandwidth (1.102 to
+1.115) now had a value at every corner. The sums below are read from
+that run's folders, in minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sum over runs (min)
+     - Longest run (min)
+   * - nmc
+     - 87.7
+     - 18.2
+   * - gainchange
+     - 84.2
+     - 17.8
+   * - startup
+     - 61.2
+     - 15.2
+   * - stability
+     - 39.3
+     - 0.5
+   * - model
+     - 34.2
+     - 8.1
+   * - settling
+     - 33.1
+     - 7.2
+
+The faults still run one worker each: beta_ratio_units (model at five
+corners) took 25 minutes and pullup_switch_polarity (powerdown at five
+corners) 9.4.

@@ -41,7 +41,7 @@ figure, the curves, the model, the decoder, the layout and the open items.
 
 <!-- rows: typed out by quoin/rows.py (make rows) -->
 
-From signoff run of the three configurations in .ci/run on a clean clone of commit 2bc44bd with HOME empty, 2026-12-27:
+From signoff run of the three configurations in .ci/run on a clean clone of commit 205edc7 with HOME empty, 2026-12-27:
 
 | Row | Limit | Worst | Where | Basis | Status |
 |-----|-------|-------|-------|-------|--------|
@@ -58,10 +58,10 @@ From signoff run of the three configurations in .ci/run on a clean clone of comm
 | function | <= 1 % | 0.7788 | ff_cold | extracted | met |
 | thd_g1 | <= -80 dB | -84.33 | ff_hot | extracted | met |
 | thd_g8 | <= -80 dB | -73.21 | ss_hot | extracted | unmet, pending |
-| idd_pd_tt | <= 1 uA | 0.005245 | tt | extracted | met |
+| idd_pd_tt | <= 1 uA | 0.005242 | tt | extracted | met |
 | idd_pd | <= 20 uA | 5.245 | ff_hot | extracted | met |
-| wake | <= 2 us | 1.493 | ss_hot | extracted | met |
-| gainchange | <= 500 ns | 609.3 | ss_hot | extracted | unmet, pending |
+| wake | <= 2 us | 1.491 | ss_hot | extracted | met |
+| gainchange | <= 500 ns | 607.9 | ss_hot | extracted | unmet, pending |
 
 <!-- end of rows -->
 
