@@ -167,10 +167,11 @@ core, ladder, bias and decoder from their extracted netlists (capacitance
 only) and each route between the blocks as one capacitor to ground, read
 from the extracted top (section 12). The rows top_gain_err and
 top_settling simulate the whole extracted top instead, with every wire's
-coupling to the nets inside the leaves. ``model`` is the model bench of
-section 9 (model_ugb compares the model with the same transistor circuit,
-and model_slew is the transistors' slew rate to which the model is
-fitted), ``RTL`` is the decoder's Icarus bench and ``routed`` is the
+coupling to the nets inside the leaves. The row model_slew is the
+transistors' slew rate to which the model is fitted, from the slew bench,
+which runs the model bench's transistor step alone. ``model`` is the model
+bench of section 9 (model_ugb compares the model with the same transistor
+circuit), ``RTL`` is the decoder's Icarus bench and ``routed`` is the
 decoder's routed layout.
 Rows with samples take 30 fixed mismatch seeds at tt (and at ss_cold and
 ff_cold where the row's name says cold). Stretch rows are printed and gate

@@ -1258,3 +1258,13 @@ that run's folders, in minutes.
 The faults still run one worker each: beta_ratio_units (model at five
 corners) took 25 minutes and pullup_switch_polarity (powerdown at five
 corners) 9.4.
+
+The row model_slew then reads its figure from the slew bench
+(``benches/slew.sp``), which runs the model bench's transistor step alone
+in the same topology with the same sources; ``tests/test_post.py`` holds
+the deck's step to the model bench's. It reads 28.5844 V/us at tt, as the
+model bench does, in 178 s of ``signoff sim``, and under the planted
+fault beta_ratio_units 7.4722 V/us at ss_cold, as the model bench read
+under it, in 162 s. The fault now simulates that step at five corners in
+place of the whole model bench, whose five corners took the faults' 25
+minutes in the run of 205edc7.

@@ -18,6 +18,7 @@ from quoin.data import MeasureError, figure, read_table
 from quoin.gainchange import measure as gainchange
 from quoin.loop import (bandwidth_3db, crossing_count, dc_gain_db, droop_db, peaking_db,
                         phase_margin, tian_loop_gain, unity_gain_frequency)
+from quoin.model import step_figures
 from quoin.recovery import measure as recovery
 from quoin.settle import last_exit, settling_time
 from quoin.spectrum import thd_db
@@ -249,9 +250,22 @@ def powerdown(run_dir):
     return lines
 
 
+def slew(run_dir):
+    """Differential slew rate, the lower of the rising and the falling edge,
+    and the outputs' limits, from the model bench's step (step.dat), read as
+    the model bench reads it."""
+    time, step = read_table(Path(run_dir) / "step.dat", ["out", "outp", "outn"])
+    figures = step_figures(time, step)
+    return [figure("slew_v_per_us", min(figures["slew_rise"], figures["slew_fall"]) / 1e6),
+            figure("slew_rise_v_per_us", figures["slew_rise"] / 1e6),
+            figure("slew_fall_v_per_us", figures["slew_fall"] / 1e6),
+            figure("swing_high_v", figures["swing_high"]),
+            figure("swing_low_v", figures["swing_low"])]
+
+
 BENCHES = {"openloop": openloop, "startup": startup, "stability": stability, "loops": loops,
            "settling": settling, "closedloop": closedloop, "recovery": recovery, "thd": thd,
-           "powerdown": powerdown, "gainchange": gainchange}
+           "powerdown": powerdown, "gainchange": gainchange, "slew": slew}
 
 
 def main(argv):

@@ -2,11 +2,14 @@
 # tests/test_post.py     bench post-processing on tables with known answers
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from quoin.data import MeasureError
-from quoin.post import closedloop, openloop, settling, startup, thd
+from quoin.model import step_wave
+from quoin.post import closedloop, openloop, settling, slew, startup, thd
 
 
 def write(path, x, *vectors):
@@ -261,3 +264,60 @@ def test_thd_with_a_short_record_fails(tmp_path):
     write(tmp_path / "thd_g8.dat", THD_TIME, sine(-90))
     with pytest.raises(MeasureError, match="shorter"):
         thd(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Slew
+# ----------------------------------------------------------------------------
+
+SLEW_TIME = np.arange(0, 1.7e-6 + 1e-12, 0.2e-9)
+LOW, HIGH = -1.6, 1.5
+
+
+def ramps(rise, fall):
+    """Differential output of the step: down to LOW at 50 ns, up to HIGH at
+    600 ns and down again at 1150 ns, each edge a ramp at the given rate."""
+    out = np.zeros_like(SLEW_TIME)
+    for start, level, target, rate in ((50e-9, 0.0, LOW, fall), (600e-9, LOW, HIGH, rise),
+                                       (1150e-9, HIGH, LOW, fall)):
+        after = SLEW_TIME >= start
+        sign = np.sign(target - level)
+        ramp = level + sign * rate * (SLEW_TIME[after] - start)
+        out[after] = np.clip(ramp, min(level, target), max(level, target))
+    return out
+
+
+def write_step(folder, rise, fall):
+    out = ramps(rise, fall)
+    write(folder / "step.dat", SLEW_TIME, out, 0.9 + out / 2, 0.9 - out / 2)
+
+
+@pytest.mark.parametrize("rise, fall", [(30e6, 20e6), (20e6, 30e6)])
+def test_slew_takes_the_slower_edge_in_either_order(tmp_path, rise, fall):
+    write_step(tmp_path, rise, fall)
+    figures = read_figures(slew(tmp_path))
+    assert figures["slew_rise_v_per_us"] == pytest.approx(rise / 1e6, rel=1e-3)
+    assert figures["slew_fall_v_per_us"] == pytest.approx(fall / 1e6, rel=1e-3)
+    assert figures["slew_v_per_us"] == pytest.approx(20, rel=1e-3)
+    # each limit is the worse of the two outputs': outp at +0.75 V and outn
+    # at +0.8 V from mid-supply at the top, outn at -0.75 V and outp at -0.8 V
+    # at the bottom
+    assert figures["swing_high_v"] == pytest.approx(0.9 + HIGH / 2)
+    assert figures["swing_low_v"] == pytest.approx(0.9 - HIGH / 2)
+
+
+def test_slew_without_its_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        slew(tmp_path)
+
+
+def test_slew_with_a_garbled_table_fails(tmp_path):
+    (tmp_path / "step.dat").write_text("0 0.1 0 0.9 0 0.9\n1e-9 nonsense 1e-9 0.9 1e-9 0.9\n")
+    with pytest.raises(MeasureError):
+        slew(tmp_path)
+
+
+def test_slew_deck_holds_the_model_bench_step():
+    deck = (Path(__file__).parent.parent / "benches" / "slew.sp").read_text().splitlines()
+    sources = {line.split()[0]: line.split(None, 3)[3] for line in deck if line.startswith(("vtp ", "vtn "))}
+    assert sources == {"vtp": step_wave(1), "vtn": step_wave(-1)}
