@@ -1250,7 +1250,7 @@ plot's title names its run.
 
 ``bash .ci/run`` builds every view from source and runs ``signoff run``
 on the three configurations. In its run on a clean clone of commit
-205edc7 with HOME empty (93 minutes on a machine with 8 cores, exit 0),
+c0e39dd with HOME empty (77 minutes on a machine with 8 cores, exit 0),
 every leaf was simulated from its extraction, the power-down devices
 drawn:
 
@@ -1286,9 +1286,10 @@ On the same machine a clean clone of commit f755b96 had taken 178
 minutes, over the 120 that CI is allowed. Since then the gainchange
 record ends 1.3 us after the change, the powerdown record takes steps of
 up to 50 ns, the model bench's steps up to 1 ns, the decoder bench's up
-to 20 ps, the simulations use KLU, and the nmc bench's search of the
-reference is shorter (design notes, section 4). In the run of 205edc7 the
-rows of ``signoff/quoin_pga.toml`` took 59 minutes and its faults 25.
+to 20 ps, the simulations use KLU, the nmc bench's search of the
+reference is shorter, and the row model_slew comes from the slew bench
+(design notes, section 4). In the run of c0e39dd the rows of
+``signoff/quoin_pga.toml`` took 56 minutes and its faults 9.4.
 
 ``make release`` runs ``signoff run --release`` on every configuration.
 The release bars admit no open item, so it cannot pass while thd_g8 is

@@ -1268,3 +1268,11 @@ fault beta_ratio_units 7.4722 V/us at ss_cold, as the model bench read
 under it, in 162 s. The fault now simulates that step at five corners in
 place of the whole model bench, whose five corners took the faults' 25
 minutes in the run of 205edc7.
+
+On a clean clone of commit c0e39dd, on the same machine with nothing
+else running, ``bash .ci/run`` exited 0 after 77 minutes: 11 up to the
+rows of ``signoff/quoin_pga.toml``, 56 for the rows, with the slew bench
+among them, and 9.4 for the faults, whose longest were
+pullup_switch_polarity (556 s) and beta_ratio_units (545 s). Its 563
+figures of the rows of the three configurations equal those of the run
+of 205edc7 to every printed digit.

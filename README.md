@@ -41,7 +41,7 @@ figure, the curves, the model, the decoder, the layout and the open items.
 
 <!-- rows: typed out by quoin/rows.py (make rows) -->
 
-From signoff run of the three configurations in .ci/run on a clean clone of commit 205edc7 with HOME empty, 2026-12-27:
+From signoff run of the three configurations in .ci/run on a clean clone of commit c0e39dd with HOME empty, 2026-12-27:
 
 | Row | Limit | Worst | Where | Basis | Status |
 |-----|-------|-------|-------|-------|--------|
