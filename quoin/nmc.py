@@ -43,9 +43,10 @@ CC_STEPS   = 7
 
 # Cc search of the bench, for the reference without Cnm. In common mode Cnm
 # adds to Cc, so the design's Cc alone falls short of the design's
-# common-mode margin and the bracket starts there; the reference has read
-# 1.07 to 1.11 at every corner. Five steps leave it within 0.82% above the
-# edge, against 0.91% for the wide search.
+# common-mode margin and the bracket starts there; the reference read
+# 1.042 to 1.059 times the design's Cc at the five corners in the CI run
+# of 205edc7. Five steps leave it within 0.82% above the edge, against
+# 0.91% for the wide search.
 REFERENCE_LOW   = 1.0
 REFERENCE_HIGH  = 1.3
 REFERENCE_STEPS = 5
